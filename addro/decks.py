@@ -38,12 +38,24 @@ def _header(path):
     return "\n".join(keep)
 
 
-def _inner_nodes():
-    return [f"xdut.xcore.xbank{bank}.n{side}{bit}" for bank in (1, 2, 3) for bit in range(5) for side in "ab"]
+def defined_cells(netlist):
+    """Names of the subcircuits that a netlist file defines."""
+    text = Path(netlist).read_text() if Path(netlist).exists() else ""
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def inner_nodes(drawn):
+    """The trim banks' inner nodes, as the drawn core's flat extraction names them (x1/n becomes x1_n) or as the
+    schematic's hierarchy does."""
+    join = "_" if drawn else "."
+    return [f"xdut.xcore.xbank{bank}{join}n{side}{bit}" for bank in (1, 2, 3) for bit in range(5) for side in "ab"]
 
 
 def deck(vdd, vddh, temp, header, netlist, code=16, vctrl=0.9, test_force=True, charge=None):
-    parents = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in PARENTS)
+    # The drawn core comes extracted in the netlist, and its schematic must not be included over it.
+    drawn = "core" in defined_cells(netlist)
+    parents = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in PARENTS
+                         if not (drawn and name == "core"))
     bits = "\n".join(f"Vb{bit} b{bit}_src 0 dc {vdd * ((code >> bit) & 1):.6g}\nRb{bit} b{bit}_src b{bit} {R_CODE}"
                      for bit in range(5))
     return f"""* addro rig
@@ -74,7 +86,7 @@ Cdiv8 div8 0 {LOAD_DIV8}
 
 .nodeset v(xdut.vbp)={vddh - 0.9:.6g} v(xdut.vbs)={vddh - 1.0:.6g}
 .ic v(xdut.xcore.p1)=0
-{"" if charge is None else ".ic " + " ".join(f"v({node})={charge:.6g}" for node in _inner_nodes())}
+{"" if charge is None else ".ic " + " ".join(f"v({node})={charge:.6g}" for node in inner_nodes(drawn))}
 .options method=trap
 .end
 """
@@ -97,6 +109,7 @@ class Rig:
         self.temp = float(env["temp"]) if temp is None else temp
         self.code, self.vctrl, self.test_force = code, vctrl, test_force
         text = deck(self.vdd, self.vddh, self.temp, env["header"], env["netlist"], code, vctrl, test_force, charge)
+        self.inner = inner_nodes("core" in defined_cells(env["netlist"]))
         self.session = session.Session(text, env["dir"], name, step)
         self.f = None
         self.extra = dict(extra or {})

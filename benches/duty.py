@@ -24,7 +24,7 @@ DUTY_PERIODS = 16
 def main():
     env = spice.environment()
     vctrl = float(os.environ["SIGNOFF_VCTRL"])
-    with decks.Rig(env, "duty", code=16, step=STEP) as rig:
+    with decks.Rig(env, "duty", code=16, step=STEP, extra={"skew": "v(xdut.xclock.vc)"}) as rig:
         rig.start(LOOSE_F, LOOSE_VREP)
         code = decks.searched_code(rig)
         print(f"code = {code}")
@@ -35,6 +35,7 @@ def main():
     print(f"f_ghz = {point['f'] / 1e9:.5f}")
     print(f"vrep = {point['vrep']:.4f}")
     print(f"duty_pct = {100 * point['duty']:.3f}")
+    print(f"skew_v = {point['skew']:.4f}")
 
     print(f"ngspice_cpu_s = {session.CPU_SECONDS[0]:.1f}")
 

@@ -38,5 +38,5 @@ xna md fb tail VSS sg13_lv_nmos w=2u l=0.5u
 xnr vc ref tail VSS sg13_lv_nmos w=2u l=0.5u
 xpm md md VDD VDD sg13_lv_pmos w=1u l=0.5u
 xpo vc md VDD VDD sg13_lv_pmos w=1u l=0.5u
-xcc vc VSS cap_cmim w=5u l=5u
+xcc vc VSS cap_cmim w=12u l=12u ; dominant pole, well below the sense filter's, for 60 deg at fast_cold
 .ends clkbuf

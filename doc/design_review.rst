@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, working cases through it by hand (no simulation). A second reading added cases R1 to R5. The table keeps each finding that held, what we did about it, and the bench or run in this project that covers it. Benches named here are entries of ``signoff/addro.toml``.
+The plan was read by reviewers who had no part in it, working cases through it by hand (no simulation). A second reading added cases R1 to R5, and the review of the revised plan after the first cut added R6 to R12. The table keeps each finding that held, what we did about it, and the bench or run in this project that covers it. Benches named here are entries of ``signoff/addro.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,38 @@ The plan was read by reviewers who had no part in it, working cases through it b
      - medium
      - Duty is measured at the code that the search picks at each corner, one code for the three VCTRL values.
      - ``duty``
+   * - R6
+     - The cell is not the Cc(1 - K) load that the plan described. f rises with Cc at every auxiliary size tried, supply pushing stays near 2 (%/%), and S at code 16 is 2.04 against a bank reach of at most 1.62.
+     - high
+     - The cell's comment and the README now describe the measured mechanism (the auxiliary edge pushes the main node along through Cc, by a charge that grows with VREP). Three attempts to cut S (regulated main supply, RC stage, VREP as compensation) reached 1.655 at best, so trimmed_error at slow_cold and fast_cold and tune_low at the fast process stay pending with that record (``doc/failures.md``).
+     - ``core_f`` design bench and its crossings; ``trim`` at every corner
+   * - R7
+     - The clock buffer's duty loop is a feedback amplifier with no stability row.
+     - medium
+     - Project row duty_loop_stability: the lower of the loop-gain margin and the margin read from the loop's settling, at least 60 degrees. The error amplifier's MIM went from 5 to 12 um square to meet it at fast_cold.
+     - ``duty_loop`` at every corner
+   * - R8
+     - The S bound of 1.70 did not give the 2 % trimmed error; it must be 1.63.
+     - high
+     - The bound is 1.63 at code 16. It is not met (R6), and S is reported for every attempt.
+     - ``trim`` at every corner, ``core_f`` at the crossings
+   * - R9
+     - A reach of 1.60 at every corner and a step under 2 % cannot both hold.
+     - high
+     - The unit is sized for a largest step just under 2 % at slow_cold (1.95 %), which leaves trim_span at 21.0 % at fast_cold.
+     - ``trim`` (trim_step, trim_span and the mismatch rows)
+   * - R10
+     - The tuning-ratio targets missed the slow process's drift and the search's leftover error.
+     - high
+     - Targets of 0.82 and 1.22 around 0.9 V. The resized cell (Cc 7 um square, auxiliary inverter 22 / 2.2 um) reads 0.81 and 1.20 on the core alone. tune_low is met at the typical and slow processes. tune_high misses by 0.6 and 1.1 % there and stays pending. The sink of 0.35 mA stays, since the worst return measured is under 0.06 mA.
+     - ``tune`` on three processes, ``top`` (power)
+   * - R11
+     - On the extracted core the charge bench's .ic lines would name nodes that no longer exist, and the bench would pass untested.
+     - medium
+     - The rig names the inner nodes as the flat extraction does (xbank1_na0) once the netlist holds the drawn core. The bench reads every inner node at the first time step and fails unless each sits at its .ic level.
+     - ``charge``, ``tests/test_charge.py``, ``tests/test_decks.py``
+   * - R12
+     - The own LU.b script, as first described, measured the nearest distance and would pass a 2 by 40 um N+ strip tied at one end.
+     - medium
+     - The script measures coverage: N+ outside NWell less the ties grown by 20 um must be empty. The 40 um strip is one of its cases.
+     - ``make rules`` in CI, ``tests/test_layout_rules.py``

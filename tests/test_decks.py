@@ -35,3 +35,26 @@ def test_deck_charge_holds_every_inner_node(tmp_path):
     text = decks.deck(1.2, 3.3, 27, header, "cells.spice", charge=1.2)
     held = [line for line in text.splitlines() if line.startswith(".ic v(xdut.xcore.xbank")][0]
     assert held.count("=1.2") == 30
+
+
+def test_inner_nodes_follow_the_extraction(tmp_path):
+    assert decks.inner_nodes(False)[0] == "xdut.xcore.xbank1.na0"
+    assert decks.inner_nodes(True)[0] == "xdut.xcore.xbank1_na0"
+    assert len(set(decks.inner_nodes(True))) == 30
+
+
+def test_drawn_core_replaces_its_schematic(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    schematic = tmp_path / "cells.spice"
+    schematic.write_text(".subckt miller_cell IN OUT EN VDD VREP VSS\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* flat\n.SUBCKT core EN B0 B1 B2 B3 B4 P3 VDD VREP VSS\n.ends\n")
+    assert "cells/core.spice" in decks.deck(1.2, 3.3, 27, header, schematic)
+    text = decks.deck(1.2, 3.3, 27, header, extracted, charge=0.0)
+    assert "cells/core.spice" not in text and "cells/vbuf.spice" in text
+    assert "v(xdut.xcore.xbank3_nb4)=0" in text
+
+
+def test_missing_netlist_defines_nothing(tmp_path):
+    assert decks.defined_cells(tmp_path / "none.spice") == set()

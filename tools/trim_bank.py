@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-UNIT = "w=1.22u l=1.22u"
+UNIT = "w=1.45u l=1.45u"
 HEAD = """* Typed out by tools/trim_bank.py; change the script, not this file.
 .subckt trim_bank TOP B0 B1 B2 B3 B4 S0 S1 S2 S3 S4 VSS
 
@@ -27,7 +27,7 @@ def netlist():
                      + (" ; about 50 kohm, a DC path for the inner node" if first else ""))
         lines.append(f"xrb{bit} nb{bit} S{bit} VSS rhigh w=0.5u l=40u{copies}")
         for unit in range(units):
-            note = " ; the unit of every bit, sized for a 1.8 % step at code 0" if first else ""
+            note = " ; the unit of every bit, sized for a step just under 2 % at code 0 in slow_cold" if first else ""
             lines.append(f"xct{bit}_{unit} TOP na{bit} cap_cmim {UNIT}{note}")
         for unit in range(units):
             lines.append(f"xcb{bit}_{unit} nb{bit} VSS cap_cmim {UNIT}")

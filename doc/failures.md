@@ -67,3 +67,25 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 - **Failed:** f against VCTRL was 13.4 % from its best line at typical, against 10 %.
 - **Cause:** below about 0.75 V the auxiliary PMOS barely turns on, so K and f hardly move, and above it K rises steeply.
 - **Fix:** the auxiliary NMOS reduced to 1.25 um, which slows the high end more than the low one: 8.3 % on the core alone. A stronger auxiliary PMOS made no difference.
+
+## Corner spread S of 2.04 against a bound of 1.63
+
+- **Failed:** f at code 16 and VREP 0.9 V is 2.99 GHz at fast_cold and 1.46 GHz at slow_cold (S = 2.04, core_f design bench). The bank reaches at most about 1.62 under the 2 % step, so S must stay under 1.63, and trimmed_error missed by 25.4 % at fast_cold and 4.0 % at slow_cold.
+- **Cause:** the devices' process term alone (ff against ss at 1.2 V and -40 C) is 1.57, the supply term about 1.2 and the passives 1.04. The first three attempts, on the core alone with ideal bias parts, are in the plan's Budgets section (source resistors 1.69, NMOS gate load 1.80, starved head and foot 1.79 to 1.90, both edges starved 1.81). Three more were run here, on the core_f deck at code 16 and VREP 0.9 V with the same model lines as the sign-off corners, by a script outside the tree. Their variant cells are not kept.
+  - Regulated main supply: the main inverter fed from an ideal source in place of VDD, which removes the supply term altogether. At 1.1 V, f is 2.317 GHz at fast_cold and 1.400 GHz at slow_hot (S = 1.655), and the ring does not start at slow_cold. At 1.0 V only typical (1.44 GHz) and fast_cold run, and at 0.9 V no corner does. An lv NMOS follower head (40 um) with its gate at a fixed 1.8 to 2.0 V kept the supply term, 1.84 to 2.16 GHz from 1.14 to 1.26 V at typical, because at 1.14 V the head leaves its saturation region.
+  - RC stage: an rppd resistor (2 um wide) between a main inverter twice as wide and the main node, so that the node charges through R to the rail and the next stage switches near VDD / 2. S was 1.88 at 1 um length, 1.84 at 3 um and 1.82 at 4.5 um (2.626 against 1.445 GHz). From 6 um on the ring stops at slow_cold, because the auxiliary path through Cc then drives the node harder than the main one.
+  - VREP as the compensating term: even with the whole VCTRL range spent on it (VREP 0.6 V at fast_cold, 1.1 V at slow_cold), S is 2.745 / 1.614 = 1.70.
+- **Fix:** none within this topology. The process term exceeds the bound with the supply held ideal, and the auxiliary path's swing (VREP up to 1.1 V) keeps the main inverter's supply near VDD. trimmed_error at slow_cold and fast_cold, and tune_low at the fast process, stay on the pending list with these records.
+
+## Tuning too narrow for the drift, and linearity 12.2 % at slow_cold
+
+- **Failed:** with the code from 27 C and 1.2 V, f(1.1 V) fell to 1.951 GHz at 1.14 V and -40 C on the typical process, and f(0.6 V) rose to 2.05 GHz at 1.26 V. Linearity was 12.2 % at slow_cold and trim_span 19.5 % at fast_cold.
+- **Cause:** f(0.6) / f(0.9) was 0.899 and f(1.1) / f(0.9) 1.118 (core alone, typical), against the 0.82 and 1.22 that the drift needs. A larger Cc widened the range but left f flat from 0.6 to 0.75 V, where the 5.5 um auxiliary PMOS barely conducts.
+- **Fix:** Cc 7 um square, the auxiliary PMOS widened to 22 um so the auxiliary node follows VREP from 0.6 V up, the auxiliary NMOS at 2.2 um, the main inverter at 7 / 4 um to hold the centre, and the trim unit at 1.45 um square (core alone at typical: 0.807 and 1.198, linearity 9.1 %). In the trim, lin and tune benches this gives linearity of 8.8 to 9.5 % at the four corners, trim_span of 21.0 % at fast_cold with a largest step of 1.95 % at slow_cold, tune_low met at the typical and slow processes, and trimmed_error of 14.3 % at fast_cold and 8.4 % at slow_cold.
+- **Still missed:** tune_high by 0.6 % at typical (2.047 GHz) and 1.1 % at slow_hot (2.037 GHz), both at 1.14 V and -40 C. The next steps each broke a met row on the core alone: a main inverter of 6.5 / 3.7 um gave f(1.1) / f(0.9) of 1.222 but linearity 11.3 % at fast_cold and a 2.01 % step at slow_cold, and an auxiliary NMOS of 2.4 um gave 1.251 but linearity 13.3 % at fast_cold. The same 6.5 / 3.7 um inverter is what equal misses at slow_cold and fast_cold would take (the ring about 3 % slower), so the centre stays where the step row allows.
+
+## Duty loop margin 48 degrees at fast_cold
+
+- **Failed:** the clock buffer's duty loop had 52.9 degrees of loop-gain margin at fast_cold and 47.6 degrees read from its settling (duty_loop bench), against 60.
+- **Cause:** the 5 um square MIM on the error amplifier's output left its pole too close to the sense filter's.
+- **Fix:** the MIM is 12 um square. The lower margin is now 68.7 degrees at fast_cold and 72.3 to 73.5 at the other corners, and duty stays at 49.7 % at typical.
