@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG  := signoff/addro.toml
 CORNER  ?= typical
 
-.PHONY: all setup rtl run test pytest signoff sim design clean
+.PHONY: all setup rtl run test pytest signoff sim design layout crossings clean
 
 all: rtl
 
@@ -27,13 +27,34 @@ sim: rtl
 design:
 	signoff sim benches/design.toml $(BENCH) --corner $(CORNER) --samples 0 $(AT)
 
+# CROSSINGS OUTSIDE CI (make crossings; figures in build/crossings/*.log)
+CROSSINGS := fast_hot_low slow_cold_high slow_bcs fast_wcs
+CROSS_BENCHES := core_f startup stab duty top duty_loop
+crossings: rtl
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do echo "$$bench $$corner"; done; done | \
+	  xargs -P 6 -n 2 sh -c 'signoff sim benches/design.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0-$$1 \
+	    $$(test $$0 = duty && echo --at vctrl=0.9) > build/crossings/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+
+# OWN LAYOUT RULES ON THE DRAWN CORE
+.PHONY: rules
+rules:
+	python3 tools/layout_rules.py build/layout/core.gds --cell core
+
+# DRAWN CORE (build/layout/core.gds; doc/core_layout.png with LAYOUT_PNG=1)
+layout:
+	mkdir -p build/layout && rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	python3 layout/resistor_layers.py build/layout/core.gds
+	$(if $(LAYOUT_PNG),python3 layout/png.py build/layout/core.gds doc/core_layout.png)
+
 pytest:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: pytest signoff
+test: pytest layout rules signoff
 
 clean:
 	rm -rf build

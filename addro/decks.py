@@ -92,6 +92,16 @@ Cdiv8 div8 0 {LOAD_DIV8}
 """
 
 
+def settled(point, last, settle_f, settle_vrep, settle_duty=None, still=None):
+    """True when two looks in a row differ by less than the given amounts."""
+    moves = [abs(point["f"] / last["f"] - 1) < settle_f, abs(point["vrep"] - last["vrep"]) < settle_vrep]
+    if settle_duty is not None:
+        moves.append(abs(point["duty"] - last["duty"]) < settle_duty)
+    for name, limit in (still or {}).items():
+        moves.append(abs(point[name] - last[name]) < limit)
+    return all(moves)
+
+
 def _mean(time, value):
     """Time-weighted mean of a waveform sampled at uneven steps."""
     return float(np.sum((value[1:] + value[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0]))
@@ -142,22 +152,21 @@ class Rig:
             self.test_force = test_force
 
     # RUNNING
-    def start(self, settle_f=SETTLE_F, settle_vrep=SETTLE_VREP, settle_duty=None):
+    def start(self, settle_f=SETTLE_F, settle_vrep=SETTLE_VREP, settle_duty=None, still=None):
         """A new operating point and transient, then run until f and VREP have settled."""
         self.session.start(["v(clk)", "v(xdut.vrep)"] + list(self.extra.values()))
-        return self.settle(settle_f, settle_vrep, settle_duty)
+        return self.settle(settle_f, settle_vrep, settle_duty, still)
 
-    def settle(self, settle_f=SETTLE_F, settle_vrep=SETTLE_VREP, settle_duty=None):
+    def settle(self, settle_f=SETTLE_F, settle_vrep=SETTLE_VREP, settle_duty=None, still=None):
         """Run on, a look at a time, until f and VREP (and the duty, when settle_duty is given: the clock
-        buffer's duty loop takes some 30 ns) move less than the given amounts between looks."""
+        buffer's duty loop takes some 30 to 90 ns) move less than the given amounts between looks. still maps
+        names of extra vectors to the most that each may move between looks."""
         last, quiet, self.trace = None, 0, []
         for _ in range(SETTLE_LOOKS):
             point = self.look()
             self.trace.append(point)
-            still = last is not None and abs(point["f"] / last["f"] - 1) < settle_f \
-                and abs(point["vrep"] - last["vrep"]) < settle_vrep \
-                and (settle_duty is None or abs(point["duty"] - last["duty"]) < settle_duty)
-            quiet = quiet + 1 if still else 0
+            quiet = quiet + 1 if last is not None and settled(point, last, settle_f, settle_vrep, settle_duty, still) \
+                else 0
             if quiet == QUIET_LOOKS:
                 return point
             last = point

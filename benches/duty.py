@@ -17,6 +17,7 @@ from addro import decks, session, spice  # noqa: E402
 LOOSE_F = 1e-3       # settling for a duty reading, not for a frequency to a step
 LOOSE_VREP = 2e-3
 SETTLE_DUTY = 1e-3   # a tenth of a point between looks
+SETTLE_SKEW = 2e-3   # the duty loop's control voltage (V) between looks
 STEP = 20e-12        # reads f 0.4 % low against 10 ps, and the duty within 0.05 point
 DUTY_PERIODS = 16
 
@@ -30,7 +31,9 @@ def main():
         print(f"code = {code}")
         rig.set_code(code)
         rig.set_pins(vctrl=vctrl, test_force=False)
-        rig.start(LOOSE_F, LOOSE_VREP, SETTLE_DUTY)
+        # The operating point leaves the duty loop's control at a rail, where the duty hardly moves with it, so
+        # the duty alone reads as settled while the control is still slewing. The control must settle too.
+        rig.start(LOOSE_F, LOOSE_VREP, SETTLE_DUTY, still={"skew": SETTLE_SKEW})
         point = rig.look(DUTY_PERIODS)
     print(f"f_ghz = {point['f'] / 1e9:.5f}")
     print(f"vrep = {point['vrep']:.4f}")

@@ -1,4 +1,4 @@
-.subckt core EN B0 B1 B2 B3 B4 P3 VDD VREP VSS wire=1
+.subckt core EN B0 B1 B2 B3 B4 P3 VDD VREP VSS
 
 * RING
 * Only the first stage takes EN. Stages 2 and 3 carry the same enable devices tied on, so the held ring sits
@@ -23,12 +23,4 @@ xdn2a d2a P2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xdp2a d2a P2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 xdn2b d2b d2a VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 xdp2b d2b d2a VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-
-* WIRE LOADS
-* Estimated at 0.08 fF/um of Metal2. P1 and P2 run about 25 um between stage, bank and
-* dummy. P3 runs another 20 um to the clock buffer at the core edge. Set wire=0 once the
-* core is extracted.
-cw1 P1 VSS {wire*2f}
-cw2 P2 VSS {wire*2f}
-cw3 P3 VSS {wire*3.6f}
 .ends core

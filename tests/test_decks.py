@@ -58,3 +58,21 @@ def test_drawn_core_replaces_its_schematic(tmp_path):
 
 def test_missing_netlist_defines_nothing(tmp_path):
     assert decks.defined_cells(tmp_path / "none.spice") == set()
+
+
+def test_settled_needs_every_figure_still():
+    last = {"f": 2.0e9, "vrep": 0.9, "duty": 0.50, "skew": 1.00}
+    near = {"f": 2.0002e9, "vrep": 0.9001, "duty": 0.5005, "skew": 1.001}
+    assert decks.settled(near, last, 2e-4, 5e-4, 1e-3, {"skew": 2e-3})
+    slewing = dict(near, skew=0.95)
+    assert decks.settled(slewing, last, 2e-4, 5e-4, 1e-3)
+    assert not decks.settled(slewing, last, 2e-4, 5e-4, 1e-3, {"skew": 2e-3})
+    assert not decks.settled(last, slewing, 2e-4, 5e-4, 1e-3, {"skew": 2e-3})
+    assert not decks.settled(dict(near, f=2.002e9), last, 2e-4, 5e-4)
+    assert not decks.settled(dict(near, duty=0.52), last, 2e-4, 5e-4, 1e-3)
+
+
+def test_settled_fails_on_a_missing_figure():
+    last = {"f": 2.0e9, "vrep": 0.9, "duty": 0.5}
+    with pytest.raises(KeyError):
+        decks.settled(last, last, 2e-4, 5e-4, 1e-3, {"skew": 2e-3})
