@@ -23,7 +23,7 @@ run: rtl
 sim: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# BLOCK BENCHES OUTSIDE CI (make design BENCH=core_f AT="--at code=0,16,31 --at charge=0")
+# BLOCK BENCHES OUTSIDE CI (make design BENCH=core_f AT="--at code=0,16,31")
 design:
 	signoff sim benches/design.toml $(BENCH) --corner $(CORNER) --samples 0 $(AT)
 

@@ -15,7 +15,7 @@ import numpy as np
 from addro import measure, search, session, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = ["core", "vbuf", "addro"]
+PARENTS = ["vbuf", "addro"]   # the core comes from signoff, drawn or schematic
 STEP = 10e-12           # trapezoidal at 10 ps read f 0.11 % under a converged 2 ps run (core alone, code 16)
 LOAD_CLK = "30f"
 LOAD_DIV8 = "5f"        # the search logic's input and its wire
@@ -24,7 +24,7 @@ SETTLE_LOOKS = 25       # at most about 100 ns from the operating point or a cha
 SETTLE_F = 2e-4         # settled when f moves less than this share between looks
 SETTLE_VREP = 0.5e-3    # and VREP less than this (V)
 QUIET_LOOKS = 2         # looks in a row, so that the turn of a slow ring in VREP does not pass for settling
-CODE_SETTLE = 1.0e-9    # after a code change, before f is taken: the inner nodes of the bits that moved settle
+CODE_SETTLE = 3.0e-9    # after a code change: the drawn bank's inner nodes read steps up to 0.6 % off after 1 ns
 PERIODS = 8             # periods of CLK in a look: one whole cycle of DIV8, whose load moves short readings by 0.1 %
 SEARCH_SETTLE = 3e-9    # after a code change in a search run on the rig
 FORCE = 0.9             # VFORCE
@@ -44,6 +44,14 @@ def defined_cells(netlist):
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
 
+def core_drawn(netlist):
+    """True when the netlist holds the drawn core's flat extraction, False when it holds the core's schematic."""
+    cells = defined_cells(netlist)
+    if "core" not in cells:
+        raise spice.SimulationError(f"{netlist} defines no core")
+    return "trim_bank" not in cells
+
+
 def inner_nodes(drawn):
     """The trim banks' inner nodes, as the drawn core's flat extraction names them (x1/n becomes x1_n) or as the
     schematic's hierarchy does."""
@@ -52,10 +60,8 @@ def inner_nodes(drawn):
 
 
 def deck(vdd, vddh, temp, header, netlist, code=16, vctrl=0.9, test_force=True, charge=None):
-    # The drawn core comes extracted in the netlist, and its schematic must not be included over it.
-    drawn = "core" in defined_cells(netlist)
-    parents = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in PARENTS
-                         if not (drawn and name == "core"))
+    drawn = core_drawn(netlist)
+    parents = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in PARENTS)
     bits = "\n".join(f"Vb{bit} b{bit}_src 0 dc {vdd * ((code >> bit) & 1):.6g}\nRb{bit} b{bit}_src b{bit} {R_CODE}"
                      for bit in range(5))
     return f"""* addro rig
@@ -119,7 +125,7 @@ class Rig:
         self.temp = float(env["temp"]) if temp is None else temp
         self.code, self.vctrl, self.test_force = code, vctrl, test_force
         text = deck(self.vdd, self.vddh, self.temp, env["header"], env["netlist"], code, vctrl, test_force, charge)
-        self.inner = inner_nodes("core" in defined_cells(env["netlist"]))
+        self.inner = inner_nodes(core_drawn(env["netlist"]))
         self.session = session.Session(text, env["dir"], name, step)
         self.f = None
         self.extra = dict(extra or {})

@@ -2,7 +2,6 @@ Ring core alone: frequency and supply currents at one trim code and VREP
 
 .param vrep=0.9
 .param code=16
-.param charge=0
 .param rbit=1k
 .param fnom=2e9
 .param tper={1/fnom}
@@ -39,28 +38,11 @@ rb3 b3_src b3 {rbit}
 rb4 b4_src b4 {rbit}
 
 * CORE AND CLOCK BUFFER LOAD
-.include $ROOT/cells/core.spice
 xcore en b0 b1 b2 b3 b4 p3 vdd vrep 0 core
 xln1 l1 p3 0 0 sg13_lv_nmos w=0.6u l=0.13u
 xlp1 l1 p3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xln2 l2 l1 0 0 sg13_lv_nmos w=1.2u l=0.13u
 xlp2 l2 l1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-
-* STORED CHARGE
-* charge=1 starts every inner bank node at 0 V, charge=2 at VDD.
-.param icv={(charge-1)*vdd}
-.if (charge > 0)
-.ic v(xcore.xbank1.na0)={icv} v(xcore.xbank1.nb0)={icv} v(xcore.xbank1.na1)={icv}
-+ v(xcore.xbank1.nb1)={icv} v(xcore.xbank1.na2)={icv} v(xcore.xbank1.nb2)={icv}
-+ v(xcore.xbank1.na3)={icv} v(xcore.xbank1.nb3)={icv} v(xcore.xbank1.na4)={icv}
-+ v(xcore.xbank1.nb4)={icv} v(xcore.xbank2.na0)={icv} v(xcore.xbank2.nb0)={icv}
-+ v(xcore.xbank2.na1)={icv} v(xcore.xbank2.nb1)={icv} v(xcore.xbank2.na2)={icv}
-+ v(xcore.xbank2.nb2)={icv} v(xcore.xbank2.na3)={icv} v(xcore.xbank2.nb3)={icv}
-+ v(xcore.xbank2.na4)={icv} v(xcore.xbank2.nb4)={icv} v(xcore.xbank3.na0)={icv}
-+ v(xcore.xbank3.nb0)={icv} v(xcore.xbank3.na1)={icv} v(xcore.xbank3.nb1)={icv}
-+ v(xcore.xbank3.na2)={icv} v(xcore.xbank3.nb2)={icv} v(xcore.xbank3.na3)={icv}
-+ v(xcore.xbank3.nb3)={icv} v(xcore.xbank3.na4)={icv} v(xcore.xbank3.nb4)={icv}
-.endif
 
 .options method=trap reltol=1e-4
 .tran 5p {nstop*tper}

@@ -1,6 +1,5 @@
 Clock buffer duty loop stability: loop gain from the clock path's transient gain and the sense path's AC response, and the settling of the running loop after a step
 
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/vbuf.spice
 .include $ROOT/cells/addro.spice
 

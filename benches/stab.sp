@@ -1,6 +1,5 @@
 VCTRL buffer stability: loop gain with the core stopped, and the step response with the ring running
 
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/vbuf.spice
 .include $ROOT/cells/addro.spice
 

@@ -1,6 +1,5 @@
 Addro whole circuit: EN rises at code 16 and VCTRL 0.9 V, four REFCLK periods counted in d_cosim, EN falls
 
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/vbuf.spice
 .include $ROOT/cells/addro.spice
 

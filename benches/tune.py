@@ -17,7 +17,7 @@ LEVELS = (0.6, 1.1)
 LOOSE_F = 5e-4       # each point is read to well under the rows' margins
 LOOSE_VREP = 1e-3
 STEP = 20e-12        # reads f 0.4 to 0.6 % low against 10 ps; the search itself runs at 10 ps
-FOLLOWER = {"follower": "@n.xdut.xbuffer.xnfol.nsg13_hv_nmos[ids]"}
+FOLLOWER = {"follower": "@n.xdut.xbuffer.xnfol.nsg13_hv_nmos[ids]", "sink": "@n.xdut.xbuffer.xnsink.nsg13_lv_nmos[ids]"}
 
 
 def main():
@@ -29,7 +29,7 @@ def main():
     print(f"code = {code}")
     print(f"f_trimmed_ghz = {trimmed['f'] / 1e9:.5f}")
 
-    low, high, headroom = [], [], []
+    low, high, headroom, returned = [], [], [], []
     for vdd in SUPPLIES:
         for temp in TEMPERATURES:
             name = f"vdd{vdd:.2f}_t{temp}".replace("-", "m").replace(".", "p")
@@ -42,9 +42,12 @@ def main():
             low.append(points[0]["f"])
             high.append(points[1]["f"])
             headroom.append(vdd - max(point["vrep_max"] for point in points))
+            # the ring's net current into VREP: what the sink must take beyond the follower's own
+            returned.append(max(point["sink"] - point["follower"] for point in points))
             print(f"VDD {vdd} V, {temp} C: f(0.6 V) {low[-1] / 1e9:.4f} GHz, f(1.1 V) {high[-1] / 1e9:.4f} GHz, "
                   f"VREP {points[0]['vrep']:.4f} / {points[1]['vrep']:.4f} V, "
-                  f"follower {1e6 * points[0]['follower']:.1f} / {1e6 * points[1]['follower']:.1f} uA")
+                  f"follower {1e6 * points[0]['follower']:.1f} / {1e6 * points[1]['follower']:.1f} uA, "
+                  f"sink {1e6 * points[0]['sink']:.1f} / {1e6 * points[1]['sink']:.1f} uA")
             if vdd == max(SUPPLIES) and temp == min(TEMPERATURES):
                 follower_cold = points[0]["follower"]
 
@@ -52,6 +55,7 @@ def main():
     print(f"f_high_ghz = {min(high) / 1e9:.5f}")
     print(f"vrep_headroom_mv = {1000 * min(headroom):.2f}")
     print(f"follower_cold_ua = {1e6 * follower_cold:.2f}")
+    print(f"vrep_return_ua = {1e6 * max(returned):.2f}")
 
     print(f"ngspice_cpu_s = {session.CPU_SECONDS[0]:.1f}")
 

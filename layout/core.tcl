@@ -1,15 +1,15 @@
 # Run from the project root through make layout, which also adds the rhigh layers that Magic leaves out.
 
 # SIZES (schematic values: w and l in um, ng fingers; nf where the drawing uses more fingers than ng)
-set main_p   {w 7.0  l 0.13 ng 2}
-set main_n   {w 4.0  l 0.13 ng 1 nf 2}
-set foot_n   {w 8.0  l 0.13 ng 2 nf 4}
+set main_p   {w 11.2 l 0.13 ng 2}
+set main_n   {w 6.4  l 0.13 ng 1 nf 2}
+set foot_n   {w 12.8 l 0.13 ng 2 nf 4}
 set hold_p   {w 0.3  l 0.13 ng 1}
-set aux_p    {w 22.0 l 0.13 ng 2 nf 8}
-set aux_n    {w 2.2  l 0.13 ng 1}
-set cc_side  7.0
-set unit_mim 1.45
-set switch_n {w 0.15 l 0.13 ng 1}
+set aux_p    {w 35.2 l 0.13 ng 2 nf 8}
+set aux_n    {w 3.52 l 0.13 ng 1}
+set cc_side  8.85
+set unit_mim 1.88
+set switch_n {w 0.24 l 0.13 ng 1}
 set ra_len   20
 set rb_len   40
 set bias_w   0.5
@@ -92,15 +92,15 @@ proc pin {key name} {
     return $pins($key,$name)
 }
 
-# A transistor from schematic values, drawn with nf fingers when given. Narrow ones get no vias from the
-# generator, whose contacts then break Metal1 and Via1 spacing, and take the vias drawn by hookup instead.
+# A transistor from schematic values, drawn with nf fingers when given. The generator draws no vias, and hookup
+# puts one above each strip instead: the generator's Metal2 on every strip coupled drain to source along the
+# whole finger, and on narrow devices its contacts broke Metal1 and Via1 spacing.
 proc mos {type size} {
     set w [dict get $size w]; set l [dict get $size l]; set ng [dict get $size ng]
     if {[dict exists $size nf]} {set ng [dict get $size nf]}
     set finger [expr {$w / $ng}]
-    set params [list w $finger l $l nf $ng topc 0 conn_gates 1]
-    if {$finger < 0.6} {lappend params viasrc 0 viadrn 0 viagate 0}
-    return [list [device sg13_lv_$type $params] [expr {$finger < 0.6}] $ng]
+    set params [list w $finger l $l nf $ng topc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+    return [list [device sg13_lv_$type $params] $ng]
 }
 
 # CHANNEL ROUTING
@@ -116,15 +116,18 @@ proc touch {side net x} {
     global reach
     lappend reach($side,$net) $x
 }
+# Short stubs keep 0.29 um for the Metal2 area rule. Longer ones are 0.2 um, which leaves more space to the
+# next strip's stub and cuts their coupling by a third.
 proc stub {side net x ypin} {
     set y [track_y $side $net]
-    vwire m2 $x $ypin $y 0.29
+    if {abs($y - $ypin) < 0.25} {set ypin [expr {$y + ($ypin < $y ? -0.25 : 0.25)}]}
+    vwire m2 $x $ypin $y [expr {abs($y - $ypin) < 0.7 ? 0.29 : 0.2}]
     cut via2 $x $y
     touch $side $net $x
 }
 proc hookup {mos x y nets} {
     global pins
-    lassign $mos key bare ng
+    lassign $mos key ng
     lassign $pins($key,box) bx1 by1 bx2 by2
     if {$ng == 1} {
         set strips [list [lindex $pins($key,D) 0] [lindex $pins($key,S) 0]]
@@ -142,24 +145,18 @@ proc hookup {mos x y nets} {
         set net [expr {$i % 2 ? $source : $drain}]
         set px [expr {$x + $sx}]
         set py [expr {$y + $ystrip}]
-        if {$bare} {
-            set vy [expr {$y + $by2 + 0.4}]
-            rect m1 [expr {$px - 0.145}] $py [expr {$px + 0.145}] [expr {$vy + 0.145}]
-            cut via1 $px $vy
-            set py $vy
-        }
-        stub up $net $px $py
+        set vy [expr {$y + $by2 + 0.4}]
+        rect m1 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {$vy + 0.145}]
+        cut via1 $px $vy
+        stub up $net $px $vy
         incr i
     }
     set gx [expr {$x + [lindex $pins($key,G) 0]}]
     set gy [expr {$y + [lindex $pins($key,G) 1]}]
-    if {$bare} {
-        set vy [expr {$y + $by1 - 0.4}]
-        rect m1 [expr {$gx - 0.145}] $gy [expr {$gx + 0.145}] [expr {$vy - 0.145}]
-        cut via1 $gx $vy
-        set gy $vy
-    }
-    stub down $gate $gx $gy
+    set vy [expr {$y + $by1 - 0.4}]
+    rect m1 [expr {$gx - 0.145}] $gy [expr {$gx + 0.145}] [expr {$vy - 0.145}]
+    cut via1 $gx $vy
+    stub down $gate $gx $vy
 }
 # Row of transistors: items are {type size nets}, an empty item leaves a gap; returns the x after the last one.
 proc row {x y items {gap 0.6}} {
@@ -236,18 +233,19 @@ proc size {w} {return [list w $w l 0.13 ng 1]}
 
 # UNIT GEOMETRY
 # y is measured from the bank's centre line, upward for row A and downward (mirrored) for row B.
-# The top capacitor (TOP to na) sits next to the centre line under the TOP strip in TopMetal1, the bottom
-# capacitor (nb to VSS) further out, with the switch between them and nb's landing beyond. TopMetal1 needs
-# 1.64 um of space, which sets the column pitch and the rows' spacing.
-set pitch 3.3
-set yc 1.65             ;# top capacitor
+# The top capacitors (TOP to na) of both rows sit at the least MIM space about the centre line, under one
+# TOP strip in TopMetal1, the bottom capacitor (nb to VSS) further out, with the switch between them and
+# nb's landing beyond. TopMetal1 needs 1.64 um of space, which sets the column pitch. One strip for both
+# rows has half the edges of two, and the edges carry most of its capacitance.
+set pitch 3.85             ;# the bottom capacitors' TopMetal1 squares 1.64 um apart, the spines clear of the bias row's stubs
+set yc [expr {$unit_mim / 2 + 0.3}]     ;# top capacitor
 set yb 6.55             ;# bottom capacitor
 set ysw 3.3             ;# switch
-set yi 8.45             ;# nb landing
+set yi [expr {max(8.45, 6.55 + $unit_mim / 2 + 1.2)}]   ;# nb landing, clear of the bottom plate
 set yh 4.3              ;# resistor heads
 set lane 0.95           ;# resistor lanes, na left and nb right of the column centre
 set half [expr {$unit_mim / 2 + 0.6}]
-set strip 0.82          ;# half width of TopMetal1
+set strip [expr {$unit_mim / 2 + 0.095}]   ;# half width of TopMetal1, as wide as the units' squares
 set columns [expr {[llength $order_a] + 2}]
 set bank_w [expr {$columns * $pitch}]
 set s_ra [expr {$yh + $ra_len + 1.2}]
@@ -255,8 +253,8 @@ set s_rb [expr {$yh + $rb_len + 1.2}]
 
 proc my {s v} {return [expr {$s * $v}]}
 
-# One unit of bit (or dummy d, or empty e) in column centre xm, row sign s
-proc unit {xm s bit} {
+# One unit of bit (or dummy d, or empty e) in column centre xm, row sign s; cross joins nb to the other row
+proc unit {xm s bit {cross 0}} {
     global unit switch ra rb yc yb ysw yi yh lane half strip pins
     if {$bit eq "e"} return
     place $unit $xm [my $s $yc]
@@ -279,19 +277,20 @@ proc unit {xm s bit} {
     set yd [expr {[my $s $ysw] + $dy}]
     set yg [expr {[my $s $ysw] + $gy}]
 
-    # na: drain to the top capacitor's plate and the ra head
+    # na: drain to the ra head, and up to a tab of the top capacitor's plate
     set xa [expr {$xm - $lane}]
     hwire m1 $yd [expr {$xm + $dx}] $xa 0.2
-    vwire m1 $xa [my $s 2.6] [my $s $yh] 0.2
-    vwire m2 $xa [my $s 2.6] [my $s $yh] 0.2
-    stack $xa [my $s 2.6] 1 5
+    vwire m1 $xa $yd [my $s $yh] 0.2
+    vwire m2 $xa $yd [my $s $yh] 0.2
+    stack $xa $yd 1 5
+    rect m5 [expr {$xa - 0.2}] [my $s [expr {$yc + $half - 0.01}]] [expr {$xa + 0.2}] [expr {$yd + $s * 0.2}]
 
     # nb: source to the rb head and up to the landing of the bottom capacitor's top plate
     set xb [expr {$xm + $lane}]
     hwire m1 $yd [expr {$xm + $sx}] $xb 0.2
     vwire m1 $xb $yd [my $s $yh] 0.2
     cut via1 $xb $yd
-    vwire m2 $xb 0 [my $s $yi] 0.2
+    vwire m2 $xb [expr {$cross ? 0 : $yd}] [my $s $yi] 0.2
     stack $xb [my $s $yi] 2 5
     rect m5 [expr {$xm - 0.31}] [my $s [expr {$yi - 0.31}]] [expr {$xm + 1.15}] [my $s [expr {$yi + 0.31}]]
     cut via5 $xm [my $s $yi] 0.62
@@ -313,8 +312,9 @@ proc unit {xm s bit} {
 }
 
 # BANK
-# Columns 0 and the last are dummies. x0 is the left edge; returns the x of the TOP landings {left right}.
-proc bank {x0} {
+# Columns 0 and the last are dummies. x0 is the left edge and exit the end where TOP leaves (left or right);
+# returns the x of the TOP landing, which has a Via4 on the centre line.
+proc bank {x0 exit} {
     global order_a order_b pitch yc yb yi half strip columns bank_w s_ra s_rb
     set bits {0 1 2 3 4}
     set ss {}
@@ -329,8 +329,9 @@ proc bank {x0} {
         set xm [expr {$x0 + ($col + 0.5) * $pitch}]
         set a [lindex $slots_a $col]
         set b [lindex $slots_b $col]
-        unit $xm 1 $a
-        unit $xm -1 $b
+        set cross [expr {$a eq $b && $a ne [lindex $slots_a $col-1]}]
+        unit $xm 1 $a $cross
+        unit $xm -1 $b $cross
 
         # bridges to the right neighbour of the same bit, and between the rows
         foreach s {1 -1} bit [list $a $b] next [list [lindex $slots_a $col+1] [lindex $slots_b $col+1]] {
@@ -343,8 +344,9 @@ proc bank {x0} {
         }
     }
 
-    # long joins of the mirrored blocks: na on Metal3 at the centre, nb on Metal4 beyond the landings
-    foreach bit {4 3} y {0.3 -0.3} {
+    # long joins of the mirrored blocks: na under the plates' inner edges, nb on Metal4 beyond the landings
+    # The two na joins take different metals, because side by side on one they coupled by 3 fF.
+    foreach bit {4 3} y {0.55 -0.55} metal {m3 m4} {
         set cols {}
         for {set col 1} {$col < $columns - 1} {incr col} {
             if {[lindex $slots_a $col] eq $bit} {lappend cols $col}
@@ -354,9 +356,9 @@ proc bank {x0} {
         set s [expr {$y > 0 ? 1 : -1}]
         set xa1 [expr {$x0 + ($first + 0.5) * $pitch - 0.95}]
         set xa2 [expr {$x0 + ($last + 0.5) * $pitch - 0.95}]
-        hwire m3 $y $xa1 $xa2 0.2
+        hwire $metal $y $xa1 $xa2 0.2
         foreach x [list $xa1 $xa2] {
-            cut via3 $x $y 0.4
+            if {$metal eq "m3"} {cut via3 $x $y 0.4}
             cut via4 $x $y 0.4
         }
         set yj [my $s [expr {$yi + 0.75}]]
@@ -368,26 +370,39 @@ proc bank {x0} {
     }
 
     # TOP strips, VSS plates and the centre substrate tie
-    set xl [expr {$x0 - 1.2}]
-    set xr [expr {$x0 + $bank_w + 1.2}]
+    # TOP leaves at the exit end. The far end's dummy column is tied to VSS, so the strips stop at the
+    # last real column and no TOP metal lies over the dummy there.
+    set dir [expr {$exit eq "right" ? 1 : -1}]
+    set xc [expr {$x0 + $bank_w / 2}]
+    set xd [expr {$xc + $dir * ($bank_w - $pitch) / 2}]
+    set xe [expr {$xd + $dir * ($pitch / 2 + 1.2)}]
+    set xf [expr {$xc - $dir * (($bank_w - $pitch) / 2 - $pitch + $strip)}]
+    set xv [expr {$xc - $dir * ($bank_w / 2 - $pitch / 2 + 0.95)}]
+    rect m6 $xe [expr {-$yc - $strip}] $xf [expr {$yc + $strip}]
     foreach s {1 -1} {
-        rect m6 $xl [my $s [expr {$yc - $strip}]] $xr [my $s [expr {$yc + $strip}]]
         rect m5 [expr {$x0 + $pitch / 2 - $half}] [my $s [expr {$yb - $half}]] [expr {$x0 + $bank_w - $pitch / 2 + $half}] [my $s [expr {$yb + $half}]]
     }
     ptap [expr {$x0 + 0.3}] -0.15 [expr {$x0 + $bank_w - 0.3}] 0.15
-    foreach x [list [expr {$x0 + $pitch / 2 - 0.95}] [expr {$x0 + $bank_w - $pitch / 2 + 0.95}]] {
-        foreach s {1 -1} {cut via4 $x [my $s $yb] 0.4}
-        vwire m4 $x [expr {-$yb}] $yb 0.3
-        stack $x 0 1 4
+    foreach s {1 -1} {cut via4 $xv [my $s $yb] 0.4}
+    vwire m4 $xv [expr {-$yb}] $yb 0.3
+    stack $xv 0 1 4
+
+    # far end: the dummy's top capacitor joins its bottom one on VSS
+    set xg [expr {$xc - $dir * ($bank_w - $pitch) / 2}]
+    rect m6 [expr {$xg - $strip}] [expr {$strip - $yb}] [expr {$xg + $strip}] [expr {$yb - $strip}]
+    foreach s {1 -1} {
+        rect m5 [expr {$xg - 0.31}] [my $s [expr {$yc + $half - 0.01}]] [expr {$xg + 0.31}] [my $s [expr {$yb - $half + 0.01}]]
     }
 
-    # ends: the dummies' top-capacitor plates join TOP, and the TOP strips join each other
-    foreach {xd xe} [list [expr {$x0 + $pitch / 2}] $xl [expr {$x0 + $bank_w - $pitch / 2}] $xr] {
-        rect m5 [expr {min($xd, $xe) - 0.4}] [expr {-$yc - $half}] [expr {max($xd, $xe) + 0.4}] [expr {$yc + $half}]
-        rect m6 [expr {$xe - $strip}] [expr {-$yc - $strip}] [expr {$xe + $strip}] [expr {$yc + $strip}]
-        foreach s {1 -1} {cut via5 $xe [my $s $yc] 0.62}
+    # exit end: the dummies' plates join TOP, and the TOP strips join each other over a landing for Metal4
+    foreach s {1 -1} {
+        rect m5 $xd [my $s [expr {$yc - 0.5}]] [expr {$xe + $dir * 0.4}] [my $s [expr {$yc + 0.5}]]
+        cut via5 $xe [my $s $yc] 0.62
     }
-    return [list $xl $xr]
+    rect m5 [expr {$xe - 0.31}] [expr {-$yc - 0.31}] [expr {$xe + 0.31}] [expr {$yc + 0.31}]
+    rect m6 [expr {$xe - $strip}] [expr {-$yc - $strip}] [expr {$xe + $strip}] [expr {$yc + $strip}]
+    cut via4 $xe 0 0.4
+    return $xe
 }
 
 # Spine of a bank: vertical Metal4 lines of VSS, B and S at x, from the lowest S track up to the trim bias
@@ -410,13 +425,14 @@ proc spine {x dir} {
 
 # FLOORPLAN
 # The three Miller cells are stacked in one cluster, bank 1 to its left and banks 2 and 3 to its right, so the
-# ring nodes stay short; P3 reaches bank 3 over bank 2 on Metal5, above bank 2's resistors.
-set cell_pitch 14.5
+# ring nodes stay short. P3 reaches bank 3 over bank 2 on Metal5. The ring lines run next to the cells, the
+# supplies further out.
+set cell_pitch 15.1
 set cell_w 29.0
 set bank1_x 0.0
-set cluster_x [expr {$bank1_x + $bank_w + 10.0}]
-set left_lines {P1 VSS VDD EN}
-set right_lines {VREP P3 P2}
+set cluster_x [expr {$bank1_x + $bank_w + 5.0}]
+set left_lines {EN VDD VSS P1}
+set right_lines {P2 P3 VREP}
 proc left_x {net} {
     set i [lsearch -exact $::left_lines $net]
     return [expr {$::cluster_x + 1.0 + 2.0 * $i}]
@@ -429,23 +445,25 @@ proc line_x {net} {
     if {[lsearch -exact $::left_lines $net] >= 0} {return [left_x $net]}
     return [right_x $net]
 }
-set cells_x [expr {[left_x EN] + 2.0}]
-set bank2_x [expr {[right_x P2] + 10.0}]
+set cells_x [expr {[left_x P1] + 2.0}]
+set bank2_x [expr {[right_x VREP] + 5.0}]
 set bank3_x [expr {$bank2_x + $bank_w + 12.0}]
 
 # MILLER CELLS
 # A stage's row: the enable foot and main NMOS, the auxiliary NMOS, the dummy-load inverters on stages 1 and 2
-# (stage 3 keeps their place empty), then the main PMOS well and the auxiliary PMOS well on VREP.
+# (stage 3 keeps their place empty), then the main PMOS well and the auxiliary PMOS well on VREP. OUT, aux and
+# IN take the tracks nearest the row with a free track beside each, so their stubs are the shortest and no other
+# track runs at the least space beside them.
 for {set stage 1} {$stage <= 3} {incr stage} {
     set yr [expr {($stage - 2) * $cell_pitch}]
     set out P$stage
     set in P[expr {$stage == 1 ? 3 : $stage - 1}]
     set load [expr {$stage < 3 ? {da db} : {}}]
-    ptap [expr {[left_x P1] + 1.0}] [expr {$yr - 5.5}] [expr {[right_x VREP] - 1.0}] [expr {$yr - 5.2}]
-    stack [left_x VSS] [expr {$yr - 5.35}] 1 4
-    line_touch VSS [expr {$yr - 5.35}]
+    ptap [expr {[left_x EN] + 1.0}] [expr {$yr - 7.45}] [expr {[right_x P2] - 1.0}] [expr {$yr - 7.15}]
+    stack [left_x VSS] [expr {$yr - 7.3}] 1 4
+    line_touch VSS [expr {$yr - 7.3}]
 
-    channels up [expr {$yr + 2.7}] 0.6 {VSS VDD VREP foot da db - aux - OUT} down [expr {$yr - 2.7}] -0.6 {IN - EN OUT da}
+    channels up [expr {$yr + 2.7}] 0.6 {OUT - aux - foot VSS VDD VREP da db} down [expr {$yr - 2.7}] -0.6 {IN - EN - OUT - da}
     proc pick {nets} {return [expr {$::stage < 3 ? $nets : ""}]}
     set x [row $cells_x $yr [list \
         [list nmos $aux_n {aux IN VSS}] [list nmos $main_n {OUT IN foot}] [list nmos $foot_n {foot EN VSS}] \
@@ -482,10 +500,8 @@ for {set stage 1} {$stage <= 3} {incr stage} {
         drop up da $x
         drop down da $x
         vwire m4 $x [track_y down da] [track_y up da]
-        set x [expr {$x - 1.0}]
-        drop down OUT $x
-        vwire m4 $x [track_y down OUT] [track_y up OUT]
-        drop up OUT $x
+        drop down OUT $out_x
+        vwire m4 $out_x [track_y down OUT] [track_y up OUT]
     }
 
     foreach {side net line} [list up VSS VSS up VDD VDD up VREP VREP up OUT $out down IN $in \
@@ -499,29 +515,27 @@ for {set stage 1} {$stage <= 3} {incr stage} {
 line_touch EN [expr {-$cell_pitch - 6.0}]
 
 # BANKS
-set ends1 [bank $bank1_x]
+set x1 [bank $bank1_x right]
 spine [expr {$bank1_x - 3.0}] -1
 draw_tracks
-set ends2 [bank $bank2_x]
+set x2 [bank $bank2_x left]
 spine [expr {$bank2_x + $bank_w + 3.0}] 1
 draw_tracks
-set ends3 [bank $bank3_x]
+set x3 [bank $bank3_x left]
 spine [expr {$bank3_x + $bank_w + 3.0}] 1
 draw_tracks
 
-# TOP connections: bank 1 and 2 on Metal4 at the centre line, bank 3 on Metal5 over bank 2
-set x1 [lindex $ends1 1]
-cut via4 $x1 0 0.4
-hwire m4 0 $x1 [left_x P1]
-line_touch P1 0
-set x2 [lindex $ends2 0]
-cut via4 $x2 0 0.4
-hwire m4 0 $x2 [right_x P2]
-line_touch P2 0
-set x3 [lindex $ends3 0]
-set yp [expr {$cell_pitch + 9.0}]
-vwire m5 $x3 $yp 2.0 0.6
-hwire m5 $yp $x3 [right_x P3] 0.6
+# TOP CONNECTIONS
+# Banks 1 and 2 reach their lines on Metal5 along the centre line, across the other lines. P3 crosses bank 2
+# just beyond the nb landings, where only resistor bodies lie below it.
+foreach x [list $x1 $x2] net {P1 P2} {
+    hwire m5 0 $x [line_x $net]
+    cut via4 [line_x $net] 0 0.4
+    line_touch $net 0
+}
+set yp [expr {$yi + 3.5}]
+vwire m5 $x3 $yp 0 0.3
+hwire m5 $yp $x3 [right_x P3] 0.3
 cut via4 [right_x P3] $yp 0.4
 line_touch P3 $yp
 

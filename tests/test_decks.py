@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from addro import decks
+from addro import decks, spice
+
+DRAWN = "* flat\n.SUBCKT core EN B0 B1 B2 B3 B4 P3 VDD VREP VSS\n.ends\n"
 
 
 def test_mean_weights_uneven_steps():
@@ -21,7 +23,9 @@ def test_mean_of_ramp():
 def test_deck_sets_code_bits_and_pins(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n.param vddh=3.3\n")
-    text = decks.deck(1.14, 3.0, -40, header, "cells.spice", code=0b10110, vctrl=0.6, test_force=False)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DRAWN)
+    text = decks.deck(1.14, 3.0, -40, header, netlist, code=0b10110, vctrl=0.6, test_force=False)
     assert ".temp -40" in text and ".temp 27" not in text
     assert ".param vdd=1.14" in text and ".param vdd=1.2" not in text and ".param vddh=3.3" in text
     bits = {line.split()[0]: float(line.split()[-1]) for line in text.splitlines() if line.startswith("Vb")}
@@ -32,7 +36,9 @@ def test_deck_sets_code_bits_and_pins(tmp_path):
 def test_deck_charge_holds_every_inner_node(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
-    text = decks.deck(1.2, 3.3, 27, header, "cells.spice", charge=1.2)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DRAWN)
+    text = decks.deck(1.2, 3.3, 27, header, netlist, charge=1.2)
     held = [line for line in text.splitlines() if line.startswith(".ic v(xdut.xcore.xbank")][0]
     assert held.count("=1.2") == 30
 
@@ -43,17 +49,27 @@ def test_inner_nodes_follow_the_extraction(tmp_path):
     assert len(set(decks.inner_nodes(True))) == 30
 
 
-def test_drawn_core_replaces_its_schematic(tmp_path):
+def test_drawn_core_is_told_from_its_schematic(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
     schematic = tmp_path / "cells.spice"
-    schematic.write_text(".subckt miller_cell IN OUT EN VDD VREP VSS\n.ends\n")
+    schematic.write_text(".subckt core EN B0 B1 B2 B3 B4 P3 VDD VREP VSS\n.ends\n"
+                         ".subckt trim_bank TOP B0 B1 B2 B3 B4 S0 S1 S2 S3 S4 VSS\n.ends\n")
     extracted = tmp_path / "extracted.spice"
-    extracted.write_text("* flat\n.SUBCKT core EN B0 B1 B2 B3 B4 P3 VDD VREP VSS\n.ends\n")
-    assert "cells/core.spice" in decks.deck(1.2, 3.3, 27, header, schematic)
+    extracted.write_text(DRAWN)
+    assert "v(xdut.xcore.xbank3.nb4)=0" in decks.deck(1.2, 3.3, 27, header, schematic, charge=0.0)
     text = decks.deck(1.2, 3.3, 27, header, extracted, charge=0.0)
     assert "cells/core.spice" not in text and "cells/vbuf.spice" in text
     assert "v(xdut.xcore.xbank3_nb4)=0" in text
+
+
+def test_netlist_without_core_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt miller_cell IN OUT EN VDD VREP VSS\n.ends\n")
+    with pytest.raises(spice.SimulationError):
+        decks.deck(1.2, 3.3, 27, header, netlist)
 
 
 def test_missing_netlist_defines_nothing(tmp_path):

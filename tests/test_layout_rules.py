@@ -52,6 +52,8 @@ def run(path, *options):
                             capture_output=True, text=True, timeout=120)
     figures = {}
     for line in result.stdout.splitlines():
+        if line.startswith("layout_rules: "):
+            continue
         match = re.fullmatch(r"(\w+) = (-?[0-9]+(\.[0-9]+)?)", line)
         assert match, f"unparsed line: {line!r}"
         figures[match[1]] = float(match[2])
@@ -79,6 +81,21 @@ def test_every_rule_has_a_passing_and_a_failing_case():
             if figure in expect:
                 seen.add(expect[figure] > 0)
     assert all(seen == {False, True} for seen in outcomes.values()), outcomes
+
+
+def test_a_miss_is_named_and_a_pass_names_none(tmp_path):
+    shapes, _ = read_case("lu_one_end")
+    failing = subprocess.run([sys.executable, str(SCRIPT), str(write_gds(shapes, tmp_path / "a.gds"))],
+                             capture_output=True, text=True, timeout=120)
+    assert failing.returncode == 1
+    assert "layout_rules: LU.b missed: 40.000 um2 of N+" in failing.stdout
+    assert "space missed" not in failing.stdout
+
+    shapes["pSD"].append([18, -0.5, 22, 2.5])
+    passing = subprocess.run([sys.executable, str(SCRIPT), str(write_gds(shapes, tmp_path / "b.gds"))],
+                             capture_output=True, text=True, timeout=120)
+    assert passing.returncode == 0
+    assert "missed" not in passing.stdout
 
 
 def test_top_cell_is_flattened(tmp_path):

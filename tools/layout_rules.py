@@ -162,9 +162,16 @@ def main():
         else:
             text = f"{value:.3f}"
         print(f"{name} = {text}")
-    broken = figures["lu_b_errors"] + sum(
-        value for name, value in figures.items() if name.endswith("_space_errors"))
-    return 1 if broken else 0
+    missed = []
+    if figures["lu_b_errors"]:
+        missed.append(f"LU.b missed: {figures['lu_b_uncovered_um2']:.3f} um2 of N+ "
+                      "lies more than 20 um from every substrate tie")
+    for name, value in figures.items():
+        if name.endswith("_space_errors") and value:
+            missed.append(f"{name[:-len('_errors')]} missed: {value} places")
+    for line in missed:
+        print(f"layout_rules: {line}")
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

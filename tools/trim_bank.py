@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-UNIT = "w=1.45u l=1.45u"
+UNIT = "w=1.88u l=1.88u"
 HEAD = """* Typed out by tools/trim_bank.py; change the script, not this file.
 .subckt trim_bank TOP B0 B1 B2 B3 B4 S0 S1 S2 S3 S4 VSS
 
@@ -21,13 +21,13 @@ def netlist():
         copies = f" m={units}" if units > 1 else ""
         first = bit == 0
         lines.append(f"\n* BIT {bit}")
-        lines.append(f"xs{bit} na{bit} B{bit} nb{bit} VSS sg13_lv_nmos w=0.15u l=0.13u{copies}"
-                     + (" ; minimum switch, an off capacitance well under the unit's" if first else ""))
+        lines.append(f"xs{bit} na{bit} B{bit} nb{bit} VSS sg13_lv_nmos w=0.24u l=0.13u{copies}"
+                     + (" ; scaled with the unit, so the on resistance holds its RC" if first else ""))
         lines.append(f"xra{bit} na{bit} S{bit} VSS rhigh w=0.5u l=20u{copies}"
                      + (" ; about 50 kohm, a DC path for the inner node" if first else ""))
         lines.append(f"xrb{bit} nb{bit} S{bit} VSS rhigh w=0.5u l=40u{copies}")
         for unit in range(units):
-            note = " ; the unit of every bit, sized for a step just under 2 % at code 0 in slow_cold" if first else ""
+            note = " ; the unit of every bit, sized with the ring for a span of 20 % on the drawn core" if first else ""
             lines.append(f"xct{bit}_{unit} TOP na{bit} cap_cmim {UNIT}{note}")
         for unit in range(units):
             lines.append(f"xcb{bit}_{unit} nb{bit} VSS cap_cmim {UNIT}")

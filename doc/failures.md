@@ -89,3 +89,23 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 - **Failed:** the clock buffer's duty loop had 52.9 degrees of loop-gain margin at fast_cold and 47.6 degrees read from its settling (duty_loop bench), against 60.
 - **Cause:** the 5 um square MIM on the error amplifier's output left its pole too close to the sense filter's.
 - **Fix:** the MIM is 12 um square. The lower margin is now 68.7 degrees at fast_cold and 72.3 to 73.5 at the other corners, and duty stays at 49.7 % at typical.
+
+## Duty bench settled too early at fast_wcs
+
+- **Failed:** the duty bench read 41.6 % at the fast_wcs crossing (ff devices with wcs passives), against 45 to 55 %.
+- **Cause:** the run judged itself settled on f, VREP and the duty while VCTRL's buffer was still slewing VREP down from the rail and the duty loop's skew node was still moving; the duty read was a passing value, and a run 85 ns longer read 49.0 %.
+- **Fix:** the bench also waits for the skew node to move less than 2 mV between looks (benches/duty.py, still= in addro/decks.py). At fast_wcs it now reads 49.1 % (signoff sim on benches/design.toml, run duty_fw, schematic).
+
+## Drawn core a third slower than its schematic
+
+- **Failed:** the first drawing of the core, extracted, ran at 1.359 GHz at code 16 and typical (core_trim bench, VREP 0.9 V), against about 2.0 GHz on the schematic. Its span was 15.5 % at typical and 13.5 % at fast_cold, against 20 %.
+- **Cause:** wiring of 48 to 51 fF on each ring node (13 to 18 fF of it to VSS, from ring lines beside the rails), 21 fF on each auxiliary node (12 fF to VREP), and 1.3 to 1.8 fF on each unit's inner node na, which sits in series with the top MIM when the switch is off and raises the off capacitance. Without its wiring capacitors the same extraction ran at 2.332 GHz, and with them halved at 1.704 GHz.
+- **Fix:** the drawing was reworked: ring lines innermost and the supplies outside, banks 5 um from the cells, one TopMetal1 strip over both rows of top MIMs, no generator vias along the transistor fingers, the na joins of bits 3 and 4 on different metals. This gave 32 to 37 fF on the ring nodes, 14.5 fF on the auxiliary nodes and 1.5430 GHz at code 16 (span 17.5 %).
+- **Then the ring was scaled:** the extraction with every ring device and unit multiplied (m=) read 1.820 GHz at 1.5 times and 1.986 GHz at twice, with 4.80 and 5.52 mW in the whole-circuit run at typical, against 4.06 mW unscaled and the limit of 4.5 mW. The cell and the unit were drawn 1.6 times larger, which is as far as the power row allows once the follower's sink is cut (below). The unit of 1.88 um square keeps the largest step at 1.84 % (slow_cold).
+- **Still missed:** trim_span at fast_cold (18.1 % on core_trim), because the fixed wiring on the ring nodes takes a larger share of the node at the fast corner, and a larger unit would take the step at slow_cold past 2 %.
+
+## Trim steps misread after a code change
+
+- **Failed:** on the scaled drawn core, core_trim read a largest step of 2.36 % at typical, with steps alternating between 0.5 and 2.4 %.
+- **Cause:** the bench read f 1 ns after each code change. The inner nodes of a bit that moves settle through their 50 to 100 kohm bias resistors, and on the drawn bank, with its wiring, they had not settled in 1 ns.
+- **Fix:** 3 ns after each code change, as the search waits, in core_trim and in the rig of the command benches. The same extraction then read 1.71 %.
