@@ -59,7 +59,7 @@ def inner_nodes(drawn):
     return [f"xdut.xcore.xbank{bank}{join}n{side}{bit}" for bank in (1, 2, 3) for bit in range(5) for side in "ab"]
 
 
-def deck(vdd, vddh, temp, header, netlist, code=16, vctrl=0.9, test_force=True, charge=None):
+def deck(vdd, vddh, temp, header, netlist, code=16, vctrl=0.9, test_force=True, charge=None, start=None):
     drawn = core_drawn(netlist)
     parents = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in PARENTS)
     bits = "\n".join(f"Vb{bit} b{bit}_src 0 dc {vdd * ((code >> bit) & 1):.6g}\nRb{bit} b{bit}_src b{bit} {R_CODE}"
@@ -93,6 +93,7 @@ Cdiv8 div8 0 {LOAD_DIV8}
 .nodeset v(xdut.vbp)={vddh - 0.9:.6g} v(xdut.vbs)={vddh - 1.0:.6g}
 .ic v(xdut.xcore.p1)=0
 {"" if charge is None else ".ic " + " ".join(f"v({node})={charge:.6g}" for node in inner_nodes(drawn))}
+{"" if not start else ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in start.items())}
 .options method=trap
 .end
 """
@@ -117,14 +118,16 @@ class Rig:
     """The analog top at one supply and temperature, in one ngspice session."""
 
     def __init__(self, env, name, vdd=None, temp=None, code=16, vctrl=0.9, test_force=True, charge=None, step=STEP,
-                 extra=None):
+                 extra=None, start=None):
         """charge, when given, holds every inner node of the trim banks at that voltage in the operating point;
-        extra names more vectors, each read as its mean over every look."""
+        extra names more vectors, each read as its mean over every look; start maps nodes to the levels that
+        every operating point holds them at before the transient."""
         self.vdd = float(env["vdd"]) if vdd is None else vdd
         self.vddh = float(env["vddh"])
         self.temp = float(env["temp"]) if temp is None else temp
         self.code, self.vctrl, self.test_force = code, vctrl, test_force
-        text = deck(self.vdd, self.vddh, self.temp, env["header"], env["netlist"], code, vctrl, test_force, charge)
+        text = deck(self.vdd, self.vddh, self.temp, env["header"], env["netlist"], code, vctrl, test_force, charge,
+                    start)
         self.inner = inner_nodes(core_drawn(env["netlist"]))
         self.session = session.Session(text, env["dir"], name, step)
         self.f = None
@@ -176,8 +179,9 @@ class Rig:
             if quiet == QUIET_LOOKS:
                 return point
             last = point
-        raise spice.SimulationError(f"{self.session.name}: f and VREP did not settle in {SETTLE_LOOKS} looks: "
-                                    + ", ".join(f"{p['f'] / 1e9:.5f} GHz {p['vrep']:.4f} V" for p in self.trace[-4:]))
+        raise spice.SimulationError(f"{self.session.name}: not settled in {SETTLE_LOOKS} looks: " + ", ".join(
+            f"{p['f'] / 1e9:.5f} GHz {p['vrep']:.4f} V" + "".join(f" {name} {p[name]:.4f}" for name in still or {})
+            for p in self.trace[-4:]))
 
     def look(self, periods=PERIODS, extra=4):
         """Run on for periods of CLK and measure f, duty and VREP over exactly that many from the first rising

@@ -7,7 +7,7 @@ Ring core alone: frequency and supply currents at one trim code and VREP
 .param tper={1/fnom}
 .param nstart=24
 .param nmeas=16
-.param nstop={nstart+nmeas+8}
+.param nstop={nstart+2*nmeas+8}   ; room for 16 periods down to 0.8 GHz, the slow corners at code 31
 
 * CODE BITS
 .param bit4={floor(code/16)}

@@ -22,17 +22,23 @@ STEP = 20e-12        # reads f 0.4 % low against 10 ps, and the duty within 0.05
 DUTY_PERIODS = 16
 
 
+def start_levels(vdd):
+    """The duty loop's control and sense node near where the loop runs at every corner (as in the duty_loop
+    deck), because from the operating point's rail the control took over 100 ns to settle in some samples."""
+    return {"xdut.xclock.vc": 0.64, "xdut.xclock.fb": 0.75 * vdd}
+
+
 def main():
     env = spice.environment()
     vctrl = float(os.environ["SIGNOFF_VCTRL"])
-    with decks.Rig(env, "duty", code=16, step=STEP, extra={"skew": "v(xdut.xclock.vc)"}) as rig:
+    vdd = float(env["vdd"])
+    with decks.Rig(env, "duty", code=16, step=STEP, extra={"skew": "v(xdut.xclock.vc)"}, start=start_levels(vdd)) as rig:
         rig.start(LOOSE_F, LOOSE_VREP)
         code = decks.searched_code(rig)
         print(f"code = {code}")
         rig.set_code(code)
         rig.set_pins(vctrl=vctrl, test_force=False)
-        # The operating point leaves the duty loop's control at a rail, where the duty hardly moves with it, so
-        # the duty alone reads as settled while the control is still slewing. The control must settle too.
+        # The duty alone reads as settled while the loop's control is still slewing, so the control must settle too.
         rig.start(LOOSE_F, LOOSE_VREP, SETTLE_DUTY, still={"skew": SETTLE_SKEW})
         point = rig.look(DUTY_PERIODS)
     print(f"f_ghz = {point['f'] / 1e9:.5f}")

@@ -6,7 +6,7 @@ Clock buffer duty loop stability: loop gain from the clock path's transient gain
 .param tstep=50n
 .param tstop=120n
 .param dvc=20m
-.param istep=0.6u
+.param istep=1u   ; moves the mean of CLK by more than 2 % of VDD at every corner and crossing
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 .csparam half={vdd/2}

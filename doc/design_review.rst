@@ -110,12 +110,12 @@ The plan was read by reviewers who had no part in it, working cases through it b
    * - R9
      - A reach of 1.60 at every corner and a step under 2 % cannot both hold.
      - high
-     - The unit is sized for a largest step just under 2 % at slow_cold (1.95 %), which leaves trim_span at 21.0 % at fast_cold.
+     - The unit is sized for a largest step just under 2 % at slow_cold. On the drawn core (unit 1.88 um square) core_trim reads 1.84 % there and a span of 18.1 % at fast_cold, since the ring nodes' fixed wiring takes a larger share of the node at the fast corner. trim_span at fast_cold stays pending with that record.
      - ``trim`` (trim_step, trim_span and the mismatch rows)
    * - R10
      - The tuning-ratio targets missed the slow process's drift and the search's leftover error.
      - high
-     - Targets of 0.82 and 1.22 around 0.9 V. The resized cell (Cc 7 um square, auxiliary inverter 22 / 2.2 um) reads 0.81 and 1.20 on the core alone. tune_low is met at the typical and slow processes. tune_high misses by 0.6 and 1.1 % there and stays pending. The sink of 0.35 mA stays, since the worst return measured is under 0.06 mA.
+     - Targets of 0.82 and 1.22 around 0.9 V. The resized cell (Cc 7 um square, auxiliary inverter 22 / 2.2 um) read 0.81 and 1.20 on the core alone, and the same cell drawn and scaled 1.6 times meets both tune rows at the typical and fast processes. The tune bench now prints the ring's net return into VREP (63 uA at most, fast_cold), and the sink was cut from 0.35 to 0.16 mA to hold the power row.
      - ``tune`` on three processes, ``top`` (power)
    * - R11
      - On the extracted core the charge bench's .ic lines would name nodes that no longer exist, and the bench would pass untested.

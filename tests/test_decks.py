@@ -92,3 +92,13 @@ def test_settled_fails_on_a_missing_figure():
     last = {"f": 2.0e9, "vrep": 0.9, "duty": 0.5}
     with pytest.raises(KeyError):
         decks.settled(last, last, 2e-4, 5e-4, 1e-3, {"skew": 2e-3})
+
+
+def test_deck_start_levels_hold_their_nodes(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DRAWN)
+    text = decks.deck(1.2, 3.3, 27, header, netlist, start={"xdut.xclock.vc": 0.64, "xdut.xclock.fb": 0.9})
+    assert ".ic v(xdut.xclock.vc)=0.64 v(xdut.xclock.fb)=0.9" in text
+    assert ".ic v(xdut.xclock" not in decks.deck(1.2, 3.3, 27, header, netlist)

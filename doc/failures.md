@@ -109,3 +109,9 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 - **Failed:** on the scaled drawn core, core_trim read a largest step of 2.36 % at typical, with steps alternating between 0.5 and 2.4 %.
 - **Cause:** the bench read f 1 ns after each code change. The inner nodes of a bit that moves settle through their 50 to 100 kohm bias resistors, and on the drawn bank, with its wiring, they had not settled in 1 ns.
 - **Fix:** 3 ns after each code change, as the search waits, in core_trim and in the rig of the command benches. The same extraction then read 1.71 %.
+
+## Power over its limit on the scaled core
+
+- **Failed:** with the drawn cell 1.6 times larger, the whole-circuit run at typical read 5.02 mW at 1.841 GHz (code 16), against 4.5 mW.
+- **Cause:** VDDH carries 0.93 mA at 3.3 V, 3.06 mW of the total, and 0.35 mA of it was the follower's sink. The sink had been sized for a return current that the tune bench now measures at 51 uA (typical) and 63 uA (fast_cold), worst at VCTRL 0.6 V.
+- **Fix:** the sink is four fingers of the reference, about 0.16 mA. The whole-circuit run reads 4.34 mW, the follower keeps at least 109 uA in the tune runs, and the loop-gain margin of the VCTRL buffer at typical went from 72.8 to 69.6 degrees (stab).
