@@ -100,6 +100,16 @@ def trim_figures(freq):
     }
 
 
+def trim_lines(freq):
+    """The trim sweep's figures as the benches print them."""
+    figures = trim_figures(freq)
+    return [f"monotonic = {figures['monotonic']}",
+            f"step_max_pct = {figures['step_max_pct']:.4f}",
+            f"span_pct = {figures['span_pct']:.4f}",
+            f"f_code0_ghz = {freq[0] / 1e9:.5f}",
+            f"f_code31_ghz = {freq[-1] / 1e9:.5f}"]
+
+
 def period_means(time, clock, value, level):
     """Mean of value over each clock period (rising crossing to rising crossing), at the period's centre."""
     time, value = _waveform(time, value)

@@ -113,12 +113,7 @@ def main():
 
     for code, f in enumerate(freq):
         print(f"code {code:2d}: f {f / 1e9:.4f} GHz")
-    figures = measure.trim_figures(freq)
-    print(f"monotonic = {figures['monotonic']}")
-    print(f"step_max_pct = {figures['step_max_pct']:.4f}")
-    print(f"span_pct = {figures['span_pct']:.4f}")
-    print(f"f_code0_ghz = {freq[0] / 1e9:.5f}")
-    print(f"f_code31_ghz = {freq[31] / 1e9:.5f}")
+    print("\n".join(measure.trim_lines(freq)))
     print(f"ngspice_cpu_s = {session.CPU_SECONDS[0]:.1f}")
 
 

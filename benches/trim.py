@@ -17,17 +17,12 @@ def main():
     for code, result in enumerate(results):
         print(f"code {code:2d}: f {result['f'] / 1e9:.4f} GHz, VREP {result['vrep']:.4f} V")
 
-    figures = measure.trim_figures(freq)
     code = search.search_frequencies(freq)
     print(f"code = {code}")
     print(f"f_trimmed_ghz = {freq[code] / 1e9:.5f}")
     print(f"f_err_pct = {100 * abs(freq[code] - F_TARGET) / F_TARGET:.4f}")
     print(f"pretrim_err_pct = {100 * (freq[16] - F_TARGET) / F_TARGET:.4f}")
-    print(f"monotonic = {figures['monotonic']}")
-    print(f"step_max_pct = {figures['step_max_pct']:.4f}")
-    print(f"span_pct = {figures['span_pct']:.4f}")
-    print(f"f_code0_ghz = {freq[0] / 1e9:.5f}")
-    print(f"f_code31_ghz = {freq[31] / 1e9:.5f}")
+    print("\n".join(measure.trim_lines(freq)))
 
     print(f"ngspice_cpu_s = {session.CPU_SECONDS[0]:.1f}")
 

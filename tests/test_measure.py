@@ -139,6 +139,14 @@ def test_trim_figures_linear_bank():
     assert figures["span_pct"] == pytest.approx(100 * 0.558 / 2.558, rel=1e-3)
 
 
+def test_trim_lines_name_each_figure_once():
+    lines = measure.trim_lines(linear_bank())
+    assert lines == ["monotonic = 1", "step_max_pct = 1.8000", f"span_pct = {100 * 0.558 / 2.558:.4f}",
+                     "f_code0_ghz = 2.60000", f"f_code31_ghz = {2.6 / 1.558:.5f}"]
+    with pytest.raises(measure.MeasureError):
+        measure.trim_lines([2.0e9])
+
+
 def test_trim_largest_step_found_wherever_it_is():
     for place in (3, 20):
         freq = linear_bank()

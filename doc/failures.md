@@ -115,3 +115,15 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 - **Failed:** with the drawn cell 1.6 times larger, the whole-circuit run at typical read 5.02 mW at 1.841 GHz (code 16), against 4.5 mW.
 - **Cause:** VDDH carries 0.93 mA at 3.3 V, 3.06 mW of the total, and 0.35 mA of it was the follower's sink. The sink had been sized for a return current that the tune bench now measures at 51 uA (typical) and 63 uA (fast_cold), worst at VCTRL 0.6 V.
 - **Fix:** the sink is four fingers of the reference, about 0.16 mA. The whole-circuit run reads 4.34 mW, the follower keeps at least 109 uA in the tune runs, and the loop-gain margin of the VCTRL buffer at typical went from 72.8 to 69.6 degrees (stab).
+
+## Duty bench not settled in one mismatch sample
+
+- **Failed:** in sample 8 of duty_mismatch (typical, VCTRL 0.9 V) the duty bench ran out of its 25 looks, with f and VREP long settled, so the row had no value.
+- **Cause:** the operating point leaves the duty loop's control at a rail, and in that sample it was still slewing after about 110 ns, so the skew test never passed.
+- **Fix:** every operating point of the duty bench now holds the control and the sense node near where the loop runs (0.64 V and 0.75 VDD, as the duty_loop deck starts them). All ten samples then settle, at 58 to 74 s of CPU each against 86 to 139 s before, with duty from 48.0 to 50.9 %. The bench's failure message now also gives the values that did not settle.
+
+## KLU solver did not converge
+
+- **Failed:** with ngspice's KLU solver (`klu` in the configurations' spice options) the CI run of 7419eb3 stopped with "Too many iterations without convergence" in the trim run at slow_hot, 10 ps into its transient, and in the tune run at typical, so their rows had no value.
+- **Cause:** not found. On the runs that did converge, KLU gave the same figures as the default solver and cut a trim run at typical from 363 to 220 s of CPU.
+- **Fix:** KLU removed again. The CPU time of the drawn core stays, and a whole CI run takes longer than 30 minutes on 8 cores (see the README).
