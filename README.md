@@ -1,6 +1,6 @@
 # Addro
 
-Addro is a trimmed 2.0 GHz ring VCO on IHP SG13G2 for the clock PLL of an accelerator. Three Miller cells form the ring. In each cell a main inverter on VDD and an auxiliary inverter on the VREP rail share one input, and a MIM capacitor Cc joins their outputs, so the main node sees Cc(1 - K) with K rising with VREP. VREP follows VCTRL through an hv buffer, so a higher VCTRL gives a higher frequency. A 5-bit binary MIM bank on each main node sets the centre frequency, and a search against a 50 MHz REFCLK picks its code.
+Addro is a trimmed 2.0 GHz ring VCO on IHP SG13G2 for the clock PLL of an accelerator. Three Miller cells form the ring. In each cell a main inverter on VDD and an auxiliary inverter on the VREP rail share one input, and a MIM capacitor Cc joins their outputs. Both inverters switch the same way, so the auxiliary edge pushes the main node along through Cc by a charge that grows with its swing, VREP. A higher VREP therefore gives a higher frequency, and so does a larger Cc. VREP follows VCTRL through an hv buffer. A 5-bit binary MIM bank on each main node sets the centre frequency, and a search against a 50 MHz REFCLK picks its code.
 
 ```
  VCTRL  --+
@@ -9,40 +9,61 @@ Addro is a trimmed 2.0 GHz ring VCO on IHP SG13G2 for the clock PLL of an accele
  TEST_FORCE -[lshift]    +---------- VREP ----------+
  EN ---------[lshift]-- ENH --> [bias] --> ota, follower sink
 
- TRIM[4:0] --> [core: 3 x (miller_cell + trim_bank), trim_bias] <-- VREP
+ TRIM[4:0] --> [core: 3 x (miller_cell + trim_bank), trim_bias] <-- VREP     (drawn, layout/core.tcl)
                         | P3 (P1 and P2 carry equal dummy loads)
                     [clkbuf, duty loop] --> CLK (30 fF)
                         | CLKI
                     [div8: 3 x TSPC /2] --> DIV8 --> [search logic] <-- REFCLK
 ```
 
+The core is drawn, and every bench runs on its extraction. The other blocks have no layout yet and are simulated from their schematics.
+
 ## Results
 
-Every figure below comes from the CI run of commit 6d2ca2d on a clean clone (`.ci/run`, spec/table.md of `signoff run signoff/addro.toml`). Every block was simulated from its schematic, with estimated wire loads on the core and no layout. The verdict was SIGNOFF OPEN, and everything that missed is on the pending list.
+Every figure in this section comes from the CI run of commit 9704b57 on a clean clone (`.ci/run`, spec/values.csv of `signoff run signoff/addro.toml` and `signoff run signoff/core.toml`). The core's figures come from its extracted layout in every bench, and the other blocks are simulated from their schematics, since they have no layout yet (signoff therefore reports the rows as met or missed "on the schematic"). Both configurations ended SIGNOFF OPEN, and everything that missed is on the pending list.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| trimmed_error | at most 2 % | 25.4 % | fast_cold | missed (0.79 % typical, 0.54 % slow_hot, 4.0 % slow_cold) |
-| pretrim_error | reported | 6.6 % | typical | measured |
-| trim_monotonic | 1 | 1 | all corners | met |
-| trim_step | at most 2 % | 1.96 % | slow_hot | met |
-| trim_span | at least 20 % | 19.5 % | fast_cold | missed (22.2 % typical) |
-| trim_monotonic_mismatch | 1 | 1 | 10 samples | met |
-| trim_step_mismatch | at most 2 % | 1.78 % | typical sample 9 | met |
-| tune_low | at most 1.94 GHz | 2.32 GHz | fast_cold | missed at all three processes |
-| tune_high | at least 2.06 GHz | 1.95 GHz | typical | missed at typical and slow_hot |
-| linearity | at most 10 % | 12.2 % | slow_cold | missed (9.0 % typical) |
-| duty | 45 to 55 % | 49.2 % | fast_cold, VCTRL 1.1 V | met |
-| duty_mismatch | 45 to 55 % | 48.7 % | typical sample 5 | met |
-| count_typical | at most 1 | 0.30 | typical | met |
-| count | at most 1 | 0.61 | slow_cold | met |
-| power | at most 4.5 mW | 3.64 mW | typical | met |
-| buffer_stability | at least 60 deg | 71.8 deg | slow_hot, VCTRL 1.1 V | met |
-| bias_startup | 0.9 to 1.1 | 1.00 | all | met |
-| phase_noise, model_agreement | | | | no model bench yet |
-| search_bench, search_reset, flow and slack rows | | | | no search logic yet |
+Each cell is the worst value at that corner over the bench's points (VCTRL for duty and buffer_stability, the two ramps for bias_startup). The tune rows run once a process, since the bench sweeps supply and temperature itself.
 
-The project adds rows of its own to signoff/addro.toml. All of them were met: VREP stays 38.7 mV under VDD at VCTRL 1.1 V (vrep_headroom), f at code 16 moves by 0.033 % between inner nodes started at VSS and at VDD (charge_independence), VREP is within 0.61 mV of 0.9 V in the count window (vrep_settled) and at most 86 mV 25 ns after EN falls (vrep_standby), and the bias operating point is at 0.95 and 0.91 of its 20 uA design currents (bias_design_gm, bias_design_th).
+| Row | Limit | typical | slow_hot | slow_cold | fast_cold | mismatch (10 samples) |
+|---|---|---|---|---|---|---|
+| trimmed_error | at most 2 % | 0.106 | 13.85 | 21.00 | 7.305 |  |
+| pretrim_error | reported | -7.805 | -32.54 | -38.67 | 27.60 |  |
+| trim_monotonic | at least 1 | 1.000 | 1.000 | 1.000 | 1.000 |  |
+| trim_step | at most 2 % | 1.570 | 1.711 | 1.867 | 1.377 |  |
+| trim_span | at least 20 % | 20.86 | 23.15 | 22.53 | 18.25 |  |
+| trim_monotonic_mismatch | at least 1 |  |  |  |  | 1.000 |
+| trim_step_mismatch | at most 2 % |  |  |  |  | 1.575 |
+| tune_low | at most 1.94 GHz | 1.802 | 1.634 |  | 1.838 |  |
+| tune_high | at least 2.06 GHz | 2.087 | 1.863 |  | 2.089 |  |
+| linearity | at most 10 % | 8.354 | 4.894 | 8.916 | 9.454 |  |
+| linearity_stretch | at most 6 % (stretch) | 8.354 | 4.894 | 8.916 | 9.454 |  |
+| duty | at least 45 and at most 55 % | 49.56 | 50.45 | 50.60 | 49.13 |  |
+| duty_mismatch | at least 45 and at most 55 % |  |  |  |  | 48.03 |
+| count_typical | at most 1 | 0.407 |  |  |  |  |
+| count | at most 1 | 0.407 | 0.462 | 0.232 | 0.502 |  |
+| power | at most 4.5 mW | 4.345 |  |  |  |  |
+| buffer_stability | at least 60 deg | 69.62 | 68.27 | 71.21 | 68.87 |  |
+| bias_startup | at least 0.9 and at most 1.1 | 1 | 1.000 | 1 | 1 |  |
+| vrep_headroom | at least 0 mV | 36.52 | 37.12 |  | 35.59 |  |
+| charge_independence | at most 0.1 % | 0.0928 |  |  |  |  |
+| vrep_settled | at most 20 mV | 0.277 | 0.0946 | 0.628 | 0.384 |  |
+| vrep_standby | at least -0.1 and at most 1.14 V | 0.0044 | 0.0892 | 0.00588 | 6.93e-05 |  |
+| buffer_step_follow | at least 0.8 | 0.969 | 0.904 | 0.956 | 0.994 |  |
+| bias_design_gm | at least 0.8 and at most 1.2 | 0.947 |  |  |  |  |
+| bias_design_th | at least 0.8 and at most 1.2 | 0.908 |  |  |  |  |
+| duty_loop_stability | at least 60 deg | 73.15 | 71.70 | 71.22 | 74.04 |  |
+| phase_noise, model_agreement | | | | | | not measured: no model bench yet |
+| search_bench, search_reset, flow_violations and the four slack rows | | | | | | not measured: no search logic yet |
+
+The rows of signoff/core.toml run the core alone on its extraction (core_trim bench, VREP held at 0.9 V behind 20 ohm):
+
+| Row | Limit | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| core_trim_monotonic | at least 1 | 1 | 1 | 1 | 1 |
+| core_trim_step | at most 2 % | 1.563 | 1.714 | 1.836 | 1.368 |
+| core_trim_span | at least 20 % | 20.74 | 23.09 | 22.43 | 18.12 |
+
+Missed, and pending with their records: trimmed_error at slow_hot, slow_cold and fast_cold, trim_span and core_trim_span at fast_cold, and tune_high at slow_hot, whose search stops at code 0 (see the corner data below). The project's own rows (vrep_headroom to duty_loop_stability in the table, and the two core_trim rows) are all met but core_trim_span. The stretch row linearity_stretch is missed at typical, slow_cold and fast_cold.
 
 ## Getting started
 
@@ -51,9 +72,11 @@ make setup
 make run test
 ```
 
-`make setup` installs the Python packages and builds the counter for d_cosim with Verilator. `make run` simulates the whole circuit at the typical corner and prints f, the count, the duty cycle and the power. `make test` runs the unit tests and then `signoff run` on every configuration in signoff/. `make sim BENCH=trim CORNER=slow_hot` runs one bench at one corner while designing. `make design BENCH=core_f` runs the core alone with an ideal VREP (benches/design.toml), the bench used to size the ring and the bank. CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending.
+`make setup` installs the Python packages and builds the counter for d_cosim with Verilator. `make run` simulates the whole circuit at the typical corner and prints f, the count, the duty cycle and the power. `make test` runs the unit tests, draws the core (`make layout`), checks the own layout rules on it (`make rules`) and then runs `signoff run` on every configuration in signoff/. CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending.
 
-The project needs `signoff`, the sign-off command of the chip machine image (`signoff help`), together with ngspice 45 with OSDI, Verilator and the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which gives the reason for each item.
+While designing, `make sim BENCH=trim CORNER=slow_hot` runs one bench at one corner, and `make design BENCH=core_f` runs the core alone with an ideal VREP (benches/design.toml). `make crossings` runs each block's shortest bench at the four crossings, outside CI. `make layout LAYOUT_PNG=1` also renders doc/core_layout.png.
+
+The project needs `signoff`, the sign-off command of the chip machine image (`signoff help`), together with ngspice 45 with OSDI, Verilator, Magic, the klayout Python module and the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which gives the reason for each item.
 
 ## Pins
 
@@ -71,16 +94,16 @@ The project needs `signoff`, the sign-off command of the chip machine image (`si
 
 ## Blocks
 
-Each block is one SPICE subcircuit in cells/, written by hand except trim_bank, whose 31 identical units tools/trim_bank.py types out. cells/core.spice, cells/vbuf.spice and cells/addro.spice are the levels above the leaves, and the decks include them.
+Each block is one SPICE subcircuit in cells/, written by hand except trim_bank, whose 31 identical units tools/trim_bank.py types out. cells/core.spice is drawn as one layout. cells/vbuf.spice and cells/addro.spice are the levels above, and the decks include them.
 
 | Block | What it holds |
 |---|---|
-| miller_cell | main inverter on VDD, auxiliary inverter on VREP, Cc of 4.5 um square |
-| trim_bank | 31 identical units, each two MIMs in series with a switch between them and both inner nodes on rhigh bias resistors |
+| miller_cell | main inverter on VDD (11.2 / 6.4 um), enable foot, auxiliary inverter on VREP (35.2 / 3.52 um), Cc of 8.85 um square |
+| trim_bank | 31 identical units of 1.88 um square, each two MIMs in series with a switch between them and both inner nodes on rhigh bias resistors |
 | trim_bias | the bias lines of the banks: VSS for a bit that is on, MID (VDD / 2) for one that is off |
-| core | three stages, three banks, dummy loads on P1 and P2, estimated wire loads (parameter wire) |
+| core | three stages, three banks, trim_bias, dummy loads on P1 and P2 (drawn, layout/core.tcl) |
 | ota | hv PMOS-input folded cascode |
-| vbuf | OTA, hv NMOS follower with its drain on VDDH, sink from the threshold-referenced current, pull-downs on G and VREP |
+| vbuf | OTA, hv NMOS follower with its drain on VDDH, a 0.16 mA sink from the threshold-referenced current, pull-downs on G and VREP |
 | bias | constant-gm loop for the OTA, threshold-referenced loop for the sink, each with its own start-up |
 | vmux | hv switches driven at VDDH |
 | lshift | EN and TEST_FORCE to VDDH |
@@ -89,47 +112,88 @@ Each block is one SPICE subcircuit in cells/, written by hand except trim_bank, 
 
 rtl/addro_counter.sv counts DIV8 over a window of REFCLK periods. The whole-circuit run uses it with a 10-period wait and a 4-period window. The search logic is not built yet.
 
+## Layout
+
+The core is drawn by layout/core.tcl, a Magic script run in batch by `make layout`, which writes build/layout/core.gds and adds the rhigh layers that Magic leaves out (layout/resistor_layers.py). The three Miller cells are stacked in one cluster and drawn alike, bank 1 sits to its left and banks 2 and 3 to its right, and the trim_bias row runs above. Each bank holds two rows of 16 unit columns between dummy columns. Every bit is a block or a mirrored pair of blocks about the bank's centre, so each bit is common-centroid along the row, and bit 0 sits at the centre. One TopMetal1 strip covers the top MIMs of both rows. The ring lines run next to the cells and the supplies further out.
+
+![core layout](doc/core_layout.png)
+
+In the CI run the core passes the kit's DRC deck and LVS (288 devices, 10 ports), covers 38,243 um² and carries 2,893 fF of extracted wiring. Each ring node carries 38 to 44 fF of it, each auxiliary node 16.4 to 17.0 fF, and the inner node na of bit 4 22.8 fF over its 16 units (tallied from the extracted netlist). This wiring leaves the drawn ring 17 % slower than its own schematic at code 16 and typical (1.832 against 2.204 GHz on core_trim), with a span of 20.7 % against 24.8 %. tools/layout_rules.py measures two rules of the kit on the GDS in CI (`make rules`): LU.b as coverage (N+ outside NWell less the substrate ties grown by 20 um must be empty) and the space beside wide Metal1, Metal2 to Metal5 and TopMetal2 lines. On the core it finds 7 ties, no uncovered N+ and no space error.
+
 ## Benches
 
-The benches are entries of signoff/addro.toml. The command benches drive one ngspice session for each run through its pipe mode (addro/session.py). The analog top sits on a rig (addro/decks.py) with every pin behind its source resistance, 30 fF on CLK and 5 fF on DIV8. Each transient starts from an operating point with EN high, runs until f and VREP settle, and reads every frequency over exactly 8 or 16 periods of CLK, one whole DIV8 cycle or two, because the divider's load modulates the period by about 0.1 % over its cycle.
+The benches are entries of signoff/addro.toml and signoff/core.toml. The command benches drive one ngspice session for each run through its pipe mode (addro/session.py). The analog top sits on a rig (addro/decks.py) with every pin behind its source resistance, 30 fF on CLK and 5 fF on DIV8. Each transient starts from an operating point with EN high, runs until f and VREP settle, and reads every frequency over exactly 8 or 16 periods of CLK, one whole DIV8 cycle or two, because the divider's load modulates the period by about 0.1 % over its cycle. A code change is followed by 3 ns before f is read, because the drawn bank's inner nodes settle through their bias resistors.
 
-| Bench | Runs | What it does | ngspice CPU, s a run |
+| Bench | Runs | What it does | Time a run, s: mean (range) |
 |---|---|---|---|
-| trim | 4 corners and 10 samples | f at every code with VFORCE selected, codes 0 to 31 in turn, then the search fed those frequencies | 77 (66 to 97) |
-| tune | one corner a process | the search at 27 C and 1.2 V, then f at VCTRL 0.6 and 1.1 V at VDD 1.14 and 1.26 V and -40, 27 and 125 C | 144 (119 to 172) |
-| lin | 4 corners | the search, then VCTRL from 0.6 to 1.1 V in 50 mV steps | 110 (96 to 122) |
-| duty | 4 corners by 3 VCTRL, 10 samples | the search at the corner, then CLK at VCTRL | 29 (25 to 35) |
-| charge | typical | f at code 16 from inner nodes started at VSS and at VDD | 21 |
-| top | 4 corners | the whole circuit with the counter in d_cosim: EN rises, 12 REFCLK periods of wait, 4 counted, EN falls | about 140 at typical, 95 at slow_cold |
-| stab | 4 corners by 2 VCTRL | loop gain with the core stopped (AC), and the VREP step response with the ring running | about 35 |
-| startup | 4 corners by 2 ramps | supplies ramped from zero, then EN cycled with the supplies up | about 8 |
+| trim | 4 corners and 10 samples | f at every code with VFORCE selected, codes 0 to 31 in turn, then the search fed those frequencies | 297 (255 to 340) CPU |
+| tune | one corner a process | the search at 27 C and 1.2 V, then f at VCTRL 0.6 and 1.1 V at VDD 1.14 and 1.26 V and -40, 27 and 125 C, with the follower and sink currents | 415 (357 to 464) CPU |
+| lin | 4 corners | the search, then VCTRL from 0.6 to 1.1 V in 50 mV steps | 339 (301 to 378) CPU |
+| duty | 4 corners by 3 VCTRL, 10 samples | the search at the corner, then CLK at VCTRL | 88 (70 to 113) CPU |
+| charge | typical | f at code 16 from inner nodes started at VSS and at VDD | 64 CPU |
+| core_trim | 4 corners (signoff/core.toml) | the core alone, every code in turn with VREP held at 0.9 V | 157 (134 to 180) CPU |
+| top | 4 corners | the whole circuit with the counter in d_cosim: EN rises, 12 REFCLK periods of wait, 4 counted, EN falls | 383 (262 to 580) wall |
+| stab | 4 corners by 2 VCTRL | loop gain with the core stopped (AC), and the VREP step response with the ring running | 135 (121 to 184) wall |
+| startup | 4 corners by 2 ramps | supplies ramped from zero, then EN cycled with the supplies up | 6 (3 to 9) wall |
+| duty_loop | 4 corners | the duty loop's gain from the clock path and the sense path, and its settling after a current step | 93 (86 to 104) wall |
 
-The times of the command benches are their own ngspice CPU time in the CI run. Those of the decks were taken by timing `signoff sim` at one corner, because a deck does not report its CPU time. The whole of `make test` took 58.0 CPU-minutes in that CI run, 61.8 in a repeat on commit eee6861 and 63.7 in one on 51d2b3d, all with the same figures (user and system time of ngspice, Python and signoff together, about 9 to 10 minutes of wall time on 8 cores). The command benches' ngspice sessions took 43.9 and 47.0 CPU-minutes in the last two, and the decks about 14 by the times in the table. ngspice alone is therefore at 58 to 61 CPU-minutes, so the budget of 60 is not reliably held; the next cuts are the Python side's rereading of each run's growing waveform file and the number of looks per code in the trim sweep.
+The command benches' times are their own ngspice CPU time in the CI run. The decks do not report theirs, so their column gives the wall time from deck to log in that run, with eight runs sharing the machine. The whole CI run took 34.2 minutes of wall time on 8 cores and 226 CPU-minutes (user and system time of ngspice, Python, Magic and signoff together), over our CI budget of 30 minutes. The extracted core holds 258 transistor instances, about four times the schematic's (each finger and bank switch is its own), and 2,610 wiring capacitors. At typical, core_trim took 147 s of ngspice CPU on it in the CI run, against 25 s on the core's schematic in a run while designing.
 
-The searches in tune, lin and duty run on the rig one count at a time, as the search logic asks for them, with 3 ns after each code change. lin, duty, tune's 12 points, top and stab use a 20 ps step, which reads f 0.4 to 0.6 % lower than 10 ps. trim, charge and every search use 10 ps, which reads f 0.11 % lower than a converged 2 ps run.
+The searches in tune, lin and duty run on the rig one count at a time, as the search logic asks for them, with 3 ns after each code change. lin, duty, tune's 12 points, top and stab use a 20 ps step, which reads f 0.4 to 0.6 % lower than 10 ps. trim, charge, core_trim and every search use 10 ps, which reads f 0.11 % lower than a converged 2 ps run.
 
-## Corner data for the next step
+## Corner data
 
-These figures come from the trim and tune runs of the CI run named above.
+The spread S is f(fast_cold) / f(slow_cold) at code 16 and VREP 0.9 V, and the reach is f(0) / f(31) at one corner. A linear bank under the 2 % step reaches at most 1.62, so S would have to stay under about 1.63 for a 2 % trimmed error at every corner. The table gives S for each attempt, in order. Those on the core alone used the core_f design bench or, for the drawn core, core_trim.
 
-The spread at a fixed code is far larger than the plan's budget of 1.6. At code 16 and VFORCE 0.9 V, f is 2.984 GHz at fast_cold and 1.500 GHz at slow_hot, so S = 1.99.
-
-Supply is the largest part of the drift. The table gives the change of f at the code that the search picked at 27 C and 1.2 V, from VDD 1.14 to 1.26 V at 27 C, and from -40 to 125 C at each supply.
-
-| Process (code) | VCTRL | VDD 1.14 to 1.26 V | -40 to 125 C at 1.14 V | -40 to 125 C at 1.26 V |
+| Attempt | S | f at typical, GHz | Power at typical | Reach |
 |---|---|---|---|---|
-| typical (20) | 0.6 V | +24.5 % | -0.1 % | -4.6 % |
-| typical (20) | 1.1 V | +20.4 % | +9.8 % | +2.5 % |
-| slow_hot (4) | 0.6 V | +28.9 % | -1.5 % | -5.4 % |
-| slow_hot (4) | 1.1 V | +21.8 % | +7.2 % | +0.6 % |
-| fast_cold (31) | 0.6 V | +20.9 % | -0.7 % | -5.2 % |
-| fast_cold (31) | 1.1 V | +18.3 % | +7.5 % | +1.2 % |
+| first cut, schematic (core_f, power from the CI run of 6d2ca2d) | 2.04 | | 3.64 mW | 1.49 (fast_cold) to 1.65 (slow_hot) |
+| source resistors, 1 kohm (core alone with ideal bias parts, from the plan's Budgets section) | 1.69 | 0.97 | | |
+| NMOS gate load of a third of the node (same) | 1.80 | | | |
+| head and foot starved from a constant reference (same) | 1.79 to 1.90 | | | |
+| both edges starved, 5:1 mirrors (same) | 1.81 | | | |
+| main inverter on an ideal 1.1 V supply | 1.655 (fast_cold against slow_hot; slow_cold does not start) | 1.44 at 1.0 V | | |
+| RC stage, rppd of 1 / 3 / 4.5 um | 1.88 / 1.84 / 1.82 | | | |
+| VREP spent as compensation (0.6 V fast, 1.1 V slow) | 1.70 | | | |
+| resized cell (Cc 7 um, auxiliary 22 / 2.2 um, main 7 / 4 um), schematic | 2.04 | 1.994 | | 1.52 (fast_cold) to 1.70 (slow_hot) |
+| that cell drawn, first drawing, extracted | 2.07 | 1.359 | 4.04 mW | 1.31 (fast_cold) to 1.43 (slow_hot) |
+| drawing reworked, extracted | | 1.543 | 4.06 mW | 1.43 (typical) |
+| reworked and scaled 1.6 times, unit 1.88 um, sink 0.16 mA, extracted | 2.07 | 1.832 | 4.34 mW | 1.44 (fast_cold) to 1.60 (slow_hot) |
 
-A higher VDD was meant to lower K = VREP / VDD and add Miller capacitance, but the main inverter's drive rises faster. The supply term must therefore be cut before the range, the step and the linearity can all be held at the corners.
+Where f and power are left out, that run did not give them. The drawn rows' f and reach come from core_trim runs at the four corners and their power from the whole-circuit deck at typical, run while designing. The last row's figures are also those of the CI run above. The attempts are described in doc/failures.md. None of them reaches 1.63, and on the drawn core the power row leaves no room to centre the range (see the pending reason of trimmed_error).
 
-The follower carries 349 uA at VCTRL 0.6 V at fast_cold (ff, VDD 1.26 V, -40 C), and 505 uA at VCTRL 1.1 V. Over all three processes and the tune points, its least current is 269 uA (VCTRL 0.6 V, 125 C).
+The next table gives the tuning ratios f(0.6 V) / f(0.9 V) and f(1.1 V) / f(0.9 V), against targets of at most 0.82 and at least 1.22, and the linearity, at typical unless a corner is named. The drawn cell's rows come from the lin runs of the CI run, at the searched code and the corner's own supply and temperature.
+
+| Cell | f(0.6) / f(0.9) | f(1.1) / f(0.9) | Linearity |
+|---|---|---|---|
+| first cut, core alone | 0.899 | 1.118 | 9.5 % |
+| auxiliary inverter twice as wide, Cc 9 um square, core alone | 0.754 | 1.308 | 13.2 % |
+| resized cell, core alone | 0.807 | 1.198 | 9.1 % |
+| main inverter 6.5 / 3.7 um, core alone | | 1.222 | 11.3 % at fast_cold |
+| auxiliary NMOS 2.4 um, core alone | | 1.251 | 13.3 % at fast_cold |
+| drawn and scaled, typical (lin bench, code 9) | 0.801 | 1.196 | 8.35 % |
+| drawn and scaled, slow_hot (lin bench, code 0) | 0.748 | 1.166 | 4.89 % |
+| drawn and scaled, slow_cold (lin bench, code 0) | 0.800 | 1.181 | 8.92 % |
+| drawn and scaled, fast_cold (lin bench, code 31) | 0.860 | 1.171 | 9.45 % |
+
+The follower's sink was cut from 0.35 to 0.16 mA once the tune bench measured the ring's net return into VREP: at most 52 uA at typical, 48 uA at slow_hot and 63 uA at fast_cold, each at VCTRL 0.6 V (tune bench of the CI run). The follower then carries at least 106 uA over the tune points.
+
+## Crossings
+
+Each block's shortest bench was run once at four crossings of the specification's ranges beyond the sign-off corners, with `make crossings` on commit 94baaaf (the drawn core, extracted). duty_loop at all four crossings and core_f at slow_bcs were run again with the deck changes that 7419eb3 then committed (a larger current step and a longer run), because the first runs could not read their figures.
+
+| Crossing | core_f f at code 16 | bias_startup | buffer_stability / step_follow | duty | whole circuit (count error, f, power) | duty_loop_stability |
+|---|---|---|---|---|---|---|
+| fast_hot_low (ff, 1.14 V, 125 C, VDDH 3.0 V) | 2.429 GHz | 1.00 | 63.7 deg / 0.988 | 48.7 % | 0.36, 2.436 GHz, 5.11 mW | 74.7 deg |
+| slow_cold_high (ss, 1.26 V, -40 C, VDDH 3.6 V) | 1.534 GHz | 1.00 | 71.0 deg / 0.955 | 50.1 % | 0.34, 1.534 GHz, 4.02 mW | 72.1 deg |
+| slow_bcs (ss with bcs passives, 1.14 V, -40 C, VDDH 3.0 V) | 1.265 GHz | 1.00 | 70.3 deg / 0.996 | 50.8 % | 0.35, 1.265 GHz, 3.40 mW | 73.2 deg |
+| fast_wcs (ff with wcs passives, 1.26 V, -40 C, VDDH 3.6 V) | 2.463 GHz | 1.00 | 71.0 deg / 0.934 | 49.0 % | 0.32, 2.468 GHz, 5.44 mW | 72.2 deg |
+
+Every block works at every crossing. The bias operating point leaves its 0.8 to 1.2 design band at fast_hot_low, slow_cold_high and fast_wcs (0.72 to 1.36 of 20 uA), which the project rows bias_design_gm and bias_design_th check at typical only, and power is a typical-corner row. The code-16 spread over the crossings, 2.463 / 1.265 = 1.95, is within the sign-off corners' 2.07.
 
 ## Documents
 
 - doc/design_review.rst: the findings of the design review, their fixes and the bench that covers each.
 - doc/failures.md: each design failure met so far, with its cause and fix.
+- doc/core_layout.png: the drawn core, rendered from the GDS by layout/png.py.
+
