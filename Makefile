@@ -51,17 +51,8 @@ layout:
 pytest:
 	python3 -m pytest -q tests
 
-# The configurations run side by side, so the drawn core's runs fill the cores that the last long runs leave idle.
 signoff: rtl layout
-	@mkdir -p build
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); rm -f build/$$name.signoff.rc; \
-	  ( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc ) & \
-	done; wait; status=0; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
-	  test "$$(cat build/$$name.signoff.rc 2>/dev/null)" = 0 || { echo "signoff run $$config: failed"; status=1; }; \
-	done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest layout rules signoff
 
