@@ -127,3 +127,9 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 - **Failed:** with ngspice's KLU solver (`klu` in the configurations' spice options) the CI run of 7419eb3 stopped with "Too many iterations without convergence" in the trim run at slow_hot, 10 ps into its transient, and in the tune run at typical, so their rows had no value.
 - **Cause:** not found. On the runs that did converge, KLU gave the same figures as the default solver and cut a trim run at typical from 363 to 220 s of CPU.
 - **Fix:** KLU removed again. The CPU time of the drawn core stays, and a whole CI run takes longer than 30 minutes on 8 cores (see the README).
+
+## CI run over 30 minutes
+
+- **Failed:** the CI run of 9704b57 took 34.2 minutes of wall time on 8 cores, against a budget of 30.
+- **Cause:** every bench runs on the extracted core, whose transistor instances are about four times the schematic's, so the CPU time rose to 226 CPU-minutes. The four whole-circuit runs (up to 580 s each) start late and trail at the end.
+- **Tried:** the long benches listed first in signoff/addro.toml, and the two configurations run side by side from the Makefile. The CI run of 61edd00 took 36.5 minutes and 257 CPU-minutes: signoff did not start the whole-circuit runs any earlier, and twelve runs on 8 cores cost more CPU time than eight. Both changes were reverted. Still missed.
