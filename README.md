@@ -137,7 +137,7 @@ The benches are entries of signoff/addro.toml and signoff/core.toml. The command
 | startup | 4 corners by 2 ramps | supplies ramped from zero, then EN cycled with the supplies up | 6 (3 to 9) wall |
 | duty_loop | 4 corners | the duty loop's gain from the clock path and the sense path, and its settling after a current step | 93 (86 to 104) wall |
 
-The command benches' times are their own ngspice CPU time in the CI run. The decks do not report theirs, so their column gives the wall time from deck to log in that run, with eight runs sharing the machine. The whole CI run took 34.2 minutes of wall time on 8 cores and 226 CPU-minutes (user and system time of ngspice, Python, Magic and signoff together), over our CI budget of 30 minutes. Listing the long benches first and running the two configurations side by side made it worse (36.5 minutes in the CI run of 61edd00) and was undone. The extracted core holds 258 transistor instances, about four times the schematic's (each finger and bank switch is its own), and 2,610 wiring capacitors. At typical, core_trim took 147 s of ngspice CPU on it in the CI run, against 25 s on the core's schematic in a run while designing.
+The command benches' times are their own ngspice CPU time in the CI run. The decks do not report theirs, so their column gives the wall time from deck to log in that run, with eight runs sharing the machine. The whole CI run took 34.2 minutes of wall time on 8 cores and 226 CPU-minutes (user and system time of ngspice, Python, Magic and signoff together), over our CI budget of 30 minutes. Listing the long benches first and running the two configurations side by side made it worse (36.5 minutes in the CI run of 61edd00) and was undone. A repeat CI run of 317acc4, whose code is that of 9704b57, gave the same figures in 33.7 minutes and 222 CPU-minutes. The extracted core holds 258 transistor instances, about four times the schematic's (each finger and bank switch is its own), and 2,610 wiring capacitors. At typical, core_trim took 147 s of ngspice CPU on it in the CI run, against 25 s on the core's schematic in a run while designing.
 
 The searches in tune, lin and duty run on the rig one count at a time, as the search logic asks for them, with 3 ns after each code change. lin, duty, tune's 12 points, top and stab use a 20 ps step, which reads f 0.4 to 0.6 % lower than 10 ps. trim, charge, core_trim and every search use 10 ps, which reads f 0.11 % lower than a converged 2 ps run.
 
