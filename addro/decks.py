@@ -52,6 +52,16 @@ def core_drawn(netlist):
     return "trim_bank" not in cells
 
 
+def check_core_nodes(netlist, nodes):
+    """Fail when the core's subcircuit lacks a net that a deck sets, because ngspice ignores an .ic on a missing node."""
+    text = Path(netlist).read_text().lower()
+    body = re.search(r"(?ms)^\s*\.subckt\s+core\b(.*?)^\s*\.ends", text)
+    nets = set(re.findall(r"[^\s=()]+", body[1])) if body else set()
+    missing = [node for node in nodes if node.lower() not in nets]
+    if missing:
+        raise spice.SimulationError(f"{netlist}: the core has no net " + ", ".join(missing))
+
+
 def inner_nodes(drawn):
     """The trim banks' inner nodes, as the drawn core's flat extraction names them (x1/n becomes x1_n) or as the
     schematic's hierarchy does."""
@@ -61,6 +71,9 @@ def inner_nodes(drawn):
 
 def deck(vdd, vddh, temp, header, netlist, code=16, vctrl=0.9, test_force=True, charge=None, start=None):
     drawn = core_drawn(netlist)
+    if drawn:
+        held = [node.split(".")[-1] for node in inner_nodes(True)] if charge is not None else []
+        check_core_nodes(netlist, ["p1"] + held)
     parents = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in PARENTS)
     bits = "\n".join(f"Vb{bit} b{bit}_src 0 dc {vdd * ((code >> bit) & 1):.6g}\nRb{bit} b{bit}_src b{bit} {R_CODE}"
                      for bit in range(5))

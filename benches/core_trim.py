@@ -1,12 +1,11 @@
 """Drawn core alone: f at every code with VREP at 0.9 V behind the buffer's output impedance and decoupling."""
 
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from addro import measure, session, spice  # noqa: E402
+from addro import decks, measure, session, spice  # noqa: E402
 
 VREP = 0.9
 R_VREP = 20             # follower's 1/gm
@@ -53,11 +52,8 @@ Xlp2 l2 l1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 
 
 def check_nodes(netlist):
-    """The ring nodes that the deck sets must exist, because ngspice ignores an .ic on a missing node."""
-    text = Path(netlist).read_text().lower()
-    missing = [node for node in PROBES if not re.search(rf"(?<![\w.]){node}(?![\w.])", text)]
-    if missing:
-        raise spice.SimulationError(f"{netlist} has no net {', '.join(missing)}")
+    """The ring nodes that the deck sets and reads must be nets of the core."""
+    decks.check_core_nodes(netlist, PROBES)
 
 
 class Core:

@@ -3,7 +3,7 @@ import pytest
 
 from addro import decks, spice
 
-DRAWN = "* flat\n.SUBCKT core EN B0 B1 B2 B3 B4 P3 VDD VREP VSS\n.ends\n"
+DRAWN = "* flat\n.SUBCKT core EN B0 B1 B2 B3 B4 P3 VDD VREP VSS\nX1 p1 P3 VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n"
 
 
 def test_mean_weights_uneven_steps():
@@ -38,6 +38,10 @@ def test_deck_charge_holds_every_inner_node(tmp_path):
     header.write_text(".temp 27\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(DRAWN)
+    with pytest.raises(spice.SimulationError):
+        decks.deck(1.2, 3.3, 27, header, netlist, charge=1.2)
+    nets = " ".join(node.split(".")[-1] for node in decks.inner_nodes(True))
+    netlist.write_text(DRAWN.replace(".ends", f"Xbank {nets} bank\n.ends"))
     text = decks.deck(1.2, 3.3, 27, header, netlist, charge=1.2)
     held = [line for line in text.splitlines() if line.startswith(".ic v(xdut.xcore.xbank")][0]
     assert held.count("=1.2") == 30
@@ -58,6 +62,8 @@ def test_drawn_core_is_told_from_its_schematic(tmp_path):
     extracted = tmp_path / "extracted.spice"
     extracted.write_text(DRAWN)
     assert "v(xdut.xcore.xbank3.nb4)=0" in decks.deck(1.2, 3.3, 27, header, schematic, charge=0.0)
+    nets = " ".join(node.split(".")[-1] for node in decks.inner_nodes(True))
+    extracted.write_text(DRAWN.replace(".ends", f"Xbank {nets} bank\n.ends"))
     text = decks.deck(1.2, 3.3, 27, header, extracted, charge=0.0)
     assert "cells/core.spice" not in text and "cells/vbuf.spice" in text
     assert "v(xdut.xcore.xbank3_nb4)=0" in text
@@ -102,3 +108,12 @@ def test_deck_start_levels_hold_their_nodes(tmp_path):
     text = decks.deck(1.2, 3.3, 27, header, netlist, start={"xdut.xclock.vc": 0.64, "xdut.xclock.fb": 0.9})
     assert ".ic v(xdut.xclock.vc)=0.64 v(xdut.xclock.fb)=0.9" in text
     assert ".ic v(xdut.xclock" not in decks.deck(1.2, 3.3, 27, header, netlist)
+
+
+def test_drawn_core_without_its_ring_node_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* flat\n.SUBCKT core EN B0 B1 B2 B3 B4 P3 VDD VREP VSS\nX1 p2 P3 VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n")
+    with pytest.raises(spice.SimulationError):
+        decks.deck(1.2, 3.3, 27, header, netlist)
