@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG  := signoff/addro.toml
 CORNER  ?= typical
 
-.PHONY: all setup rtl run test pytest signoff sim design layout crossings clean
+.PHONY: all setup rtl run test pytest signoff sim design layout crossings records plots clean
 
 all: rtl
 
@@ -35,6 +35,19 @@ crossings: rtl
 	for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do echo "$$bench $$corner"; done; done | \
 	  xargs -P 6 -n 2 sh -c 'signoff sim benches/design.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0-$$1 \
 	    $$(test $$0 = duty && echo --at vctrl=0.9) > build/crossings/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+
+# MODEL RECORDS OUTSIDE CI (make records: the model bench at the sign-off corners and the crossings, into
+# doc/records/*.csv; make plots then draws the datasheet's curves from them)
+RECORD_CORNERS := typical slow_hot slow_cold fast_cold $(CROSSINGS)
+records: rtl
+	mkdir -p build/records
+	for corner in $(RECORD_CORNERS); do echo $$corner; done | \
+	  xargs -P 4 -I{} sh -c 'signoff sim benches/design.toml model --corner {} --samples 0 --out build/records/{} \
+	    > build/records/{}.log 2>&1; echo "{} exit $$?"'
+	python3 tools/records.py build/records doc/records
+
+plots:
+	python3 tools/plots.py
 
 # OWN LAYOUT RULES ON THE DRAWN CORE
 .PHONY: rules

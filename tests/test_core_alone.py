@@ -1,14 +1,7 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
+from addro import core_alone
 from addro import spice
-
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "core_trim.py"
-spec = importlib.util.spec_from_file_location("core_trim", BENCH)
-core_trim = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(core_trim)
 
 NETLIST = """.subckt core EN B0 B1 B2 B3 B4 P3 VDD VREP VSS
 X0 p1 P3 VDD VDD sg13_lv_pmos w=5.5u l=0.13u
@@ -21,7 +14,7 @@ C0 p2 VSS 1f
 def test_ring_nodes_found(tmp_path):
     path = tmp_path / "core.spice"
     path.write_text(NETLIST)
-    core_trim.check_nodes(path)
+    core_alone.check_nodes(path)
 
 
 @pytest.mark.parametrize("old, new", [("p2", "xstage2_out"), ("p1", "xp1")])
@@ -29,19 +22,20 @@ def test_missing_ring_node_fails(tmp_path, old, new):
     path = tmp_path / "core.spice"
     path.write_text(NETLIST.replace(f" {old} ", f" {new} "))
     with pytest.raises(spice.SimulationError):
-        core_trim.check_nodes(path)
+        core_alone.check_nodes(path)
 
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        core_trim.check_nodes(tmp_path / "absent.spice")
+        core_alone.check_nodes(tmp_path / "absent.spice")
 
 
 def test_deck_feeds_vrep_through_follower_impedance():
     env = {"vdd": "1.2", "header": "h.spice", "netlist": "n.spice", "dir": "."}
-    deck = core_trim.deck(env)
+    deck = core_alone.deck(env, code=16, vrep=0.9)
     assert "Rrep vrep_src vrep 20" in deck
     assert "Crep vrep 0 5p" in deck
     assert "Ren en_src en 50" in deck
     assert deck.count(" 1k\n") == 5
+    assert "Vb4 b4_src 0 dc 1.2" in deck and "Vb3 b3_src 0 dc 0" in deck
     assert ".ic v(xcore.p1)=0" in deck

@@ -1,0 +1,160 @@
+"""Model bench: block runs at the corner, the model fitted to them, its search, and one ring run on transistors at
+the model's code and VCTRL 0.9 V. At typical it also gives the phase-noise estimate."""
+
+import csv
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from addro import core_alone, decks, model, session, spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BUFFER_SWEEP = (0.55, 1.15, 0.01)
+PERIODS = 4             # the core alone has no divider on P3 to modulate its period
+NOISE_CORNER = "typical"
+
+
+# BLOCK RUNS
+def core_sweep(env, code):
+    """f and the core's mean VREP current at one code over VREP_GRID, in one running transient."""
+    points = []
+    with core_alone.Core(env, f"model_core{code}", code=code, vrep=float(model.VREP_GRID[0]), current=True,
+                         periods=PERIODS) as core:
+        points.append(core.start())
+        points += [core.at_vrep(float(vrep)) for vrep in model.VREP_GRID[1:]]
+    return points
+
+
+def both_sweeps(env):
+    """Codes 0 and 31 in two ngspice sessions side by side."""
+    results, errors = {}, []
+
+    def run(code):
+        try:
+            results[code] = core_sweep(env, code)
+        except Exception as error:      # raised again below, in the main thread
+            errors.append(error)
+
+    threads = [threading.Thread(target=run, args=(code,)) for code in (0, model.LAST)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise errors[0]
+    return results[0], results[model.LAST]
+
+
+def buffer_deck(env, load):
+    parents = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in decks.PARENTS if name != "addro")
+    vdd, vddh = float(env["vdd"]), float(env["vddh"])
+    return f"""* addro buffer transfer
+.include {env["header"]}
+.include {env["netlist"]}
+{parents}
+
+* SUPPLIES AND PINS
+Vdd vdd 0 dc {vdd:.6g}
+Vddh vddh 0 dc {vddh:.6g}
+Ven en 0 dc {vdd:.6g}
+Vtf tf 0 dc 0
+Vctrl vctrl 0 dc 0.9
+Vforce vforce 0 dc 0.9
+
+* BUFFER PATH, AS IN THE TOP
+Xshift_en en enh enhb vdd vddh 0 lshift
+Xshift_force tf sel selb vdd vddh 0 lshift
+Xmux vctrl vforce sel selb vin vddh 0 vmux
+Xbias enh enhb vbp vbs vddh 0 bias
+Xbuffer vin vrep vrep enh enhb vbp vbs vddh 0 vbuf
+
+* RING LOAD
+Iload vrep 0 dc {load:.6g}
+
+.nodeset v(vbp)={vddh - 0.9:.6g} v(vbs)={vddh - 1.0:.6g}
+.end
+"""
+
+
+def buffer_transfer(env, load):
+    """VREP over the VCTRL sweep with the ring's mean current drawn from VREP."""
+    with session.Session(buffer_deck(env, load), env["dir"], "model_buffer", 1e-12) as run:
+        run.command("save v(vrep)")
+        run.command("dc vctrl {} {} {}".format(*BUFFER_SWEEP))
+        vctrl, (vrep,) = run.waveforms(["v(vrep)"])
+    return model.BufferTransfer(vctrl=vctrl, vrep=vrep)
+
+
+def transistor_f(env, code):
+    """f of the whole circuit on transistors at a code, VCTRL 0.9 V and TEST_FORCE low."""
+    with decks.Rig(env, "model_ring", code=code, vctrl=model.FORCE, test_force=False) as rig:
+        return rig.start()
+
+
+def write_records(path, corner, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=["corner"] + list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({"corner": corner} | {key: f"{value:.6g}" if isinstance(value, float) else value
+                                                  for key, value in row.items()})
+
+
+def main():
+    env = spice.environment()
+
+    sweep0, sweep31 = both_sweeps(env)
+    core = model.CoreSweep(vrep=np.array([p["vrep"] for p in sweep0]),
+                           f0=np.array([p["f"] for p in sweep0]), f31=np.array([p["f"] for p in sweep31]))
+    for low, high in zip(sweep0, sweep31):
+        print(f"VREP {low['vrep']:.3f} V: f(0) {low['f'] / 1e9:.4f} GHz, f(31) {high['f'] / 1e9:.4f} GHz, "
+              f"ring current {1e6 * low['i_core']:.1f} / {1e6 * high['i_core']:.1f} uA")
+
+    # The load moves VREP by microvolts through the loop gain, so the mean of the two codes' currents at 0.9 V
+    # serves every code.
+    load = float(np.interp(model.FORCE, core.vrep, [(a["i_core"] + b["i_core"]) / 2 for a, b in zip(sweep0, sweep31)]))
+    buffer = buffer_transfer(env, load)
+    ring = model.Model(core, buffer)
+
+    code = ring.searched_code()
+    vrep = float(ring.vrep(model.FORCE))
+    f_model = float(ring.f(code, model.FORCE))
+    point = transistor_f(env, code)
+
+    print(f"code = {code}")
+    print(f"vrep_v = {vrep:.4f}")
+    print(f"fit_err_pct = {ring.fit_error_pct():.4f}")
+    print(f"f_model_ghz = {f_model / 1e9:.5f}")
+    print(f"f_transistors_ghz = {point['f'] / 1e9:.5f}")
+    print(f"vrep_transistors_v = {point['vrep']:.4f}")
+    print(f"f_agree_pct = {model.agreement_pct(f_model, point['f']):.4f}")
+    print(f"kvco_ghz_per_v = {ring.kvco(code, model.FORCE) / 1e9:.4f}")
+    print(f"linearity_pct = {ring.linearity_pct(code):.3f}")
+    print(f"f_err_pct = {100 * abs(f_model / 2e9 - 1):.4f}")
+
+    rows = ring.records()
+    write_records(Path(env["dir"]) / "model_records.csv", env["corner"], rows)
+    tuning = [{"code": code, "vctrl": float(level), "vrep": float(ring.vrep(level)),
+               "f_ghz": float(ring.f(code, level)) / 1e9, "kvco_ghz_per_v": float(ring.kvco(code, level)) / 1e9}
+              for level in model.VCTRL_LIN]
+    write_records(Path(env["dir"]) / "model_tuning.csv", env["corner"], tuning)
+    print("code  f(0.9 V) GHz  Kvco GHz/V  linearity %")
+    for row in rows:
+        print(f"{row['code']:4d}  {row['f_ghz']:12.4f}  {row['kvco_ghz_per_v']:10.4f}  {row['linearity_pct']:11.3f}")
+
+    if env["corner"] == NOISE_CORNER:
+        from addro import phase_noise
+        estimate = phase_noise.estimate(env, code, vrep, float(ring.kvrep(code, vrep)))
+        print("\n".join(estimate.lines()))
+    else:
+        print(f"phase noise: estimated at {NOISE_CORNER} only, the corner of its row")
+
+    print(f"ngspice_cpu_s = {session.CPU_SECONDS[0]:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,273 @@
+// Self-checking testbench of the trim search, with DIV8 following the code from a table of f.
+`timescale 1ns / 1fs
+module addro_search_tb;
+
+  localparam real REFCLK_PERIOD = 20.0;   // ns
+  localparam int  WAIT = 24;
+  localparam int  WINDOW = 32;
+  localparam int  TARGET = 160;
+  localparam int  SEARCH_LIMIT = 1000;    // REFCLK periods allowed for one search
+  localparam int  RUN_LIMIT = 20000;      // REFCLK periods allowed for the whole run
+
+  logic       refclk = 1'b0;
+  logic       div8 = 1'b0;
+  logic       ring_dead = 1'b0;          // holds DIV8 still
+  logic       en = 1'b0;
+  logic       test_force = 1'b0;
+  logic [4:0] trim = 5'd0;
+  logic [4:0] code;
+  logic       trim_done;
+
+  real         freq_ghz [32];
+  int          expected;
+  logic [31:0] accept;
+  int          seed;
+  string       table_path;
+
+  int      failures = 0;
+  string   sequence_name = "setup";
+  realtime en_rise = 0.0;
+  realtime force_rise = 0.0;
+  realtime code_change = 0.0;
+  int      windows = 0;
+  logic [4:0] found;
+  realtime trim_time;
+
+  addro_search #(.WAIT(WAIT), .WINDOW(WINDOW), .TARGET(TARGET)) dut (.*);
+
+  // CLOCKS
+  always #(REFCLK_PERIOD / 2.0) refclk = ~refclk;
+
+  // DIV8 is held low while EN is low, as the divider is, and starts at a random phase.
+  // Edges are placed on an absolute time base so that rounding to the time step does not accumulate.
+  realtime next_edge;
+
+  initial begin
+    forever begin
+      div8 = 1'b0;
+      wait (en === 1'b1);
+      next_edge = $realtime + fraction() * 8.0 / freq_ghz[code];
+      while (en === 1'b1) begin
+        #(next_edge - $realtime);
+        if (en !== 1'b1) break;
+        if (!ring_dead) div8 = ~div8;
+        next_edge = next_edge + 4.0 / freq_ghz[code];
+      end
+    end
+  end
+
+  // HELPERS
+  function automatic real fraction();
+    return real'($random(seed) & 32'hffff) / 65536.0;
+  endfunction
+
+  function automatic bit accepted(input logic [4:0] value);
+    return !$isunknown(value) && (int'(value) == expected || accept[value]);
+  endfunction
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s: %s (code %b, trim_done %b, at %0.1f ns)", sequence_name, what, code, trim_done,
+               $realtime);
+    end
+  endtask
+
+  task automatic periods(input int count);
+    repeat (count) @(posedge refclk);
+  endtask
+
+  // Pins change at a random point of the REFCLK period, because they are asynchronous to it.
+  task automatic offset();
+    #(1.0 + fraction() * (REFCLK_PERIOD - 2.0));
+  endtask
+
+  task automatic start(input string name);
+    sequence_name = name;
+    en = 1'b0;
+    test_force = 1'b0;
+    trim = 5'(~expected);
+    periods(4);
+    offset();
+  endtask
+
+  task automatic wait_done(output bit ok);
+    ok = 1'b0;
+    for (int i = 0; i < SEARCH_LIMIT && !ok; i++) begin
+      @(posedge refclk);
+      ok = trim_done === 1'b1;
+    end
+    check(ok, "no TRIM_DONE within the search limit");
+  endtask
+
+  task automatic check_result(input string what);
+    check(trim_done === 1'b1 && accepted(code), $sformatf("%s ended on code %0d, expected %0d", what,
+          code, expected));
+  endtask
+
+  task automatic check_pass_through(input string what);
+    #1;
+    check(trim_done === 1'b0 && code === trim, what);
+  endtask
+
+  // MONITORS
+  always @(posedge en) en_rise = $realtime;
+  always @(posedge test_force) force_rise = $realtime;
+  always @(code) code_change = $realtime;
+
+  // The code is read a step after the gate rises, so that a code change at the same instant is seen.
+  always @(posedge dut.gate) begin
+    realtime opened;
+    opened = $realtime;
+    windows++;
+    check(opened >= (en_rise > force_rise ? en_rise : force_rise) + WAIT * REFCLK_PERIOD,
+          "count window opened before the wait ended");
+    #0.001;
+    check(opened - code_change > REFCLK_PERIOD - 0.1, "count window opened within a period of a code change");
+  end
+
+  always @(posedge refclk) begin
+    if (en === 1'b0) check(trim_done === 1'b0 && code === trim, "outputs with EN low");
+  end
+
+  initial begin
+    periods(RUN_LIMIT);
+    check(1'b0, "run limit reached");
+    $display("failed checks = %0d", failures);
+    $finish;
+  end
+
+  // SEQUENCES
+  initial begin
+    bit ok;
+    int handle;
+    realtime restart;
+
+    if (!$value$plusargs("table=%s", table_path) || !$value$plusargs("expected=%d", expected)
+        || !$value$plusargs("accept=%h", accept) || !$value$plusargs("seed=%d", seed)) begin
+      $display("FAIL setup: need +table, +expected, +accept and +seed");
+      $display("failed checks = 1");
+      $finish;
+    end
+
+    handle = $fopen(table_path, "r");
+    for (int i = 0; i < 32; i++) begin
+      if (handle == 0 || $fscanf(handle, "%f", freq_ghz[i]) != 1 || !(freq_ghz[i] > 0.0)) begin
+        $display("FAIL setup: cannot read 32 frequencies from %s", table_path);
+        $display("failed checks = 1");
+        $finish;
+      end
+    end
+    $fclose(handle);
+
+    // Force before enable, with the wait counted from EN
+    start("force then enable");
+    test_force = 1'b1;
+    periods(10);
+    offset();
+    check_pass_through("pass-through with EN low");
+    en = 1'b1;
+    windows = 0;
+    wait_done(ok);
+    trim_time = $realtime - en_rise;
+    found = code;
+    check_result("search");
+    check(windows >= 5 && windows <= 6, $sformatf("%0d count windows", windows));
+    $display("found code = %0d", code);
+    $display("trim time = %0.1f ns", trim_time);
+
+    // Enable before force
+    start("enable then force");
+    en = 1'b1;
+    periods(WAIT + 10);
+    offset();
+    check_pass_through("pass-through with TEST_FORCE low");
+    test_force = 1'b1;
+    wait_done(ok);
+    check_result("search");
+
+    // TRIM passed through
+    start("trim pass-through");
+    for (int value = 0; value < 32; value++) begin
+      trim = 5'(value);
+      check_pass_through("pass-through with EN low");
+    end
+    en = 1'b1;
+    periods(3);
+    for (int value = 31; value >= 0; value--) begin
+      trim = 5'(value);
+      check_pass_through("pass-through with TEST_FORCE low");
+      periods(1);
+    end
+
+    // Force falling in the middle of the search
+    start("abort");
+    en = 1'b1;
+    test_force = 1'b1;
+    windows = 0;
+    wait (windows == 3);
+    periods(WINDOW / 2);
+    offset();
+    test_force = 1'b0;
+    periods(3);
+    check_pass_through("no return to TRIM within 3 REFCLK periods");
+    for (int i = 0; i < 40; i++) begin
+      if (i == 20) trim = 5'(expected);
+      if (i == 30) trim = 5'(~expected);
+      check_pass_through("pass-through after the abort");
+      periods(1);
+    end
+    offset();
+    test_force = 1'b1;
+    wait_done(ok);
+    check_result("search after the abort");
+
+    // EN pulsed low while counting
+    start("enable pulse");
+    en = 1'b1;
+    test_force = 1'b1;
+    windows = 0;
+    wait (windows == 2);
+    periods(WINDOW / 2);
+    offset();
+    en = 1'b0;
+    check_pass_through("pass-through with EN low");
+    #19;
+    en = 1'b1;
+    restart = $realtime;
+    wait_done(ok);
+    check_result("search after the pulse");
+    check($realtime - restart >= (WAIT + 5 * WINDOW) * REFCLK_PERIOD, "search did not restart");
+
+    // Latched code held after force falls
+    start("hold after done");
+    en = 1'b1;
+    test_force = 1'b1;
+    wait_done(ok);
+    check_result("search");
+    found = code;
+    offset();
+    test_force = 1'b0;
+    windows = 0;
+    for (int i = 0; i < 60; i++) begin
+      if (i == 20) trim = found + 5'd1;
+      if (i == 40) test_force = 1'b1;
+      periods(1);
+      check(trim_done === 1'b1 && code === found, "latched code not held");
+    end
+    check(windows == 0, "count window opened after TRIM_DONE");
+
+    // Dead ring, whose every count is taken as zero
+    start("dead ring");
+    ring_dead = 1'b1;
+    en = 1'b1;
+    test_force = 1'b1;
+    wait_done(ok);
+    check(trim_done === 1'b1 && code === 5'd0, "search on a dead ring did not end on code 0");
+    ring_dead = 1'b0;
+
+    $display("failed checks = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,129 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import search_tb  # noqa: E402
+from addro import search  # noqa: E402
+
+COUNT_HZ = 12.5e6   # one count of the 32-period window
+CASES = Path(__file__).resolve().parent / "cases" / "search"
+
+RUN = """found code = 17
+trim time = 5017.9 ns
+failed checks = 3
+"""
+
+
+def write_table(path, rows, header="corner,code,f_ghz"):
+    path.write_text(header + "\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def whole(counts):
+    return [count * COUNT_HZ + 1.0 for count in counts]
+
+
+# TABLES
+def test_tables_by_corner(tmp_path):
+    rows = [f"fast,{code},{2.3 - 0.01 * code}" for code in range(32)]
+    rows += [f"slow,{code},{1.7 - 0.01 * code}" for code in reversed(range(32))]
+    tables = search_tb.read_tables(write_table(tmp_path / "t.csv", rows))
+    assert sorted(tables) == ["fast", "slow"]
+    assert tables["fast"][0] == pytest.approx(2.3)
+    assert tables["slow"][31] == pytest.approx(1.39)
+
+
+@pytest.mark.parametrize("rows, header", [
+    ([f"a,{code},2.0" for code in range(31)], "corner,code,f_ghz"),
+    ([f"a,{code},2.0" for code in range(32)] + ["a,5,2.0"], "corner,code,f_ghz"),
+    ([f"a,{code},{'nan' if code == 3 else 2.0}" for code in range(32)], "corner,code,f_ghz"),
+    ([f"a,{code},{'x' if code == 3 else 2.0}" for code in range(32)], "corner,code,f_ghz"),
+    ([f"a,{code},2.0" for code in range(1, 33)], "corner,code,f_ghz"),
+    ([f"a,{code},2.0" for code in range(32)], "corner,code,f_hz"),
+    ([], "corner,code,f_ghz"),
+])
+def test_bad_table_fails(tmp_path, rows, header):
+    with pytest.raises(ValueError):
+        search_tb.read_tables(write_table(tmp_path / "t.csv", rows, header))
+
+
+def test_missing_records_is_a_problem(monkeypatch, tmp_path):
+    monkeypatch.setattr(search_tb, "RECORDS", tmp_path / "f_code.csv")
+    monkeypatch.setattr(search_tb, "ROOT", tmp_path)
+    found, problems = search_tb.tables()
+    assert problems == ["f_code.csv is missing"]
+    assert "whole_counts:upper_nearer" in found
+
+
+# COUNTS THAT THE RTL CAN READ
+def test_count_options():
+    assert search_tb.count_options(160 * COUNT_HZ + 1.0) == [160]
+    assert search_tb.count_options(80.5 * COUNT_HZ) == [80, 81]
+    assert search_tb.count_options(159.99 * COUNT_HZ) == [159, 160]
+
+
+def test_whole_counts_decide_one_code():
+    freq = whole([227 - 4 * code for code in range(32)])
+    assert search_tb.reachable_codes(freq) == {17}
+    assert search.search_frequencies(freq) == 17
+
+
+def test_fraction_near_target_opens_two_codes():
+    freq = [(2.3 - 0.55 * code / 31) * 1e9 for code in range(32)]
+    assert search.search_frequencies(freq) == 16
+    assert search_tb.reachable_codes(freq) == {16, 17}
+
+
+# PARSING
+def test_parse_run():
+    assert search_tb.parse_run(RUN) == {"found": 17, "trim_time_ns": 5017.9, "failures": 3}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    RUN.replace("failed checks = 3\n", ""),
+    RUN.replace("failed checks = 3", "failed checks = x"),
+    RUN.replace("found code = 17", "found code ="),
+    RUN + "failed checks = 0\n",
+    RUN.replace("trim time = 5017.9 ns", "trim time = 5017.9 us"),
+])
+def test_garbled_run_fails(text):
+    with pytest.raises(ValueError):
+        search_tb.parse_run(text)
+
+
+def test_parse_reset():
+    assert search_tb.parse_reset("checked edges = 819\nunknown output bits = 4\n") == 4
+    for text in ("checked edges = 0\nunknown output bits = 0\n", "unknown output bits = 0\n",
+                 "checked edges = 819\n"):
+        with pytest.raises(ValueError):
+            search_tb.parse_reset(text)
+
+
+def test_longest_trim_time():
+    assert search_tb.longest([4272.7, 5017.9]) == 5017.9
+    assert search_tb.longest([5017.9, 4272.7]) == 5017.9
+    with pytest.raises(ValueError):
+        search_tb.longest([])
+
+
+def test_main_needs_a_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        search_tb.main()
+    assert stop.value.code
+
+
+# ONE TABLE IN ICARUS
+def test_icarus_upper_nearer(tmp_path):
+    freq = search_tb.read_tables(CASES / "whole_counts.csv")["upper_nearer"]
+    image, _ = search_tb.compile_benches(tmp_path)
+    expected, accepted, output = search_tb.run_table(image, tmp_path, "upper_nearer", freq)
+    result = search_tb.parse_run(output)
+    assert (expected, accepted) == (17, [17])
+    assert result["found"] == 17
+    assert result["failures"] == 0
+    assert 4000 < result["trim_time_ns"] < 6000
