@@ -1,13 +1,16 @@
 """Behavioural model of the trimmed ring, fitted to block runs at one corner.
 
-    VREP  = B(VCTRL)                                  buffer transfer, with the ring's current as its load
-    T(n, V) = T0(V) + n * (T31(V) - T0(V)) / 31        period at code n: the binary bank adds n LSB steps
+    VREP  = B(VCTRL)                                             buffer transfer, with the ring's current as its load
+    T(n, V) = T0(V) + n (T31(V) - T0(V)) / 31 + A(V) n (n - 31)   period at code n
+    A(V) = (T15(V) - T0(V) - 15 (T31(V) - T0(V)) / 31) / (15 (15 - 31))
     f(n, VCTRL) = 1 / T(n, B(VCTRL))
     Kvco(n, VCTRL) = df / dVCTRL
 
-T0 and T31 are polynomials in VREP fitted to the core's period at codes 0 and 31; B is interpolated from the
-buffer's DC transfer. The search is addro.search run on f(n, 0.9 V), which the buffer gives from VFORCE exactly
-as from VCTRL.
+The binary bank adds n LSB steps of capacitance, but the period grows by a little less for each step as the load
+grows, so the period is a parabola in n through codes 0, 15 and 31. Code 15 holds every bit but the MSB, so a bank
+whose MSB is not worth 16 LSBs shows at code 16. T0, T15 and T31 are polynomials in VREP fitted to the core's
+period at those codes; B is interpolated from the buffer's DC transfer. The search is addro.search run on
+f(n, 0.9 V), which the buffer gives from VFORCE exactly as from VCTRL.
 """
 
 from dataclasses import dataclass
@@ -18,6 +21,8 @@ from addro import measure, search
 
 CODES = 32
 LAST = CODES - 1
+MIDDLE = 15                                     # every bit but the MSB
+CHECK = 16                                      # the centre code, the MSB alone: no fit point
 ORDER = 4                                       # polynomial order of T0(V) and T31(V)
 VREP_GRID = np.round(np.arange(0.55, 1.1501, 0.05), 3)
 VCTRL_LIN = np.round(np.linspace(0.6, 1.1, 11), 3)
@@ -31,13 +36,14 @@ class ModelError(ValueError):
 
 @dataclass
 class CoreSweep:
-    """The core alone at codes 0 and 31 over VREP: f in Hz, VREP in V."""
+    """The core alone at codes 0, 15 and 31 over VREP: f in Hz, VREP in V."""
     vrep: np.ndarray
     f0: np.ndarray
+    f15: np.ndarray
     f31: np.ndarray
 
     def check(self):
-        for name in ("vrep", "f0", "f31"):
+        for name in ("vrep", "f0", "f15", "f31"):
             value = np.asarray(getattr(self, name), dtype=float)
             if value.shape != np.asarray(self.vrep).shape or value.size < ORDER + 2:
                 raise ModelError(f"core sweep: {name} needs {ORDER + 2} or more points, as many as vrep")
@@ -45,8 +51,8 @@ class CoreSweep:
                 raise ModelError(f"core sweep: {name} holds a value that is not finite and positive")
         if np.any(np.diff(self.vrep) <= 0):
             raise ModelError("core sweep: vrep must rise")
-        if np.any(self.f31 >= self.f0):
-            raise ModelError("core sweep: code 31 must run slower than code 0")
+        if np.any(self.f15 >= self.f0) or np.any(self.f31 >= self.f15):
+            raise ModelError("core sweep: f must fall from code 0 to 15 to 31")
 
 
 @dataclass
@@ -69,8 +75,8 @@ class Model:
         core.check()
         buffer.check()
         self.core, self.buffer = core, buffer
-        self.t0 = np.polyfit(core.vrep, 1 / np.asarray(core.f0), ORDER)
-        self.t31 = np.polyfit(core.vrep, 1 / np.asarray(core.f31), ORDER)
+        self.fits = {code: np.polyfit(core.vrep, 1 / np.asarray(f), ORDER)
+                     for code, f in ((0, core.f0), (MIDDLE, core.f15), (LAST, core.f31))}
         self.vrep_range = (float(core.vrep[0]), float(core.vrep[-1]))
 
     # EQUATIONS
@@ -86,8 +92,9 @@ class Model:
         vrep = np.asarray(vrep, dtype=float)
         if np.any(vrep < self.vrep_range[0]) or np.any(vrep > self.vrep_range[1]):
             raise ModelError(f"VREP outside the core sweep {self.vrep_range[0]} to {self.vrep_range[1]} V")
-        t0, t31 = np.polyval(self.t0, vrep), np.polyval(self.t31, vrep)
-        return t0 + code * (t31 - t0) / LAST
+        t0, t15, t31 = (np.polyval(self.fits[n], vrep) for n in (0, MIDDLE, LAST))
+        bend = (t15 - t0 - MIDDLE * (t31 - t0) / LAST) / (MIDDLE * (MIDDLE - LAST))
+        return t0 + code * (t31 - t0) / LAST + bend * code * (code - LAST)
 
     def f_vrep(self, code, vrep):
         return 1 / self.period(code, vrep)
@@ -116,8 +123,8 @@ class Model:
     # FIT
     def fit_error_pct(self):
         """Largest departure of the fitted periods from the swept ones, in percent."""
-        errors = [np.abs(np.polyval(fit, self.core.vrep) * np.asarray(f) - 1)
-                  for fit, f in ((self.t0, self.core.f0), (self.t31, self.core.f31))]
+        swept = {0: self.core.f0, MIDDLE: self.core.f15, LAST: self.core.f31}
+        errors = [np.abs(np.polyval(self.fits[code], self.core.vrep) * np.asarray(f) - 1) for code, f in swept.items()]
         return float(100 * np.max(errors))
 
     # RECORDS

@@ -1,5 +1,5 @@
 """Model bench: block runs at the corner, the model fitted to them, its search, and one ring run on transistors at
-the model's code and VCTRL 0.9 V. At typical it also gives the phase-noise estimate."""
+the centre code and VCTRL 0.9 V. At typical it also gives the phase-noise estimate."""
 
 import csv
 import sys
@@ -29,8 +29,8 @@ def core_sweep(env, code):
     return points
 
 
-def both_sweeps(env):
-    """Codes 0 and 31 in two ngspice sessions side by side."""
+def all_sweeps(env):
+    """Codes 0, 15 and 31 in three ngspice sessions side by side."""
     results, errors = {}, []
 
     def run(code):
@@ -39,14 +39,15 @@ def both_sweeps(env):
         except Exception as error:      # raised again below, in the main thread
             errors.append(error)
 
-    threads = [threading.Thread(target=run, args=(code,)) for code in (0, model.LAST)]
+    codes = (0, model.MIDDLE, model.LAST)
+    threads = [threading.Thread(target=run, args=(code,)) for code in codes]
     for thread in threads:
         thread.start()
     for thread in threads:
         thread.join()
     if errors:
         raise errors[0]
-    return results[0], results[model.LAST]
+    return [results[code] for code in codes]
 
 
 def buffer_deck(env, load):
@@ -107,34 +108,37 @@ def write_records(path, corner, rows):
 def main():
     env = spice.environment()
 
-    sweep0, sweep31 = both_sweeps(env)
-    core = model.CoreSweep(vrep=np.array([p["vrep"] for p in sweep0]),
-                           f0=np.array([p["f"] for p in sweep0]), f31=np.array([p["f"] for p in sweep31]))
-    for low, high in zip(sweep0, sweep31):
-        print(f"VREP {low['vrep']:.3f} V: f(0) {low['f'] / 1e9:.4f} GHz, f(31) {high['f'] / 1e9:.4f} GHz, "
-              f"ring current {1e6 * low['i_core']:.1f} / {1e6 * high['i_core']:.1f} uA")
+    sweeps = all_sweeps(env)
+    sweep0, sweep15, sweep31 = sweeps
+    core = model.CoreSweep(vrep=np.array([p["vrep"] for p in sweep0]), f0=np.array([p["f"] for p in sweep0]),
+                           f15=np.array([p["f"] for p in sweep15]), f31=np.array([p["f"] for p in sweep31]))
+    for points in zip(*sweeps):
+        print(f"VREP {points[0]['vrep']:.3f} V: f(0, 15, 31) "
+              + " ".join(f"{p['f'] / 1e9:.4f}" for p in points) + " GHz, ring current "
+              + " ".join(f"{1e6 * p['i_core']:.1f}" for p in points) + " uA")
 
-    # The load moves VREP by microvolts through the loop gain, so the mean of the two codes' currents at 0.9 V
-    # serves every code.
-    load = float(np.interp(model.FORCE, core.vrep, [(a["i_core"] + b["i_core"]) / 2 for a, b in zip(sweep0, sweep31)]))
+    # The load moves VREP by microvolts through the loop gain, so code 15's current at 0.9 V serves every code.
+    load = float(np.interp(model.FORCE, core.vrep, [p["i_core"] for p in sweep15]))
     buffer = buffer_transfer(env, load)
     ring = model.Model(core, buffer)
 
     code = ring.searched_code()
     vrep = float(ring.vrep(model.FORCE))
-    f_model = float(ring.f(code, model.FORCE))
-    point = transistor_f(env, code)
+    f_model = float(ring.f(model.CHECK, model.FORCE))
+    point = transistor_f(env, model.CHECK)
 
     print(f"code = {code}")
+    print(f"f_code_ghz = {ring.f(code, model.FORCE) / 1e9:.5f}")
     print(f"vrep_v = {vrep:.4f}")
     print(f"fit_err_pct = {ring.fit_error_pct():.4f}")
+    print(f"check_code = {model.CHECK}")
     print(f"f_model_ghz = {f_model / 1e9:.5f}")
     print(f"f_transistors_ghz = {point['f'] / 1e9:.5f}")
     print(f"vrep_transistors_v = {point['vrep']:.4f}")
     print(f"f_agree_pct = {model.agreement_pct(f_model, point['f']):.4f}")
     print(f"kvco_ghz_per_v = {ring.kvco(code, model.FORCE) / 1e9:.4f}")
     print(f"linearity_pct = {ring.linearity_pct(code):.3f}")
-    print(f"f_err_pct = {100 * abs(f_model / 2e9 - 1):.4f}")
+    print(f"f_err_pct = {100 * abs(ring.f(code, model.FORCE) / 2e9 - 1):.4f}")
 
     rows = ring.records()
     write_records(Path(env["dir"]) / "model_records.csv", env["corner"], rows)
@@ -150,6 +154,13 @@ def main():
         from addro import phase_noise
         estimate = phase_noise.estimate(env, code, vrep, float(ring.kvrep(code, vrep)))
         print("\n".join(estimate.lines()))
+        parts = {"ring, white": estimate.ring_white_dbc, "ring, flicker": estimate.ring_flicker_dbc,
+                 "buffer": estimate.buffer_dbc, "total": estimate.total_dbc}
+        write_records(Path(env["dir"]) / "model_phase_noise.csv", env["corner"],
+                      [{"code": code, "offset_hz": estimate.offset, "part": part, "dbc_hz": float(value)}
+                       for part, value in parts.items()])
+        write_records(Path(env["dir"]) / "model_isf.csv", env["corner"],
+                      [{"code": code, "phase": float(x), "gamma": float(gamma)} for x, gamma in estimate.isf_curve])
     else:
         print(f"phase noise: estimated at {NOISE_CORNER} only, the corner of its row")
 

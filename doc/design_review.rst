@@ -61,12 +61,12 @@ The plan was read by reviewers who had no part in it, working cases through it b
      - Phase-noise budget used the average Kvco.
      - medium
      - Budget with Kvco at 0.9 V.
-     - ``model`` bench (not built yet, listed in ``signoff/pending``)
+     - ``model`` bench, which takes df/dVREP at the operating point from the model (rows phase_noise and its stretch)
    * - 11
      - Planted MSB fault changed nothing.
      - medium
      - The fault draws the MSB at half its weight.
-     - fault list (not built yet, listed in ``signoff/pending``)
+     - tests/faults/msb_half.patch on the layout script, caught by model_agreement (6.8 % at typical in a run on a patched copy)
    * - R1
      - Trim unit inner nodes held only by junction leakage, so the same code gives a capacitance that depends on stored charge.
      - high
@@ -75,8 +75,8 @@ The plan was read by reviewers who had no part in it, working cases through it b
    * - R2
      - The search can count while VREP is still settling, or after TEST_FORCE falls, and latch a wrong code.
      - high
-     - The wait starts when EN and TEST_FORCE are both high and is sized from the measured EN-to-VREP settling; TEST_FORCE falling before TRIM_DONE aborts the search. This is the rule for the search logic.
-     - search_tb (not built yet, listed in ``signoff/pending``)
+     - The wait starts when EN and TEST_FORCE are both high and is sized from the measured EN-to-VREP settling (256 ns at slow_cold, en_settle design bench) at 24 REFCLK periods; TEST_FORCE falling before TRIM_DONE aborts the search.
+     - ``search_tb`` (TEST_FORCE raised before EN, TEST_FORCE falling mid-search, EN pulsed low while counting)
    * - R3
      - No row showed that bias and buffer start when EN rises with the supplies up, and a zero-current operating point could pass the ratio.
      - high

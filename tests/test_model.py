@@ -11,8 +11,10 @@ def period0(vrep):
     return 1 / 2.4e9 * (1 - 0.4 * (vrep - 0.9) + 0.1 * (vrep - 0.9) ** 2)
 
 
-def ring(offset=0.0, step=STEP):
-    core = model.CoreSweep(vrep=VREP.copy(), f0=1 / period0(VREP), f31=1 / (period0(VREP) + 31 * step))
+def ring(offset=0.0, step=STEP, bend=0.0):
+    def period(code):
+        return period0(VREP) + code * step + bend * code * (code - 31)
+    core = model.CoreSweep(vrep=VREP.copy(), f0=1 / period(0), f15=1 / period(15), f31=1 / period(31))
     vctrl = np.round(np.arange(0.55, 1.1501, 0.01), 3)
     buffer = model.BufferTransfer(vctrl=vctrl, vrep=vctrl + offset)
     return model.Model(core, buffer)
@@ -23,6 +25,15 @@ def test_period_adds_one_step_per_code():
     ring_model = ring()
     for code in (0, 1, 16, 31):
         assert ring_model.period(code, 0.9) == pytest.approx(period0(0.9) + code * STEP, rel=1e-6)
+
+
+def test_period_follows_the_bend_through_code_15():
+    bend = -0.02 * STEP
+    ring_model = ring(bend=bend)
+    for code in (8, 16, 24):
+        assert ring_model.period(code, 0.9) == pytest.approx(period0(0.9) + code * STEP + bend * code * (code - 31),
+                                                            rel=1e-6)
+    assert ring_model.period(16, 0.9) > ring().period(16, 0.9)
 
 
 def test_frequency_at_a_code_known():
@@ -48,8 +59,10 @@ def test_kvco_sign_and_size():
 
 def test_linearity_of_a_straight_line_is_small_and_of_a_bend_is_not():
     vctrl = np.round(np.arange(0.55, 1.1501, 0.01), 3)
-    straight = model.CoreSweep(vrep=VREP.copy(), f0=2e9 + 1.6e9 * (VREP - 0.9), f31=1.5e9 + 1.2e9 * (VREP - 0.9))
-    bent = model.CoreSweep(vrep=VREP.copy(), f0=2e9 + 1.6e9 * (VREP - 0.9) - 2e9 * (VREP - 0.9) ** 2,
+    middle = 1.6e9 + 1.3e9 * (VREP - 0.9)
+    straight = model.CoreSweep(vrep=VREP.copy(), f0=2e9 + 1.6e9 * (VREP - 0.9), f15=middle,
+                               f31=1.5e9 + 1.2e9 * (VREP - 0.9))
+    bent = model.CoreSweep(vrep=VREP.copy(), f0=2e9 + 1.6e9 * (VREP - 0.9) - 2e9 * (VREP - 0.9) ** 2, f15=middle,
                            f31=1.5e9 + 1.2e9 * (VREP - 0.9))
     buffer = model.BufferTransfer(vctrl=vctrl, vrep=vctrl)
     assert model.Model(straight, buffer).linearity_pct(0) < 0.2
@@ -94,19 +107,21 @@ def test_sweep_with_a_nan_fails():
     f0 = 1 / period0(VREP)
     f0[3] = np.nan
     with pytest.raises(model.ModelError):
-        model.Model(model.CoreSweep(VREP.copy(), f0, f0 / 1.5), ring().buffer)
+        model.Model(model.CoreSweep(VREP.copy(), f0, f0 / 1.2, f0 / 1.5), ring().buffer)
 
 
 def test_sweep_with_codes_swapped_fails():
     good = ring().core
     with pytest.raises(model.ModelError):
-        model.Model(model.CoreSweep(VREP.copy(), good.f31, good.f0), ring().buffer)
+        model.Model(model.CoreSweep(VREP.copy(), good.f31, good.f15, good.f0), ring().buffer)
+    with pytest.raises(model.ModelError):
+        model.Model(model.CoreSweep(VREP.copy(), good.f0, good.f31, good.f15), ring().buffer)
 
 
 def test_short_sweep_fails():
     good = ring().core
     with pytest.raises(model.ModelError):
-        model.Model(model.CoreSweep(VREP[:3], good.f0[:3], good.f31[:3]), ring().buffer)
+        model.Model(model.CoreSweep(VREP[:3], good.f0[:3], good.f15[:3], good.f31[:3]), ring().buffer)
 
 
 def test_falling_buffer_fails():

@@ -65,9 +65,28 @@ def trim():
     save(figure, axes, "plot_trim.png", "f against code at VFORCE 0.9 V (model)")
 
 
+def phase_noise():
+    parts = read("phase_noise.csv")
+    isf = read("isf.csv")
+    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
+    left.plot([float(r["phase"]) for r in isf], [float(r["gamma"]) for r in isf], marker=".")
+    left.set_xlabel("phase of the period")
+    left.set_ylabel("ISF of P1")
+    left.set_title(f"ISF by injection, code {isf[0]['code']}", fontsize=10)
+    left.grid(True, alpha=0.3)
+    names = [r["part"] for r in parts]
+    right.barh(names, [float(r["dbc_hz"]) for r in parts], color="grey")
+    right.axvline(-86, color="black", linewidth=0.8, label="limit")
+    right.axvline(-92, color="black", linewidth=0.8, linestyle="--", label="stretch")
+    right.set_xlim(-105, -80)
+    right.set_xlabel("L(1 MHz), dBc/Hz")
+    save(figure, right, "plot_phase_noise.png", "estimate from .noise (typical)")
+
+
 def main():
     tuning()
     trim()
+    phase_noise()
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 """Collects the model bench's records from its runs (make records) into doc/records/.
 
 model.csv holds every code and corner; f_code.csv holds f at VFORCE 0.9 V alone, which the search testbench
-reads; tuning.csv holds f against VCTRL at the code that the model's search picks at each corner.
+reads; tuning.csv holds f against VCTRL at the code that the model's search picks at each corner; phase_noise.csv
+and isf.csv hold the phase-noise estimate's parts and its impulse-sensitivity function at typical.
 """
 
 import csv
@@ -43,6 +44,12 @@ def main(runs, out):
     write(out / "f_code.csv", rows, ["corner", "code", "f_ghz"])
     tuning = read(tunings)
     write(out / "tuning.csv", tuning, list(tuning[0]))
+    for name in ("phase_noise", "isf"):
+        found = sorted(runs.glob(f"*/spec/model/*/model_{name}.csv"))
+        if not found:
+            raise SystemExit(f"{runs}: no {name} file from the model bench at typical")
+        rows = read(found)
+        write(out / f"{name}.csv", rows, list(rows[0]))
     print(f"{len(models)} corners into {out}")
 
 

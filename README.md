@@ -74,9 +74,9 @@ make run test
 
 `make setup` installs the Python packages and builds the counter for d_cosim with Verilator. `make run` simulates the whole circuit at the typical corner and prints f, the count, the duty cycle and the power. `make test` runs the unit tests, draws the core (`make layout`), checks the own layout rules on it (`make rules`) and then runs `signoff run` on every configuration in signoff/. CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending.
 
-While designing, `make sim BENCH=trim CORNER=slow_hot` runs one bench at one corner, and `make design BENCH=core_f` runs the core alone with an ideal VREP (benches/design.toml). `make crossings` runs each block's shortest bench at the four crossings, outside CI. `make layout LAYOUT_PNG=1` also renders doc/core_layout.png.
+While designing, `make sim BENCH=trim CORNER=slow_hot` runs one bench at one corner, and `make design BENCH=core_f` runs the core alone with an ideal VREP (benches/design.toml). `make crossings` runs each block's shortest bench at the four crossings, outside CI. `make layout LAYOUT_PNG=1` also renders doc/core_layout.png. `make records` runs the model bench at the four sign-off corners and the four crossings and writes doc/records/, and `make plots` then draws the datasheet's curves from it.
 
-The project needs `signoff`, the sign-off command of the chip machine image (`signoff help`), together with ngspice 45 with OSDI, Verilator, Magic, the klayout Python module and the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which gives the reason for each item.
+The project needs `signoff`, the sign-off command of the chip machine image (`signoff help`), together with ngspice 45 with OSDI, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under FLOW_HOME, Magic, the klayout Python module and the IHP SG13G2 kit under PDK_ROOT. The datasheet's plots need matplotlib, which requirements.txt installs. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which gives the reason for each item.
 
 ## Pins
 
@@ -89,8 +89,11 @@ The project needs `signoff`, the sign-off command of the chip machine image (`si
 | TEST_FORCE | in | VDD | selects VFORCE and starts the search |
 | EN | in | VDD | low: ring held, bias off, VREP and G at VSS, divider reset |
 | TRIM[4:0] | in | VDD | code on the banks |
+| REFCLK | in | VDD | 50 MHz reference of the search |
 | CLK | out | VDD | about 2 GHz into 30 fF |
 | DIV8 | out | VDD | CLK / 8, the count clock of the search |
+| CODE[4:0] | out | VDD | code on the banks |
+| TRIM_DONE | out | VDD | high once the search has latched its code, until EN falls |
 
 ## Blocks
 
@@ -110,7 +113,9 @@ Each block is one SPICE subcircuit in cells/, written by hand except trim_bank, 
 | clkbuf | inverters from P3 to CLK, tap CLKI for the divider, and a duty loop that trims the skew of one stage |
 | div8 | three TSPC divide-by-2 stages and an output buffer |
 
-rtl/addro_counter.sv counts DIV8 over a window of REFCLK periods. The whole-circuit run uses it with a 10-period wait and a 4-period window. The search logic is not built yet.
+rtl/addro_search.sv is the trim search. With EN and TEST_FORCE both high it waits 24 REFCLK periods for VREP, counts DIV8 over 32 periods for each of five bits toward 160 counts, keeps the nearer of its last two codes and latches it with TRIM_DONE (doc/datasheet.md gives its sequence and the tester steps). rtl/addro_counter.sv counts DIV8 over a window of REFCLK periods for the whole-circuit run, with a 12-period wait and a 4-period window.
+
+addro/model.py is the behavioural model of the ring. It is fitted at each corner to two block runs, the extracted core alone at codes 0 and 31 over VREP and the buffer's DC transfer, and gives f, Kvco and linearity at every code, and the code of its own search. addro/phase_noise.py estimates the phase noise at 1 MHz from .noise densities through an impulse-sensitivity function found by injecting charge into a main node.
 
 ## Layout
 
@@ -136,6 +141,9 @@ The benches are entries of signoff/addro.toml and signoff/core.toml. The command
 | stab | 4 corners by 2 VCTRL | loop gain with the core stopped (AC), and the VREP step response with the ring running | 135 (121 to 184) wall |
 | startup | 4 corners by 2 ramps | supplies ramped from zero, then EN cycled with the supplies up | 6 (3 to 9) wall |
 | duty_loop | 4 corners | the duty loop's gain from the clock path and the sense path, and its settling after a current step | 93 (86 to 104) wall |
+| model | 4 corners | the core alone at codes 0, 15 and 31 over VREP, the buffer's DC transfer, the model's search, one whole-circuit run at code 16, and at typical the phase-noise estimate | 211 (162 to 218) CPU, 337 at typical with 135 for the estimate (make records) |
+| search_tb | once, no corners | the search RTL in Icarus around the model's records and the own cases, then the reset test | 1.7 CPU (signoff sim) |
+| flow | once, no corners | the stock OpenROAD flow on the search RTL, then OpenSTA at the slow and fast corners | 156 CPU on one core (signoff sim) |
 
 The command benches' times are their own ngspice CPU time in the CI run. The decks do not report theirs, so their column gives the wall time from deck to log in that run, with eight runs sharing the machine. The whole CI run took 34.2 minutes of wall time on 8 cores and 226 CPU-minutes (user and system time of ngspice, Python, Magic and signoff together), over our CI budget of 30 minutes. Listing the long benches first and running the two configurations side by side made it worse (36.5 minutes in the CI run of 61edd00) and was undone. A repeat CI run of 317acc4, whose code is that of 9704b57, gave the same figures in 33.7 minutes and 222 CPU-minutes. The extracted core holds 258 transistor instances, about four times the schematic's (each finger and bank switch is its own), and 2,610 wiring capacitors. At typical, core_trim took 147 s of ngspice CPU on it in the CI run, against 25 s on the core's schematic in a run while designing.
 
@@ -196,4 +204,7 @@ Every block works at every crossing. The bias operating point leaves its 0.8 to 
 - doc/design_review.rst: the findings of the design review, their fixes and the bench that covers each.
 - doc/failures.md: each design failure met so far, with its cause and fix.
 - doc/core_layout.png: the drawn core, rendered from the GDS by layout/png.py.
+- doc/datasheet.md: the macro for its users, with the tester steps, the trim time and the main curves.
+- doc/records/: the model's f, Kvco and linearity at every code and corner, written by tools/records.py from `make records`.
+- doc/plot_tuning.png and doc/plot_trim.png: drawn by tools/plots.py (`make plots`) from doc/records/.
 

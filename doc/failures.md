@@ -133,3 +133,15 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 - **Failed:** the CI run of 9704b57 took 34.2 minutes of wall time on 8 cores, against a budget of 30.
 - **Cause:** every bench runs on the extracted core, whose transistor instances are about four times the schematic's, so the CPU time rose to 226 CPU-minutes. The four whole-circuit runs (up to 580 s each) start late and trail at the end.
 - **Tried:** the long benches listed first in signoff/addro.toml, and the two configurations run side by side from the Makefile. The CI run of 61edd00 took 36.5 minutes and 257 CPU-minutes: signoff did not start the whole-circuit runs any earlier, and twelve runs on 8 cores cost more CPU time than eight. Both changes were reverted. Still missed.
+
+## TRIM_DONE decoded from the search's state
+
+- **Failed:** the first search RTL drove TRIM_DONE from a decode of its state register (`state == DONE`), which can glitch while the state moves between other values, on a pin that the tester watches.
+- **Cause:** an output taken from combinational logic. The flow's timing passed, because a glitch is not a timing path.
+- **Fix:** TRIM_DONE comes from a flop that follows the DONE state, one REFCLK period later. The trim time grew by 20 ns, and search_tb and the flow bench pass with it.
+
+## Model's core sweep took 8 minutes of CPU a corner
+
+- **Failed:** the model bench's first version settled the core alone at every VREP point by reading f until two looks of 8 periods agreed, and took 467 s of ngspice CPU at slow_cold.
+- **Cause:** each point needed three or more looks, while VREP comes from a source behind 20 ohm and settles in about 0.1 ns.
+- **Fix:** 2 ns after each VREP step and one look of 4 periods, since the core alone has no divider on P3 to modulate its period. f at every point moved by less than 0.01 %, and the bench took 130 to 195 s at the eight record corners.

@@ -1,0 +1,115 @@
+# Addro datasheet
+
+Addro is a 2.0 GHz ring VCO macro on IHP SG13G2 for an accelerator's clock PLL. Three Miller delay cells form the ring. Each pairs a main inverter on VDD with an auxiliary inverter on VREP, a buffered copy of VCTRL, and a MIM capacitor between their outputs loads the main node by Cc(1 - K), with K rising with VREP. A higher VCTRL therefore gives a higher frequency. A 5-bit binary MIM bank on each main node sets the centre frequency, and an on-chip search picks its code against a 50 MHz REFCLK in production test. CLK drives 30 fF, and DIV8 (CLK / 8) feeds the search.
+
+The core (the three cells, their banks and the bank bias) is drawn and extracted. The buffer, bias, multiplexer, level shifters, clock buffer and divider are simulated from their schematics. The search logic is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.14 to 1.26 V | ring, clock path, divider, search logic |
+| VDDH | supply | 3.0 to 3.6 V | bias, buffer, multiplexer, level shifters |
+| VCTRL | in | 0.6 to 1.1 V | control voltage from the loop filter, a gate load |
+| VFORCE | in | 0.9 V | test level, buffered in place of VCTRL while TEST_FORCE is high |
+| TEST_FORCE | in | VDD logic | selects VFORCE and starts the search |
+| EN | in | VDD logic | low: ring held, bias off, VREP at VSS, divider and logic reset |
+| TRIM[4:0] | in | VDD logic | trim code from fuses or a register, used while TRIM_DONE is low |
+| REFCLK | in | VDD logic | 50 MHz reference of the search |
+| CLK | out | VDD logic | about 2 GHz into 30 fF |
+| DIV8 | out | VDD logic | CLK / 8 |
+| CODE[4:0] | out | VDD logic | code on the banks |
+| TRIM_DONE | out | VDD logic | high once the search has latched its code, until EN falls |
+
+## Modes
+
+| EN | TEST_FORCE | TRIM_DONE | Buffer input | Code on the banks |
+|---|---|---|---|---|
+| low | any | low | none, VREP pulled to VSS | TRIM (ring held) |
+| high | low | low | VCTRL | TRIM |
+| high | high | low (searching) | VFORCE | the search's trial code |
+| high | any | high | VCTRL when TEST_FORCE is low | the searched code, latched |
+
+In normal operation EN is high, TEST_FORCE is low, and the trim code comes from TRIM. The search is a production step.
+
+## Search
+
+With EN and TEST_FORCE both high, the search first waits 24 REFCLK periods (480 ns) with code 16 on the banks, so that VREP settles after EN. It then counts DIV8 over 32 REFCLK periods for each of five successive-approximation bits, keeping a bit while the count is at least 160 (2.0 GHz), and takes at most one more count to keep the nearer of its last two codes. One count is 12.5 MHz, 0.63 % of 2.0 GHz. The result is latched on CODE and TRIM_DONE rises. TEST_FORCE falling before TRIM_DONE aborts the search and returns the banks to TRIM, and raising it again starts a new search, wait included. TEST_FORCE falling after TRIM_DONE changes nothing.
+
+- The wait was sized from the EN-to-VREP settling of the whole circuit into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16): 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs. The 480 ns wait holds 1.9 times the slowest.
+- The count runs in the DIV8 domain behind a gate synchronised from REFCLK, and returns through a synchronised flag. If DIV8 does not run, each count is taken as zero after 8 REFCLK periods and the search ends on code 0.
+- The trim time from EN rising to TRIM_DONE is 5.04 us when the last two codes need their own count and 4.29 us otherwise (search_tb bench, Icarus, in the run named under Results).
+- A window opens on a REFCLK edge, so a count reads the model's floor count or one more. The search can therefore end one code away from the model's own search where a frequency lies between whole counts.
+
+## Tester steps
+
+1. Apply VDD and VDDH, with EN and TEST_FORCE low, VFORCE at 0.9 V and REFCLK running at 50 MHz.
+2. Raise EN and then TEST_FORCE (either order works, because the wait starts when both are high).
+3. Wait for TRIM_DONE, at most 6 us after the later of the two. A search that has not ended by then is a fail.
+4. Read CODE[4:0] and check f on CLK or DIV8 if the tester can.
+5. Write CODE into the fuses or the trim register that drives TRIM[4:0].
+6. Lower TEST_FORCE. The latched code stays on the banks until EN falls, after which TRIM sets the code.
+
+## Results
+
+Transistor figures come from the CI run of commit 769fca2 on a clean clone (`signoff run signoff/addro.toml` and `signoff run signoff/core.toml`), with the core extracted from its layout and the other blocks from their schematics. The circuit has not changed since. Model figures come from the model bench in `make records` (below) and in CI. Logic figures come from the search_tb and flow benches.
+
+| Row | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
+|---|---|---|---|---|---|---|
+| trimmed error | at most 2 % | 0.106 | 13.85 | 21.00 | 7.305 | extracted core |
+| pre-trim error | reported | -7.805 | -32.54 | -38.67 | 27.60 | extracted core |
+| trim monotonic | yes | yes | yes | yes | yes | extracted core |
+| trim step | at most 2 % | 1.570 | 1.711 | 1.867 | 1.377 | extracted core |
+| trim span | at least 20 % | 20.86 | 23.15 | 22.53 | 18.25 | extracted core |
+| f at 0.6 V, worst over supply and temperature | at most 1.94 GHz | 1.802 | 1.634 | | 1.838 | extracted core |
+| f at 1.1 V, worst over supply and temperature | at least 2.06 GHz | 2.087 | 1.863 | | 2.089 | extracted core |
+| linearity | at most 10 % | 8.354 | 4.894 | 8.916 | 9.454 | extracted core |
+| duty cycle | 45 to 55 % | 49.56 | 50.45 | 50.60 | 49.13 | extracted core |
+| power, search idle | at most 4.5 mW | 4.345 | | | | extracted core |
+| buffer phase margin | at least 60 deg | 69.62 | 68.27 | 71.21 | 68.87 | extracted core |
+| phase noise at 1 MHz | at most -86 dBc/Hz | PN_TYPICAL | | | | model |
+| model against transistors, f at 0.9 V | at most 2 % | AGREE_TYPICAL | 0.629 | 0.409 | 0.231 | model and extracted core |
+
+The tune rows run once a process (typical, slow and fast), since their bench sweeps supply and temperature itself. Missed rows stand in signoff/pending with their records: the trimmed error at slow_hot, slow_cold and fast_cold, the trim span at fast_cold and f at 1.1 V at slow_hot. The corner spread of the ring's frequency at a fixed code is 2.07, wider than a 5-bit bank with a 2 % step can cover (README, Corner data).
+
+| Logic | Limit | Figure |
+|---|---|---|
+| search testbench failures | 0 | 0 |
+| unknown outputs after reset | 0 | 0 |
+| routed violations | 0 | 0 |
+| setup slack, slow / fast (5 % derate) | at least 0 ns | 0.334 / 1.556 |
+| hold slack, slow / fast (5 % derate) | at least 0 ns | 0.239 / 0.073 |
+
+## Model
+
+The model (addro/model.py) is fitted at each corner to block runs: the extracted core alone at codes 0, 15 and 31 over VREP from 0.55 to 1.15 V in 50 mV steps, and the buffer's DC transfer from VCTRL to VREP. The period is a parabola in the code through those three codes, because each LSB adds a little less period as the load grows, and each code's period is a fourth-order polynomial in VREP. The model bench compares it with one run of the whole circuit on transistors at code 16 and VCTRL 0.9 V, a code that is not a fit point. The table gives its figures at VCTRL 0.9 V at the code that its own search picks, from `make records` (MODEL_RUN). doc/records/model.csv holds f, Kvco and linearity at every code and corner.
+
+MODEL_TABLE
+
+![f against VCTRL](plot_tuning.png)
+
+![f against code](plot_trim.png)
+
+## Phase noise
+
+PN_TEXT
+
+## Power
+
+At typical, with CLK at 1.84 GHz at code 16 into 30 fF and the search idle, the macro takes 4.345 mW (top bench of the CI run). The split comes from the same run's supply currents and from the core alone at code 16 and VREP 0.9 V (core_f design bench, typical).
+
+| Part | Supply | Current | Power |
+|---|---|---|---|
+| ring, main inverters | VDD | 1.387 mA | 1.664 mW |
+| clock buffer with its duty loop, divider, level shifters | VDD | 0.245 mA | 0.294 mW |
+| ring's auxiliary inverters, through the follower | VDDH | 0.218 mA | 0.721 mW |
+| OTA, bias and the follower's sink | VDDH | 0.505 mA | 1.666 mW |
+| total | | | 4.345 mW |
+
+The auxiliary inverters draw their current from VREP, which the follower takes from VDDH, so each of their milliamperes costs 3.3 mW rather than 1.2 mW.
+
+## Layout
+
+![core layout](core_layout.png)
+
+The drawn core covers 38,243 um² and passes the kit's DRC and LVS (288 devices). Every bit of each bank is common-centroid along its row. The search logic routes in 20,822 um² of core area with 797 cells (flow bench).
