@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG  := signoff/addro.toml
 CORNER  ?= typical
 
-.PHONY: all setup rtl run test pytest signoff sim design layout crossings records plots clean
+.PHONY: all setup rtl run test pytest signoff sim design layout crossings records plots pn-check clean
 
 all: rtl
 
@@ -48,6 +48,10 @@ records: rtl
 
 plots:
 	python3 tools/plots.py
+
+# LONG-TRANSIENT PHASE-NOISE CHECK OUTSIDE CI (about 20 CPU-minutes; figures in the README)
+pn-check:
+	signoff sim benches/design.toml pn_check --corner typical --samples 0
 
 # OWN LAYOUT RULES ON THE DRAWN CORE
 .PHONY: rules

@@ -75,10 +75,11 @@ def phase_noise():
     left.set_title(f"ISF by injection, code {isf[0]['code']}", fontsize=10)
     left.grid(True, alpha=0.3)
     names = [r["part"] for r in parts]
-    right.barh(names, [float(r["dbc_hz"]) for r in parts], color="grey")
+    floor = -105
+    right.barh(names, [float(r["dbc_hz"]) - floor for r in parts], left=floor, color="grey")
     right.axvline(-86, color="black", linewidth=0.8, label="limit")
     right.axvline(-92, color="black", linewidth=0.8, linestyle="--", label="stretch")
-    right.set_xlim(-105, -80)
+    right.set_xlim(floor, -80)
     right.set_xlabel("L(1 MHz), dBc/Hz")
     save(figure, right, "plot_phase_noise.png", "estimate from .noise (typical)")
 

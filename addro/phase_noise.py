@@ -1,0 +1,696 @@
+"""Phase noise of the ring at an offset, estimated from .noise densities through an impulse-sensitivity function
+(ISF) found by injecting charge into a main node. ngspice has no periodic noise analysis and its devices are silent
+in transient, so the figure is an estimate and is printed as one.
+
+Conventions: every density is one-sided (A^2/Hz, V^2/Hz), as .noise gives it, and L(f) is the single-sideband
+phase noise in dBc/Hz, half the one-sided phase density S_phi(f).
+"""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from addro import decks, measure, session, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+R_VREP = 20             # follower's 1/gm
+C_VREP = "5p"
+STEP = 5e-12            # step and largest step of every transient here, the same in every run
+SETTLE = 3e-9           # the ring settles within two periods of its .ic start
+PHASES = 24             # injection phases over one period
+SPACING = 3             # periods from one injection to the next
+WAIT = 2.0              # periods after an injection before its edges are read
+CHARGES = (0.01, 0.02)  # injected charge as a share of q_max, the pair that shows linearity
+LINEARITY = 0.05        # ISF rms may move this much between the two charges, any point twice this of the peak
+WIDTH = 6e-12           # of the Gaussian charge pulse, exp(-(t / WIDTH)^2)
+MAIN_NODES = ("p1", "p2", "p3")
+POLY_RESISTORS = ("rhigh", "rppd", "rsil")
+RAILS = {"vdd", "vss", "vrep", "en", "b0", "b1", "b2", "b3", "b4", "0"}
+FLICKER = re.compile(r"flicker|1/f|1overf", re.I)
+NOTE = ("estimate from .noise densities at DC states along the cycle and an ISF found by charge injection, "
+        "not a periodic noise analysis")
+
+
+# RESULT
+@dataclass
+class Estimate:
+    total_dbc: float
+    ring_white_dbc: float
+    ring_flicker_dbc: float
+    buffer_dbc: float
+    f0: float
+    offset: float
+    gamma_rms: float
+    gamma_mean: float
+    gamma_eff_rms: float
+    gamma_eff_mean: float
+    q_max: float
+    white_density: float        # cycle mean of the white noise current into one main node (A^2/Hz)
+    white_density_max: float
+    flicker_density: float      # cycle mean of the flicker noise current at the offset (A^2/Hz)
+    vrep_density: float         # VREP at the offset (V^2/Hz)
+    kvco_vrep: float
+    ring_current: float         # mean current that the ring draws from VREP (A)
+    linearity: float            # ISF rms at the larger charge over that at the smaller
+    resistors: list = field(default_factory=list)
+    dominant: list = field(default_factory=list)
+    isf_curve: list = field(default_factory=list)     # (phase, Gamma) at each injection
+    cpu_s: float = 0.0
+
+    def lines(self):
+        return [f"pn_1mhz_dbc = {self.total_dbc:.2f}",
+                f"pn_ring_white_dbc = {self.ring_white_dbc:.2f}",
+                f"pn_ring_flicker_dbc = {self.ring_flicker_dbc:.2f}",
+                f"pn_buffer_dbc = {self.buffer_dbc:.2f}",
+                f"pn_f0_ghz = {self.f0 / 1e9:.5f}",
+                f"pn_offset_mhz = {self.offset / 1e6:.4g}",
+                f"pn_gamma_rms = {self.gamma_rms:.4f}",
+                f"pn_gamma_mean = {self.gamma_mean:.4f}",
+                f"pn_gamma_eff_rms = {self.gamma_eff_rms:.4f}",
+                f"pn_gamma_eff_mean = {self.gamma_eff_mean:.4f}",
+                f"pn_q_max_fc = {self.q_max * 1e15:.2f}",
+                f"pn_white_pa2hz = {self.white_density * 1e24:.4g}",
+                f"pn_flicker_pa2hz = {self.flicker_density * 1e24:.4g}",
+                f"pn_vrep_nv_rthz = {math.sqrt(self.vrep_density) * 1e9:.3f}",
+                f"pn_kvco_vrep_ghz_v = {self.kvco_vrep / 1e9:.4f}",
+                f"pn_isf_linearity = {self.linearity:.4f}",
+                f"pn_poly_resistors = {len(self.resistors)}",
+                f"pn_cpu_s = {self.cpu_s:.1f}",
+                "phase noise is an " + NOTE]
+
+
+# MATHS
+def sideband(gamma, density, q_max, offset):
+    """L(offset) as a ratio from a noise current of one-sided density into a node whose ISF term is gamma:
+    S_phi = gamma^2 S_i / (q_max^2 w^2) one-sided, and L = S_phi / 2."""
+    omega = 2 * math.pi * offset
+    return gamma ** 2 * density / (2 * q_max ** 2 * omega ** 2)
+
+
+def fm_sideband(kvco, density, offset):
+    """L(offset) as a ratio from a control noise of one-sided density through kvco (Hz/V), narrow-band FM:
+    S_phi = kvco^2 S_v / offset^2 one-sided, and L = S_phi / 2."""
+    return kvco ** 2 * density / (2 * offset ** 2)
+
+
+def dbc(ratio):
+    if not ratio > 0:
+        raise measure.MeasureError(f"phase noise ratio {ratio} is not positive")
+    return 10 * math.log10(ratio)
+
+
+def cycle_mean(phase, values):
+    """Mean over one period of a periodic function sampled at phases in [0, 1), trapezoids closed across the wrap."""
+    phase = np.asarray(phase, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phase.ndim != 1 or phase.shape != values.shape or phase.size < 4:
+        raise measure.MeasureError("a cycle needs at least four samples of equal length")
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(values))):
+        raise measure.MeasureError("cycle samples hold a value that is not finite")
+    order = np.argsort(phase)
+    phase, values = phase[order], values[order]
+    if phase[0] < 0 or phase[-1] >= 1 or np.any(np.diff(phase) <= 0):
+        raise measure.MeasureError("cycle phases must be distinct and within [0, 1)")
+    closed_phase = np.append(phase, phase[0] + 1)
+    closed = np.append(values, values[0])
+    return float(np.sum((closed[1:] + closed[:-1]) / 2 * np.diff(closed_phase)))
+
+
+def cycle_rms(phase, values):
+    return math.sqrt(cycle_mean(phase, np.asarray(values, dtype=float) ** 2))
+
+
+def held_rms(gamma, hold, f0):
+    """rms of Gamma, uniformly sampled over one period, as seen by white noise held for hold seconds between
+    random values: the noise near harmonic n of f0 is weighted by sinc^2(n f0 hold)."""
+    gamma = np.asarray(gamma, dtype=float)
+    if gamma.ndim != 1 or gamma.size < 4:
+        raise measure.MeasureError("Gamma needs at least four uniform samples")
+    coefficients = np.fft.rfft(gamma) / gamma.size
+    harmonics = np.arange(coefficients.size)
+    power = np.abs(coefficients) ** 2 * np.where(harmonics == 0, 1.0, 2.0)
+    if gamma.size % 2 == 0:
+        power[-1] /= 2
+    return math.sqrt(float(np.sum(power * np.sinc(harmonics * f0 * hold) ** 2)))
+
+
+def ring_sidebands(phase, gamma, white, flicker, q_max, offset, nodes=3):
+    """White and flicker parts of L(offset) for the ring, as ratios.
+
+    white: the white noise current density into the node at each phase. flicker: for each device, its flicker
+    density at the offset at each phase. The noise-modulating function alpha = sqrt(S(x) / S_max) turns the
+    cyclostationary source into a stationary one of density S_max, and gamma_eff = gamma alpha. White noise acts
+    through the rms of gamma_eff; flicker acts through its mean, one device at a time, because each device's
+    flicker is one slow process whose envelope follows that device's own bias."""
+    white = np.asarray(white, dtype=float)
+    white_max = float(np.max(white))
+    gamma_white = np.asarray(gamma) * np.sqrt(white / white_max)
+    white_part = sideband(cycle_rms(phase, gamma_white), white_max, q_max, offset)
+    flicker_part = 0.0
+    for density in flicker:
+        density = np.asarray(density, dtype=float)
+        peak = float(np.max(density))
+        if peak > 0:
+            flicker_part += sideband(cycle_mean(phase, np.asarray(gamma) * np.sqrt(density / peak)), peak, q_max,
+                                     offset)
+    return nodes * white_part, nodes * flicker_part
+
+
+# MEASUREMENT
+def edge_advance(reference, shifted, start, stop, period):
+    """Mean time by which the edges of a run come before the matching reference edges (s) between start and stop;
+    each reference edge is matched to the run's nearest edge, which must lie within a quarter period."""
+    reference = np.asarray(reference, dtype=float)
+    shifted = np.asarray(shifted, dtype=float)
+    inside = reference[(reference >= start) & (reference < stop)]
+    if inside.size == 0 or shifted.size == 0:
+        raise measure.MeasureError(f"no edges between {start:.4g} and {stop:.4g} s")
+    nearest = shifted[np.argmin(np.abs(shifted[None, :] - inside[:, None]), axis=1)]
+    if np.any(np.abs(nearest - inside) > period / 4):
+        raise measure.MeasureError(f"an edge between {start:.4g} and {stop:.4g} s has no match within T/4")
+    return float(np.mean(inside - nearest))
+
+
+def isf(advance, period, q_max, charge):
+    """Gamma = 2 pi (advance / T) (q_max / q); a positive charge that brings the edges forward gives a positive
+    Gamma."""
+    return 2 * math.pi * advance / period * q_max / charge
+
+
+def injection_isf(reference, shifted, injections, charges, period, q_max):
+    """Gamma at each injection from its lasting advance: the advance read WAIT periods after the injection and
+    before the next one, less the advance left by the injections before it. The run is ahead of the reference by
+    that earlier advance, so each injection lands later in the run's own cycle; the phases returned are those
+    of the run, in periods from the reference phase of the first injection."""
+    gamma, phase, before = [], [], 0.0
+    for index, time in enumerate(injections):
+        stop = injections[index + 1] - 4 * WIDTH if index + 1 < len(injections) else time + SPACING * period
+        after = edge_advance(reference, shifted, time + WAIT * period, stop, period)
+        gamma.append(isf(after - before, period, q_max, charges[index]))
+        phase.append(before / period)
+        before = after
+    return np.array(phase), np.array(gamma)
+
+
+def periodic_interp(phase, known_phase, known):
+    """Linear interpolation of a periodic function of phase (period 1)."""
+    known_phase = np.asarray(known_phase, dtype=float) % 1.0
+    order = np.argsort(known_phase)
+    known_phase, known = known_phase[order], np.asarray(known, dtype=float)[order]
+    wrapped = np.concatenate([known_phase[-1:] - 1, known_phase, known_phase[:1] + 1])
+    values = np.concatenate([known[-1:], known, known[:1]])
+    return np.interp(np.asarray(phase, dtype=float) % 1.0, wrapped, values)
+
+
+def random_walk_sideband(edges, f0, offset, lags=range(4, 21)):
+    """L(offset) as a ratio from a run's edge times under white noise. The timing error against a straight fit is a
+    random walk whose variance grows as D_t per second of lag, so the phase variance grows as (2 pi f0)^2 D_t, and
+    far from the carrier L = f0^2 D_t / offset^2."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 4 * max(lags):
+        raise measure.MeasureError(f"{edges.size} edges are too few for lags up to {max(lags)}")
+    if np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("edge times do not rise")
+    count = np.arange(edges.size)
+    error = edges - np.polyval(np.polyfit(count, edges, 1), count)
+    period = float(np.mean(np.diff(edges)))
+    lag_time = np.array([lag * period for lag in lags])
+    variance = np.array([np.var(error[lag:] - error[:-lag]) for lag in lags])
+    slope = float(np.polyfit(lag_time, variance, 1)[0])    # the intercept takes the error that does not accumulate
+    if not (slope > 0 and variance[-1] > 1.5 * variance[0]):
+        raise measure.MeasureError("the timing error does not grow with the lag as a random walk does")
+    return f0 ** 2 * slope / offset ** 2
+
+
+# NOISE OUTPUT
+def read_noise(path):
+    """Frequencies and the named vectors of an ascii raw file written from a noise1 plot. A vector name that
+    repeats (PSP's two flicker sources) gets a #2 suffix."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path} was not written")
+    text = path.read_text()
+    match = re.search(r"(?ms)^No\. Variables:\s*(\d+)\s*^No\. Points:\s*(\d+)\s*^Variables:\n(.*?)^Values:\n(.*)",
+                      text)
+    if not match or "Noise Spectral Density" not in text.split("Variables:")[0]:
+        raise spice.SimulationError(f"{path}: not an ascii noise spectrum")
+    count, points = int(match[1]), int(match[2])
+    names = []
+    for line in match[3].splitlines():
+        parts = line.strip("\n").split("\t")
+        if len(parts) < 4 or not parts[1].isdigit():
+            raise spice.SimulationError(f"{path}: unread variable line {line!r}")
+        name = parts[2]
+        while name in names:
+            name += "#2"
+        names.append(name)
+    tokens = match[4].split()
+    if len(names) != count or len(tokens) != points * (count + 1) or points < 1:
+        raise spice.SimulationError(f"{path}: expected {count} vectors at {points} points")
+    try:
+        values = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: unread value ({error})") from None
+    if names[0] != "frequency" or "onoise_spectrum" not in names or not np.all(np.isfinite(values)):
+        raise spice.SimulationError(f"{path}: no frequency or onoise_spectrum, or a value that is not finite")
+    vectors = dict(zip(names, values.T))
+    return vectors.pop("frequency"), vectors
+
+
+def device_densities(vectors):
+    """For each device of the noise output: its white and flicker densities (A^2/Hz for a CCVS of 1 ohm) at each
+    frequency. A device's total vector is onoise_DEVICE and its sources are onoise_DEVICE_SOURCE. The sum over the
+    devices must give onoise_spectrum."""
+    names = [name[len("onoise_"):] for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(names)
+    sources = {name for name in names
+               if any(name[:index] in known for index, letter in enumerate(name) if letter == "_")}
+    totals = {name: vectors["onoise_" + name] for name in names if name not in sources}
+    densities = {}
+    for device, total in totals.items():
+        own = {name: vectors["onoise_" + name] for name in sources if name.startswith(device + "_")}
+        flicker = sum((value ** 2 for name, value in own.items() if FLICKER.search(name[len(device):])),
+                      np.zeros_like(total))
+        white = total ** 2 - flicker
+        densities[device] = (np.maximum(white, 0.0), flicker)
+    output = vectors["onoise_spectrum"] ** 2
+    summed = sum((white + flicker for white, flicker in densities.values()), np.zeros_like(output))
+    if not densities or np.any(np.abs(summed - output) > 1e-3 * output):
+        raise spice.SimulationError("the devices' noise does not add up to onoise_spectrum")
+    return densities
+
+
+def instance_of(device):
+    """The extraction's instance behind a noise device name: n.xcore.x94.nsg13_lv_pmos gives x94."""
+    match = re.match(r"^\w\.xcore\.([^.]+)\.", device)
+    return match[1] if match else None
+
+
+# POLY RESISTORS
+def core_instances(netlist_text):
+    """Instances of the core's subcircuit as (name, model, nodes), continuation lines joined."""
+    body = re.search(r"(?ims)^\s*\.subckt\s+core\b[^\n]*\n(.*?)^\s*\.ends", netlist_text)
+    if not body:
+        raise spice.SimulationError("the netlist defines no core")
+    text = re.sub(r"\n\+", " ", body[1])
+    instances = []
+    for line in text.splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0][0] in "*.":
+            continue
+        if tokens[0][0].lower() != "x":
+            continue
+        plain = [token for token in tokens[1:] if "=" not in token]
+        if len(plain) < 2:
+            raise spice.SimulationError(f"unread core instance {line!r}")
+        instances.append((tokens[0].lower(), plain[-1].lower(), [node.lower() for node in plain[:-1]]))
+    return instances
+
+
+def main_node_resistors(netlist_text, main_nodes=MAIN_NODES):
+    """For each main node, the poly resistors that touch it directly or through a bank unit: the unit's MIM from
+    the node to its inner node a, and the switch from a to inner node b."""
+    instances = core_instances(netlist_text)
+    resistors = [(name, nodes[:2]) for name, model, nodes in instances if model in POLY_RESISTORS]
+    found = {}
+    for main in main_nodes:
+        unit = {node for name, model, nodes in instances if model == "cap_cmim" and main in nodes[:2]
+                for node in nodes[:2]} - RAILS - {main}
+        switched = {node for name, model, nodes in instances if model.startswith("sg13_") and len(nodes) == 4
+                    and ({nodes[0], nodes[2]} & unit) for node in (nodes[0], nodes[2])} - RAILS
+        reach = {main} | unit | switched
+        found[main] = sorted(name for name, ends in resistors if set(ends) & reach)
+    return found
+
+
+def check_resistors(expected, densities):
+    """Fail unless every expected resistor instance makes noise at the output."""
+    noise = {}
+    for device, (white, flicker) in densities.items():
+        instance = instance_of(device)
+        if instance is not None:
+            noise[instance] = noise.get(instance, 0.0) + float(np.max(white + flicker))
+    missing = [name for name in expected if name.lower() not in noise]
+    silent = [name for name in expected if noise.get(name.lower(), 0.0) <= 0]
+    if not expected:
+        raise spice.SimulationError("no poly resistor found on a main node")
+    if missing or silent:
+        raise spice.SimulationError("poly resistors without noise in .noise: missing " + ", ".join(missing[:8])
+                                    + "; silent " + ", ".join(silent[:8]))
+    return noise
+
+
+# DECKS
+def core_deck(env, code, vrep, title, extra=""):
+    """The core alone with VREP behind the buffer's output impedance and the clock buffer's first inverters on P3."""
+    vdd = float(env["vdd"])
+    bits = "\n".join(f"Vb{bit} b{bit} 0 dc {vdd * ((code >> bit) & 1):.6g}" for bit in range(5))
+    return f"""* {title}
+.include {env["header"]}
+.include {env["netlist"]}
+
+* SUPPLIES AND PINS
+Vdd vdd 0 dc {vdd:.6g}
+Vrep vrep_src 0 dc {vrep:.6g}
+Rrep vrep_src vrep {R_VREP}
+Crep vrep 0 {C_VREP}
+Ven en 0 dc {vdd:.6g}
+{bits}
+
+* CORE AND CLOCK BUFFER LOAD
+Xcore en b0 b1 b2 b3 b4 p3 vdd vrep 0 core
+Xln1 l1 p3 0 0 sg13_lv_nmos w=0.6u l=0.13u
+Xlp1 l1 p3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+Xln2 l2 l1 0 0 sg13_lv_nmos w=1.2u l=0.13u
+Xlp2 l2 l1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+{extra}
+"""
+
+
+def transient_deck(env, code, vrep, name, stop, sources=""):
+    vectors = "v(xcore.p1) v(xcore.p2) v(p3) i(vrep)"
+    return core_deck(env, code, vrep, name, sources) + f"""
+.ic v(xcore.p1)=0
+.options method=trap
+.control
+set num_threads=1
+save {vectors}
+tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}
+wrdata {name}.dat {vectors}
+quit
+.endc
+.end
+"""
+
+
+def injection_source(centres, charges):
+    """Gaussian current pulses of the given charges into P1. A behavioural source sets no breakpoints, so every run
+    keeps the fixed step grid of the reference run; the corners of a PWL source made ngspice cut its step at each
+    pulse, and the cuts read as phase."""
+    terms = "\n+ ".join(f"+ {charge / (WIDTH * math.sqrt(math.pi)):.6g} * exp(-((time - {centre:.9e}) / {WIDTH:.6g})^2)"
+                         for centre, charge in zip(centres, charges))
+    return f"Binject 0 xcore.p1 I = 0\n+ {terms}"
+
+
+def alternating(charge, count):
+    """Charges of alternating sign, so that the run's phase stays within one injection's shift of the reference."""
+    return [charge * (-1) ** index for index in range(count)]
+
+
+def run_batch(env, runs):
+    """Batch decks in env["dir"], two at a time, one thread each; any ngspice error raises."""
+    folder = Path(env["dir"])
+    folder.mkdir(parents=True, exist_ok=True)
+    pending = list(runs.items())
+    active = []
+    while pending or active:
+        while pending and len(active) < 2:
+            name, text = pending.pop(0)
+            (folder / f"{name}.sp").write_text(text)
+            log = open(folder / f"{name}.log", "w")
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            active.append((name, process, log))
+        pid, status, usage = os.wait4(-1, 0)
+        session.CPU_SECONDS[0] += usage.ru_utime + usage.ru_stime
+        for entry in list(active):
+            name, process, log = entry
+            if process.pid != pid:
+                continue
+            process.returncode = os.waitstatus_to_exitcode(status)
+            log.close()
+            active.remove(entry)
+            text = (folder / f"{name}.log").read_text()
+            if process.returncode != 0 or session.ERRORS.search(text):
+                for other in active:
+                    other[1].kill()
+                    other[1].wait()
+                raise spice.SimulationError(f"{name}: ngspice failed ({process.returncode})\n{text[-2000:]}")
+    return {name: folder / f"{name}.dat" for name in runs}
+
+
+def read_run(path):
+    time, (p1, p2, p3, current) = spice.read_wrdata(path, 4)
+    return time, {"p1": p1, "p2": p2, "p3": p3, "i_vrep": current}
+
+
+def all_edges(time, waves, level, names=("p1", "p3")):
+    return np.sort(np.concatenate([measure.crossings(time, waves[name], level, edge)
+                                   for name in names for edge in ("rise", "fall")]))
+
+
+# RING
+@dataclass
+class Ring:
+    phase: np.ndarray
+    gamma: np.ndarray
+    white: np.ndarray           # A^2/Hz into one main node at each phase
+    flicker: dict               # device: A^2/Hz at the offset at each phase
+    q_max: float
+    f0: float
+    offset: float
+    ring_current: float
+    linearity: float
+    resistors: list
+    contributions: dict         # device: share of the ring's white and flicker parts
+    instances: dict
+
+
+def ring_estimate(env, code, vrep, offset=1e6):
+    """ISF by injection into P1 and the noise current into P1 at the injection phases."""
+    netlist_text = Path(env["netlist"]).read_text()
+    if not decks.core_drawn(env["netlist"]):
+        raise spice.SimulationError("the phase-noise estimate reads the drawn core's extraction")
+    decks.check_core_nodes(env["netlist"], ["p1", "p2"])
+    vdd = float(env["vdd"])
+    level = vdd / 2
+
+    # REFERENCE RUN
+    longest = 0.6e-9     # period at typical is near 0.55 ns at code 16
+    stop = SETTLE + (PHASES * SPACING + 3) * longest
+    runs = run_batch(env, {"pn_reference": transient_deck(env, code, vrep, "pn_reference", stop)})
+    time, waves = read_run(runs["pn_reference"])
+    rises = measure.crossings(time, waves["p1"], level, "rise")
+    rises = rises[rises >= SETTLE]
+    if rises.size < PHASES * SPACING + 2:
+        raise measure.MeasureError(f"only {rises.size} periods after the settling time")
+    period = float(np.mean(np.diff(rises)))
+    inside = (time >= rises[0]) & (time <= rises[-1])
+    ring_current = -time_mean(time[inside], waves["i_vrep"][inside])
+    swing = float(np.max(waves["p1"][inside]) - np.min(waves["p1"][inside]))
+
+    # INJECTION TIMES AND STATES
+    phase = np.arange(PHASES) / PHASES
+    centres = np.array([rises[index * SPACING] + phase[index] * period for index in range(PHASES)])
+    states = [{name: float(np.interp(centre, time, waves[name])) for name in MAIN_NODES} for centre in centres]
+
+    # NOISE AT EACH STATE
+    expected = main_node_resistors(netlist_text)
+    noise = noise_states(env, code, vrep, states, [offset, 1 / period])
+    capacitance = float(np.mean(noise["capacitance"]))
+    q_max = capacitance * swing
+
+    # INJECTIONS
+    charges = [share * q_max for share in CHARGES]
+    runs = run_batch(env, {f"pn_inject{index}": transient_deck(env, code, vrep, f"pn_inject{index}", stop,
+                                                                injection_source(centres, alternating(charge, PHASES)))
+                           for index, charge in enumerate(charges)})
+    reference = all_edges(time, waves, level)
+    gammas = []
+    for index, charge in enumerate(charges):
+        run_time, run_waves = read_run(runs[f"pn_inject{index}"])
+        lead, gamma = injection_isf(reference, all_edges(run_time, run_waves, level), centres,
+                                    alternating(charge, PHASES), period, q_max)
+        gammas.append(periodic_interp(phase, phase + lead, gamma))
+    linearity = cycle_rms(phase, gammas[1]) / cycle_rms(phase, gammas[0])
+    spread = np.max(np.abs(gammas[1] - gammas[0])) / np.max(np.abs(gammas[0]))
+    if abs(linearity - 1) > LINEARITY or spread > 2 * LINEARITY:
+        raise spice.SimulationError(f"the ISF is not linear in the charge: rms ratio {linearity:.4f} and largest "
+                                    f"difference {spread:.3f} of the peak at {CHARGES[1] / CHARGES[0]:.3g} times "
+                                    "the charge")
+    gamma = gammas[0]
+
+    # SHARES
+    white_parts, flicker_parts = {}, {}
+    for device, white in noise["white"].items():
+        white_parts[device] = sideband(cycle_rms(phase, gamma * np.sqrt(white)), 1.0, q_max, offset)
+    for device, flicker in noise["flicker"].items():
+        flicker_parts[device] = sideband(cycle_mean(phase, gamma * np.sqrt(flicker)), 1.0, q_max, offset)
+    total = sum(white_parts.values()) + sum(flicker_parts.values())
+    contributions = {device: (white_parts.get(device, 0.0) + flicker_parts.get(device, 0.0)) / total
+                     for device in set(white_parts) | set(flicker_parts)}
+    instances = {name: (model, nodes) for name, model, nodes in core_instances(netlist_text)}
+    return Ring(phase, gamma, noise["node_white"], noise["flicker"], q_max, 1 / period, offset, ring_current,
+                linearity, sorted(set(sum(expected.values(), []))), contributions, instances)
+
+
+def time_mean(time, value):
+    return float(np.sum((value[1:] + value[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0]))
+
+
+def noise_states(env, code, vrep, states, frequencies):
+    """The noise current into P1 at each state, with every main node held at its level by a source whose current
+    a CCVS of 1 ohm turns into the output; the capacitance of P1 from an .ac run at the same states.
+
+    Flicker is read at f0, where the Cc and bank paths conduct as they do in the running ring, and brought to the
+    offset along 1/f, the slope of the kit's MOS flicker (read on the main PMOS from 1 MHz to 10 GHz)."""
+    offset, f0 = frequencies
+    holds = "\n".join(f"Vh{name} {'p3' if name == 'p3' else 'xcore.' + name} 0 dc {states[0][name]:.6g}"
+                      + (" ac 1" if name == "p1" else "") for name in MAIN_NODES)
+    sense = "\n".join(f"Hs{name} s{name} 0 Vh{name} 1" for name in MAIN_NODES)
+    text = core_deck(env, code, vrep, "pn_noise", f"\n* HELD MAIN NODES\n{holds}\n{sense}") + \
+        "\n* KLU breaks .noise\n.options sparse\n.end\n"
+    netlist_text = Path(env["netlist"]).read_text()
+    expected = main_node_resistors(netlist_text)
+    folder = Path(env["dir"])
+    white_node, flicker, white_devices, capacitance = [], {}, {}, []
+    with session.Session(text, folder, "pn_noise", STEP) as run:
+        run.command("set filetype=ascii")
+        for index, state in enumerate(states):
+            for name in MAIN_NODES:
+                run.alter(f"vh{name}", state[name])
+            run.command("destroy all")
+            reply = run.command(f"ac lin 1 {f0:.6g} {f0:.6g}\nprint i(vhp1)")
+            match = re.search(rf"i\(vhp1\)\s*=\s*{spice.NUMBER}\s*,\s*({spice.NUMBER})", reply)
+            if not match:
+                raise spice.SimulationError(f"pn_noise: unread .ac reply {reply[-300:]!r}")
+            capacitance.append(abs(float(match[1])) / (2 * math.pi * f0))
+            outputs = ["p1"] + (["p2", "p3"] if index == 0 else [])
+            for output in outputs:
+                run.command("destroy all")
+                run.command(f"noise v(s{output}) vhp1 lin 2 {offset:.6g} {f0:.6g} 1")
+                run.command("setplot noise1")
+                path = folder / f"pn_noise_{index}_{output}.raw"
+                run.command(f"write {path.name}")
+                frequency, vectors = read_noise(path)
+                if not np.allclose(frequency, [offset, f0], rtol=1e-6):
+                    raise spice.SimulationError(f"{path.name}: frequencies {frequency}")
+                densities = device_densities(vectors)
+                if index == 0:
+                    check_resistors(expected[output], densities)
+                if output != "p1":
+                    continue
+                if index > 0:
+                    path.unlink()
+                white_node.append(sum(white[1] for white, _ in densities.values()))
+                for device, (white, flick) in densities.items():
+                    white_devices.setdefault(device, []).append(white[1])
+                    flicker.setdefault(device, []).append(flick[1] * f0 / offset)
+    return {"node_white": np.array(white_node), "white": {key: np.array(value) for key, value in white_devices.items()},
+            "flicker": {key: np.array(value) for key, value in flicker.items()}, "capacitance": capacitance}
+
+
+# BUFFER
+def vrep_density(env, ring_current, vctrl=0.9, offset=1e6):
+    """VREP's one-sided noise density at the offset (V^2/Hz): vbuf with its bias, vmux selecting VCTRL (TEST_FORCE
+    low), loaded by the ring's mean current as a DC source and by its decoupling. VCTRL is an ideal source, because
+    the loop filter is not part of the macro."""
+    vdd, vddh = float(env["vdd"]), float(env["vddh"])
+    parents = f".include {ROOT / 'cells' / 'vbuf.spice'}"
+    name = "pn_vrep"
+    text = f"""* {name}
+.include {env["header"]}
+.include {env["netlist"]}
+{parents}
+
+* SUPPLIES AND PINS
+Vdd vdd 0 dc {vdd:.6g}
+Vddh vddh 0 dc {vddh:.6g}
+Vctrl vctrl 0 dc {vctrl:.6g} ac 1
+Vforce vforce 0 dc {decks.FORCE}
+Vtf tf 0 dc 0
+Ven en 0 dc {vdd:.6g}
+
+* BUFFER PATH
+Xshift_en en enh enhb vdd vddh 0 lshift
+Xshift_force tf sel selb vdd vddh 0 lshift
+Xmux vctrl vforce sel selb vin vddh 0 vmux
+Xbias enh enhb vbp vbs vddh 0 bias
+Xbuffer vin vrep vrep enh enhb vbp vbs vddh 0 vbuf
+Iring vrep 0 dc {ring_current:.6g}
+
+.nodeset v(vbp)={vddh - 0.9:.6g} v(vbs)={vddh - 1.0:.6g}
+* KLU breaks .noise
+.options sparse
+.control
+set num_threads=1
+set filetype=ascii
+op
+print v(vrep) i(vddh)
+noise v(vrep) vctrl lin 2 {offset:.6g} {offset * 10:.6g} 1
+setplot noise1
+write {name}.raw
+quit
+.endc
+.end
+"""
+    run_batch(env, {name: text})
+    log = (Path(env["dir"]) / f"{name}.log").read_text()
+    level = re.search(rf"v\(vrep\)\s*=\s*({spice.NUMBER})", log)
+    if not level or abs(float(level[1]) - vctrl) > 0.02:
+        raise spice.SimulationError(f"{name}: VREP at the operating point is {level[1] if level else 'unread'}, "
+                                    f"not near {vctrl} V")
+    frequency, vectors = read_noise(Path(env["dir"]) / f"{name}.raw")
+    densities = device_densities(vectors)
+    output = float(vectors["onoise_spectrum"][0] ** 2)
+    ranked = sorted(((float(white[0] + flicker[0]) / output, device) for device, (white, flicker) in
+                     densities.items()), reverse=True)
+    return output, ranked[:3]
+
+
+# KVCO
+def core_frequency(env, code, vrep, name, periods=8):
+    """f of the core alone at a VREP level, over periods after the settling time."""
+    stop = SETTLE + (periods + 2) * 0.6e-9
+    runs = run_batch(env, {name: transient_deck(env, code, vrep, name, stop)})
+    time, waves = read_run(runs[name])
+    return measure.frequency(time, waves["p1"], float(env["vdd"]) / 2, start=SETTLE, periods=periods)
+
+
+def kvco_vrep(env, code, vrep, step=0.01):
+    """df/dVREP from two core runs at vrep +- step."""
+    high = core_frequency(env, code, vrep + step, "pn_kvco_high")
+    low = core_frequency(env, code, vrep - step, "pn_kvco_low")
+    return (high - low) / (2 * step)
+
+
+# ESTIMATE
+def describe(device, instances):
+    instance = instance_of(device)
+    if instance in instances:
+        model, nodes = instances[instance]
+        return f"{instance} ({model} on {' '.join(nodes)})"
+    return device
+
+
+def estimate(env, code, vrep, kvco_vrep, offset=1e6):
+    """L(offset) of the macro, ring and buffer, at the corner that env gives."""
+    start_cpu = session.CPU_SECONDS[0]
+    ring = ring_estimate(env, code, vrep, offset)
+    density, buffer_sources = vrep_density(env, ring.ring_current, vrep, offset)
+
+    # The three main nodes carry equal loads (the dummy copies of the clock buffer's inverters), so the result
+    # at P1 stands for each of them, and the ring's parts are three times P1's.
+    white, flicker = ring_sidebands(ring.phase, ring.gamma, ring.white, list(ring.flicker.values()), ring.q_max,
+                                    offset, nodes=3)
+    buffer = fm_sideband(kvco_vrep, density, offset)
+    alpha = np.sqrt(ring.white / np.max(ring.white))
+    ranked = sorted(ring.contributions.items(), key=lambda item: -item[1])[:3]
+    dominant = [(describe(device, ring.instances), share) for device, share in ranked]
+    dominant += [(f"VREP: {device}", share) for share, device in buffer_sources]
+    return Estimate(
+        total_dbc=dbc(white + flicker + buffer), ring_white_dbc=dbc(white), ring_flicker_dbc=dbc(flicker),
+        buffer_dbc=dbc(buffer), f0=ring.f0, offset=offset,
+        gamma_rms=cycle_rms(ring.phase, ring.gamma), gamma_mean=cycle_mean(ring.phase, ring.gamma),
+        gamma_eff_rms=cycle_rms(ring.phase, ring.gamma * alpha),
+        gamma_eff_mean=cycle_mean(ring.phase, ring.gamma * alpha),
+        q_max=ring.q_max, white_density=cycle_mean(ring.phase, ring.white), white_density_max=float(np.max(ring.white)),
+        flicker_density=cycle_mean(ring.phase, sum(ring.flicker.values())), vrep_density=density,
+        kvco_vrep=kvco_vrep, ring_current=ring.ring_current, linearity=ring.linearity, resistors=ring.resistors,
+        dominant=dominant, isf_curve=list(zip(ring.phase.tolist(), ring.gamma.tolist())),
+        cpu_s=session.CPU_SECONDS[0] - start_cpu)

@@ -1,0 +1,190 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from addro import measure, spice
+from addro.phase_noise import (check_resistors, cycle_mean, cycle_rms, dbc, device_densities, edge_advance,
+                               fm_sideband, held_rms, injection_isf, isf, main_node_resistors, periodic_interp,
+                               random_walk_sideband, read_noise, ring_sidebands, sideband)
+
+CASES = Path(__file__).parent / "cases" / "phase_noise"
+PERIOD = 500e-12
+
+
+# EDGE TIMES
+def test_advance_of_earlier_edges_is_positive():
+    reference = np.arange(40) * PERIOD / 2
+    assert edge_advance(reference, reference - 0.8e-12, 0, 1, PERIOD) == pytest.approx(0.8e-12, rel=1e-9)
+    assert edge_advance(reference, reference + 0.8e-12, 0, 1, PERIOD) == pytest.approx(-0.8e-12, rel=1e-9)
+
+
+def test_advance_reads_only_the_window():
+    reference = np.arange(40) * PERIOD / 2
+    shifted = reference - np.where(reference >= 10 * PERIOD, 2e-12, 0.0)
+    assert edge_advance(reference, shifted, 10 * PERIOD, 12 * PERIOD, PERIOD) == pytest.approx(2e-12)
+    assert edge_advance(reference, shifted, 2 * PERIOD, 4 * PERIOD, PERIOD) == 0.0
+
+
+def test_advance_without_a_matching_edge_fails():
+    reference = np.arange(40) * PERIOD / 2
+    with pytest.raises(measure.MeasureError):
+        edge_advance(reference, reference[:10], 15 * PERIOD, 17 * PERIOD, PERIOD)
+    with pytest.raises(measure.MeasureError):
+        edge_advance(reference, reference, 50 * PERIOD, 51 * PERIOD, PERIOD)
+
+
+def test_isf_scale_and_sign():
+    assert isf(1e-12, PERIOD, 200e-15, 2e-15) == pytest.approx(2 * math.pi * 0.002 * 100)
+    assert isf(-1e-12, PERIOD, 200e-15, 4e-15) == pytest.approx(-math.pi * 0.002 * 100)
+
+
+def test_injections_give_each_lasting_shift():
+    steps = [0.3e-12, 0.5e-12, 0.2e-12]
+    charges = [1e-15, -1e-15, 2e-15]
+    injections = [1.1 * PERIOD, 4.3 * PERIOD, 7.6 * PERIOD]
+    reference = np.arange(24) * PERIOD / 2
+    shifted = reference.copy()
+    for time, step in zip(injections, steps):
+        shifted[reference > time + PERIOD / 4] -= step
+    lead, gamma = injection_isf(reference, shifted, injections, charges, PERIOD, 100e-15)
+    assert gamma == pytest.approx([isf(step, PERIOD, 100e-15, charge) for step, charge in zip(steps, charges)],
+                                  rel=1e-9)
+    assert gamma[1] < 0
+    assert lead == pytest.approx([0.0, 0.3e-12 / PERIOD, 0.8e-12 / PERIOD], rel=1e-9)
+
+
+def test_periodic_interp_wraps():
+    known_phase = np.array([0.1, 0.4, 0.7, 0.95])
+    known = np.sin(2 * math.pi * known_phase)
+    assert periodic_interp([0.4], known_phase, known) == pytest.approx([known[1]])
+    assert periodic_interp([0.025], known_phase, known) == pytest.approx([(known[3] + known[0]) / 2])
+    assert periodic_interp([1.1], known_phase, known) == pytest.approx([known[0]])
+
+
+# CYCLE MEANS
+def test_cycle_mean_and_rms_of_a_known_isf():
+    phase = np.sort(np.random.default_rng(3).uniform(0, 1, 400))
+    gamma = 0.1 + 0.8 * np.cos(2 * math.pi * phase)
+    assert cycle_mean(phase, gamma) == pytest.approx(0.1, abs=2e-3)
+    assert cycle_rms(phase, gamma) == pytest.approx(math.sqrt(0.1 ** 2 + 0.8 ** 2 / 2), rel=2e-3)
+
+
+def test_cycle_mean_order_does_not_matter():
+    phase = np.array([0.0, 0.25, 0.5, 0.75])
+    values = np.array([1.0, 3.0, 1.0, -1.0])
+    assert cycle_mean(phase, values) == pytest.approx(1.0)
+    assert cycle_mean(phase[::-1], values[::-1]) == pytest.approx(1.0)
+
+
+def test_cycle_with_bad_phases_fails():
+    with pytest.raises(measure.MeasureError):
+        cycle_mean([0.0, 0.2, 0.2, 0.7], [1, 2, 3, 4])
+    with pytest.raises(measure.MeasureError):
+        cycle_mean([0.0, 0.2, 0.5, 1.0], [1, 2, 3, 4])
+    with pytest.raises(measure.MeasureError):
+        cycle_mean([0.0, 0.2, 0.5, 0.7], [1, 2, float("nan"), 4])
+
+
+def test_held_rms_weights_each_harmonic():
+    phase = np.arange(24) / 24
+    gamma = 0.3 + 1.2 * np.cos(2 * math.pi * phase) + 0.4 * np.sin(4 * math.pi * phase)
+    assert held_rms(gamma, 0.0, 2e9) == pytest.approx(cycle_rms(phase, gamma), rel=1e-9)
+    hold = 100e-12
+    expected = 0.3 ** 2 + 1.2 ** 2 / 2 * np.sinc(0.2) ** 2 + 0.4 ** 2 / 2 * np.sinc(0.4) ** 2
+    assert held_rms(gamma, hold, 2e9) == pytest.approx(math.sqrt(expected), rel=1e-9)
+
+
+# PHASE NOISE FORMULAS
+def test_sideband_of_known_density():
+    # Gamma 0.5, 1e-23 A^2/Hz, q_max 100 fC, 1 MHz: 0.25e-23 / (2e-26 * 3.9478e13) = 3.166e-12
+    assert sideband(0.5, 1e-23, 100e-15, 1e6) == pytest.approx(3.1663e-12, rel=1e-4)
+    assert dbc(sideband(0.5, 1e-23, 100e-15, 1e6)) == pytest.approx(-114.994, abs=1e-3)
+
+
+def test_fm_sideband_of_the_buffer_budget():
+    # 2 GHz/V and 12 nV/rtHz at 1 MHz: (2e9 * 12e-9)^2 / (2 * 1e12) = 2.88e-10, -95.41 dBc/Hz
+    assert dbc(fm_sideband(2e9, (12e-9) ** 2, 1e6)) == pytest.approx(-95.406, abs=1e-3)
+
+
+def test_ring_parts_from_an_envelope():
+    phase = np.arange(32) / 32
+    gamma = 0.2 + np.cos(2 * math.pi * phase)
+    white = np.where(phase < 0.5, 4e-23, 1e-23)
+    white_part, flicker_part = ring_sidebands(phase, gamma, white, [], 100e-15, 1e6, nodes=3)
+    expected = 3 * cycle_mean(phase, gamma ** 2 * white) / (2 * (100e-15) ** 2 * (2 * math.pi * 1e6) ** 2)
+    assert white_part == pytest.approx(expected, rel=1e-12)
+    assert flicker_part == 0.0
+
+
+def test_flicker_adds_device_by_device():
+    phase = np.arange(32) / 32
+    gamma = np.cos(2 * math.pi * phase)
+    high = np.where(phase < 0.5, 1e-20, 0.0)
+    low = np.where(phase < 0.5, 0.0, 1e-20)
+    _, apart = ring_sidebands(phase, gamma, np.ones(32), [high, low], 100e-15, 1e6, nodes=1)
+    _, together = ring_sidebands(phase, gamma, np.ones(32), [high + low], 100e-15, 1e6, nodes=1)
+    mean = cycle_mean(phase, gamma * np.sqrt(high))
+    assert apart == pytest.approx(2 * sideband(mean, 1.0, 100e-15, 1e6), rel=1e-9)
+    assert together == pytest.approx(0.0, abs=apart * 1e-9)
+
+
+def test_random_walk_gives_its_sideband():
+    rng = np.random.default_rng(11)
+    f0, diffusion = 2e9, 4e-17        # timing variance growth, s^2 per s
+    steps = rng.normal(0, math.sqrt(diffusion / f0), 20000)
+    edges = np.arange(20000) / f0 + np.cumsum(steps)
+    expected = f0 ** 2 * diffusion / 1e12
+    assert random_walk_sideband(edges, f0, 1e6) == pytest.approx(expected, rel=0.1)
+    assert random_walk_sideband(edges, f0, 2e6) == pytest.approx(expected / 4, rel=0.1)
+
+
+def test_random_walk_of_a_clean_clock_fails():
+    with pytest.raises(measure.MeasureError):
+        random_walk_sideband(np.arange(200) / 2e9, 2e9, 1e6)
+
+
+# POLY RESISTORS
+def test_resistors_of_each_main_node():
+    found = main_node_resistors((CASES / "core.spice").read_text())
+    assert found == {"p1": ["xra", "xrb", "xrdirect"], "p2": [], "p3": []}
+
+
+def test_resistor_listing_complete():
+    _, vectors = read_noise(CASES / "noise_all.raw")
+    noise = check_resistors(["xra", "xrb", "xrdirect"], device_densities(vectors))
+    assert noise["xrb"] > 0
+
+
+def test_resistor_listing_missing_one_fails():
+    _, vectors = read_noise(CASES / "noise_missing.raw")
+    with pytest.raises(spice.SimulationError, match="missing xrb"):
+        check_resistors(["xra", "xrb", "xrdirect"], device_densities(vectors))
+
+
+def test_silent_resistor_fails():
+    _, vectors = read_noise(CASES / "noise_silent.raw")
+    with pytest.raises(spice.SimulationError, match="silent xrdirect"):
+        check_resistors(["xra", "xrb", "xrdirect"], device_densities(vectors))
+
+
+def test_garbled_listing_fails():
+    with pytest.raises(spice.SimulationError):
+        read_noise(CASES / "noise_garbled.raw")
+    with pytest.raises(spice.SimulationError):
+        read_noise(CASES / "no_such.raw")
+
+
+def test_sources_must_add_up():
+    _, vectors = read_noise(CASES / "noise_all.raw")
+    vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 2
+    with pytest.raises(spice.SimulationError):
+        device_densities(vectors)
+
+
+def test_flicker_and_white_split():
+    _, vectors = read_noise(CASES / "noise_all.raw")
+    white, flicker = device_densities(vectors)["n.xcore.xra.nr1"]
+    assert white[0] == pytest.approx(9e-30)
+    assert flicker[0] == pytest.approx(16e-30)

@@ -186,6 +186,27 @@ The next table gives the tuning ratios f(0.6 V) / f(0.9 V) and f(1.1 V) / f(0.9 
 
 The follower's sink was cut from 0.35 to 0.16 mA once the tune bench measured the ring's net return into VREP: at most 52 uA at typical, 48 uA at slow_hot and 63 uA at fast_cold, each at VCTRL 0.6 V (tune bench of the CI run). The follower then carries at least 106 uA over the tune points.
 
+## Model, search logic and flow
+
+The model bench fits addro/model.py at each corner to the extracted core alone at codes 0, 15 and 31 over VREP and to the buffer's DC transfer, runs the search on the model's f per code, and compares the model with one whole-circuit run on transistors at code 16 and VCTRL 0.9 V. Code 16 is not a fit point, so the comparison tests the model's interpolation, and with the MSB at half its weight (the planted fault tests/faults/msb_half.patch) the model's f at code 16 missed the transistors' by 6.8 % at typical and 11.9 % at slow_cold in runs on a patched copy. `make records` on commit 77abb73 gave these figures (model bench, `signoff sim benches/design.toml model`, each corner once):
+
+| Corner | searched code | trimmed error | model / transistors at code 16 | agreement |
+|---|---|---|---|---|
+| typical | 9 | 0.72 % | 1.8295 / 1.8413 GHz | 0.64 % |
+| slow_hot | 0 | 14.39 % | 1.3361 / 1.3473 GHz | 0.83 % |
+| slow_cold | 0 | 21.32 % | 1.2198 / 1.2241 GHz | 0.34 % |
+| fast_cold | 31 | 7.01 % | 2.5332 / 2.5490 GHz | 0.62 % |
+| fast_hot_low | 31 | 0.62 % | 2.4080 / 2.4370 GHz | 1.19 % |
+| slow_cold_high | 0 | 3.03 % | 1.5284 / 1.5341 GHz | 0.37 % |
+| slow_bcs | 0 | 21.08 % | 1.2622 / 1.2659 GHz | 0.30 % |
+| fast_wcs | 31 | 1.29 % | 2.4493 / 2.4679 GHz | 0.75 % |
+
+The model's trimmed error is that of its own search on its own f per code, and reads close to the trim bench's on transistors (0.11 % at typical, where the trim bench found code 9 too). The model's linearity at the searched code is 11.4 % at slow_cold_high and 10.2 % at fast_wcs, over the 10 % limit at two crossings (listed in signoff/pending). doc/records/ holds every code and corner, and doc/datasheet.md tables them.
+
+The phase-noise estimate at typical is -86.34 dBc/Hz at 1 MHz (ring white -97.75, ring flicker -86.99, buffer -98.09), at the searched code 9, against -86 and the stretch's -92. Flicker noise of stage 1's main PMOS dominates. The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run of 2026-12-25 on the drawn core that took 20.1 CPU-minutes. The white part therefore agrees within 1.2 dB. The flicker part is not checked by a transient, since trrandom gives white noise only.
+
+The search logic waits 24 REFCLK periods after EN and TEST_FORCE are both high. The EN-to-VREP settling into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16) is 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs, so the 480 ns wait holds 1.9 times the slowest. search_tb runs the RTL in Icarus around every table of doc/records/f_code.csv and the own cases in tests/cases/search/, with TEST_FORCE raised before EN, EN raised before TEST_FORCE, TEST_FORCE falling mid-search, EN pulsed low for 20 ns while counting, TRIM passed through and the latched code held, and checks the code against addro/search.py. A count window opens on a REFCLK edge, so a count reads the model's floor or one more, and the testbench accepts every code that such counts reach (at typical in the records, 9 or 10). It found 0 failures and 0 unknown outputs, and a longest trim time of 5.04 us, in a run on the records above. The flow bench runs the stock ORFS flow for ihp-sg13g2 on the RTL (flow/config.mk, flow/constraint.sdc with both clocks in asynchronous groups and a 5 % derate) and times the result in OpenSTA at the slow and the fast corner, one at a time. In a run while integrating it reported 0 routing violations, setup slack 0.334 / 1.556 ns and hold slack 0.239 / 0.073 ns (slow / fast), with 797 cells on 20,822 um². The flow's own `make lvs` fails as installed, so no LVS of the search logic is run.
+
 ## Crossings
 
 Each block's shortest bench was run once at four crossings of the specification's ranges beyond the sign-off corners, with `make crossings` on commit 94baaaf (the drawn core, extracted). duty_loop at all four crossings and core_f at slow_bcs were run again with the deck changes that 7419eb3 then committed (a larger current step and a longer run), because the first runs could not read their figures.
@@ -206,5 +227,5 @@ Every block works at every crossing. The bias operating point leaves its 0.8 to 
 - doc/core_layout.png: the drawn core, rendered from the GDS by layout/png.py.
 - doc/datasheet.md: the macro for its users, with the tester steps, the trim time and the main curves.
 - doc/records/: the model's f, Kvco and linearity at every code and corner, written by tools/records.py from `make records`.
-- doc/plot_tuning.png and doc/plot_trim.png: drawn by tools/plots.py (`make plots`) from doc/records/.
+- doc/plot_tuning.png, doc/plot_trim.png and doc/plot_phase_noise.png: drawn by tools/plots.py (`make plots`) from doc/records/.
 

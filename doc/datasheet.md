@@ -38,7 +38,7 @@ With EN and TEST_FORCE both high, the search first waits 24 REFCLK periods (480 
 
 - The wait was sized from the EN-to-VREP settling of the whole circuit into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16): 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs. The 480 ns wait holds 1.9 times the slowest.
 - The count runs in the DIV8 domain behind a gate synchronised from REFCLK, and returns through a synchronised flag. If DIV8 does not run, each count is taken as zero after 8 REFCLK periods and the search ends on code 0.
-- The trim time from EN rising to TRIM_DONE is 5.04 us when the last two codes need their own count and 4.29 us otherwise (search_tb bench, Icarus, in the run named under Results).
+- The trim time from EN rising to TRIM_DONE is at most 5.04 us (search_tb bench in Icarus, the longest over the model's records and the project's cases).
 - A window opens on a REFCLK edge, so a count reads the model's floor count or one more. The search can therefore end one code away from the model's own search where a frequency lies between whole counts.
 
 ## Tester steps
@@ -67,8 +67,8 @@ Transistor figures come from the CI run of commit 769fca2 on a clean clone (`sig
 | duty cycle | 45 to 55 % | 49.56 | 50.45 | 50.60 | 49.13 | extracted core |
 | power, search idle | at most 4.5 mW | 4.345 | | | | extracted core |
 | buffer phase margin | at least 60 deg | 69.62 | 68.27 | 71.21 | 68.87 | extracted core |
-| phase noise at 1 MHz | at most -86 dBc/Hz | PN_TYPICAL | | | | model |
-| model against transistors, f at 0.9 V | at most 2 % | AGREE_TYPICAL | 0.629 | 0.409 | 0.231 | model and extracted core |
+| phase noise at 1 MHz | at most -86 dBc/Hz | -86.34 | | | | model |
+| model against transistors, f at 0.9 V and code 16 | at most 2 % | 0.642 | 0.832 | 0.345 | 0.622 | model and extracted core |
 
 The tune rows run once a process (typical, slow and fast), since their bench sweeps supply and temperature itself. Missed rows stand in signoff/pending with their records: the trimmed error at slow_hot, slow_cold and fast_cold, the trim span at fast_cold and f at 1.1 V at slow_hot. The corner spread of the ring's frequency at a fixed code is 2.07, wider than a 5-bit bank with a 2 % step can cover (README, Corner data).
 
@@ -82,9 +82,20 @@ The tune rows run once a process (typical, slow and fast), since their bench swe
 
 ## Model
 
-The model (addro/model.py) is fitted at each corner to block runs: the extracted core alone at codes 0, 15 and 31 over VREP from 0.55 to 1.15 V in 50 mV steps, and the buffer's DC transfer from VCTRL to VREP. The period is a parabola in the code through those three codes, because each LSB adds a little less period as the load grows, and each code's period is a fourth-order polynomial in VREP. The model bench compares it with one run of the whole circuit on transistors at code 16 and VCTRL 0.9 V, a code that is not a fit point. The table gives its figures at VCTRL 0.9 V at the code that its own search picks, from `make records` (MODEL_RUN). doc/records/model.csv holds f, Kvco and linearity at every code and corner.
+The model (addro/model.py) is fitted at each corner to block runs: the extracted core alone at codes 0, 15 and 31 over VREP from 0.55 to 1.15 V in 50 mV steps, and the buffer's DC transfer from VCTRL to VREP. The period is a parabola in the code through those three codes, because each LSB adds a little less period as the load grows, and each code's period is a fourth-order polynomial in VREP. The model bench compares it with one run of the whole circuit on transistors at code 16 and VCTRL 0.9 V, a code that is not a fit point. The table gives its figures at VCTRL 0.9 V at the code that its own search picks, from `make records` (on commit 77abb73, with the phase-noise estimate of the same day). doc/records/model.csv holds f, Kvco and linearity at every code and corner.
 
-MODEL_TABLE
+| Corner | searched code | f at the code, GHz | trimmed error, % | f(0) / f(31), GHz | Kvco at 0.9 V, GHz/V | f at 0.6 / 1.1 V, GHz | linearity, % | code 16, model / transistors, GHz |
+|---|---|---|---|---|---|---|---|---|
+| typical | 9 | 2.0144 | 0.72 | 2.294 / 1.507 | 1.912 | 1.619 / 2.411 | 8.34 | 1.8295 / 1.8413 |
+| slow_hot | 0 | 1.7122 | 14.39 | 1.712 / 1.071 | 1.777 | 1.286 / 2.002 | 4.87 | 1.3361 / 1.3473 |
+| slow_cold | 0 | 1.5736 | 21.32 | 1.574 / 0.998 | 1.513 | 1.261 / 1.859 | 8.57 | 1.2198 / 1.2241 |
+| fast_cold | 31 | 2.1402 | 7.01 | 3.086 / 2.140 | 1.448 | 1.844 / 2.494 | 9.08 | 2.5332 / 2.5490 |
+| fast_hot_low | 31 | 2.0123 | 0.62 | 2.902 / 2.012 | 2.307 | 1.539 / 2.412 | 7.24 | 2.4080 / 2.4370 |
+| slow_cold_high | 0 | 1.9393 | 3.03 | 1.939 / 1.264 | 1.687 | 1.635 / 2.311 | 11.37 | 1.5284 / 1.5341 |
+| slow_bcs | 0 | 1.5783 | 21.08 | 1.578 / 1.065 | 1.364 | 1.276 / 1.826 | 7.16 | 1.2622 / 1.2659 |
+| fast_wcs | 31 | 2.0258 | 1.29 | 3.054 / 2.026 | 1.671 | 1.706 / 2.441 | 10.22 | 2.4493 / 2.4679 |
+
+The last four rows are crossings beyond the sign-off corners (README, Crossings). At slow_cold_high and fast_wcs the model's linearity at the searched code is over the 10 % of the specification, which signoff/pending lists.
 
 ![f against VCTRL](plot_tuning.png)
 
@@ -92,7 +103,22 @@ MODEL_TABLE
 
 ## Phase noise
 
-PN_TEXT
+The phase noise at 1 MHz offset is an estimate from .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient. At typical, at the searched code 9 and VCTRL 0.9 V, it is -86.34 dBc/Hz against the specification's -86, and it misses the -92 stretch (model bench at typical in `make records`).
+
+| Part | L(1 MHz), dBc/Hz |
+|---|---|
+| ring, white noise | -97.75 |
+| ring, flicker noise | -86.99 |
+| buffer, VREP noise through Kvco | -98.09 |
+| total | -86.34 |
+
+- The ring's impulse-sensitivity function comes from charge steps of 1 % and 2 % of q_max injected into P1 at 24 phases of the period (rms 1.86, mean -0.06, q_max 262 fC). The noise current into P1 comes from .noise at the ring's levels at each of those phases, with the three main nodes held, and the result counts three times for the three alike nodes.
+- Flicker noise of stage 1's main PMOS dominates, through the small mean of the ISF weighted by that device's noise envelope. A longer or larger main PMOS would be needed for the stretch.
+- The buffer's part uses VREP's 9.2 nV/rtHz at 1 MHz (OTA input pair and the multiplexer's switch lead) and df/dVREP of 1.91 GHz/V.
+- The 186 rhigh bias resistors of the three banks each make noise at their main node in .noise, which the estimate checks.
+- A long transient with seeded white noise sources sized from the same densities (make pn-check, code 16) gave -96.8 dBc/Hz against the estimate's matching white part of -97.9 dBc/Hz.
+
+![phase-noise estimate](plot_phase_noise.png)
 
 ## Power
 
