@@ -19,11 +19,12 @@ SETTLE_F = 2e-4
 PROBES = ["p1", "p2", "p3"]
 
 
-def deck(env, code=0, vrep=0.9):
+def circuit(env, code=0, vrep=0.9, title="addro core alone"):
+    """The core with its sources and loads, for decks that add their own analyses."""
     vdd = float(env["vdd"])
     bits = "\n".join(f"Vb{bit} b{bit}_src 0 dc {vdd * ((code >> bit) & 1):.6g}\nRb{bit} b{bit}_src b{bit} {R_CODE}"
                      for bit in range(5))
-    return f"""* addro core alone
+    return f"""* {title}
 .include {env["header"]}
 .include {env["netlist"]}
 
@@ -44,7 +45,11 @@ Xln1 l1 p3 0 0 sg13_lv_nmos w=0.6u l=0.13u
 Xlp1 l1 p3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 Xln2 l2 l1 0 0 sg13_lv_nmos w=1.2u l=0.13u
 Xlp2 l2 l1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+"""
 
+
+def deck(env, code=0, vrep=0.9):
+    return circuit(env, code, vrep) + """
 .ic v(xcore.p1)=0
 .options method=trap
 .end

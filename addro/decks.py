@@ -112,6 +112,37 @@ Cdiv8 div8 0 {LOAD_DIV8}
 """
 
 
+def buffer_circuit(env, load, vctrl=FORCE, title="addro buffer path"):
+    """The VCTRL buffer as the top wires it, VCTRL selected (TEST_FORCE low) from an ideal source, since the loop
+    filter is not part of the macro, and the ring stood in for by its mean current drawn from VREP."""
+    vdd, vddh = float(env["vdd"]), float(env["vddh"])
+    return f"""* {title}
+.include {env["header"]}
+.include {env["netlist"]}
+.include {ROOT / 'cells' / 'vbuf.spice'}
+
+* SUPPLIES AND PINS
+Vdd vdd 0 dc {vdd:.6g}
+Vddh vddh 0 dc {vddh:.6g}
+Ven en 0 dc {vdd:.6g}
+Vtf tf 0 dc 0
+Vctrl vctrl 0 dc {vctrl:.6g} ac 1
+Vforce vforce 0 dc {FORCE}
+
+* BUFFER PATH
+Xshift_en en enh enhb vdd vddh 0 lshift
+Xshift_force tf sel selb vdd vddh 0 lshift
+Xmux vctrl vforce sel selb vin vddh 0 vmux
+Xbias enh enhb vbp vbs vddh 0 bias
+Xbuffer vin vrep vrep enh enhb vbp vbs vddh 0 vbuf
+
+* RING LOAD
+Iload vrep 0 dc {load:.6g}
+
+.nodeset v(vbp)={vddh - 0.9:.6g} v(vbs)={vddh - 1.0:.6g}
+"""
+
+
 def settled(point, last, settle_f, settle_vrep, settle_duty=None, still=None):
     """True when two looks in a row differ by less than the given amounts."""
     moves = [abs(point["f"] / last["f"] - 1) < settle_f, abs(point["vrep"] - last["vrep"]) < settle_vrep]

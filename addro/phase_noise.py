@@ -15,11 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from addro import decks, measure, session, spice
+from addro import core_alone, decks, measure, session, spice
 
-ROOT = Path(__file__).resolve().parent.parent
-R_VREP = 20             # follower's 1/gm
-C_VREP = "5p"
 STEP = 5e-12            # step and largest step of every transient here, the same in every run
 SETTLE = 3e-9           # the ring settles within two periods of its .ic start
 PHASES = 24             # injection phases over one period
@@ -348,28 +345,7 @@ def check_resistors(expected, densities):
 # DECKS
 def core_deck(env, code, vrep, title, extra=""):
     """The core alone with VREP behind the buffer's output impedance and the clock buffer's first inverters on P3."""
-    vdd = float(env["vdd"])
-    bits = "\n".join(f"Vb{bit} b{bit} 0 dc {vdd * ((code >> bit) & 1):.6g}" for bit in range(5))
-    return f"""* {title}
-.include {env["header"]}
-.include {env["netlist"]}
-
-* SUPPLIES AND PINS
-Vdd vdd 0 dc {vdd:.6g}
-Vrep vrep_src 0 dc {vrep:.6g}
-Rrep vrep_src vrep {R_VREP}
-Crep vrep 0 {C_VREP}
-Ven en 0 dc {vdd:.6g}
-{bits}
-
-* CORE AND CLOCK BUFFER LOAD
-Xcore en b0 b1 b2 b3 b4 p3 vdd vrep 0 core
-Xln1 l1 p3 0 0 sg13_lv_nmos w=0.6u l=0.13u
-Xlp1 l1 p3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-Xln2 l2 l1 0 0 sg13_lv_nmos w=1.2u l=0.13u
-Xlp2 l2 l1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-{extra}
-"""
+    return core_alone.circuit(env, code, vrep, title) + extra + "\n"
 
 
 def transient_deck(env, code, vrep, name, stop, sources=""):
@@ -539,7 +515,8 @@ def noise_states(env, code, vrep, states, frequencies):
 
     Flicker is read at f0, where the Cc and bank paths conduct as they do in the running ring, and brought to the
     offset along 1/f, the slope of the kit's MOS flicker (read on the main PMOS from 1 MHz to 10 GHz)."""
-    offset, f0 = frequencies
+    # Rounded as the commands below print them, so that the frequencies read back from the listing compare equal.
+    offset, f0 = (float(f"{frequency:.6g}") for frequency in frequencies)
     holds = "\n".join(f"Vh{name} {'p3' if name == 'p3' else 'xcore.' + name} 0 dc {states[0][name]:.6g}"
                       + (" ac 1" if name == "p1" else "") for name in MAIN_NODES)
     sense = "\n".join(f"Hs{name} s{name} 0 Vh{name} 1" for name in MAIN_NODES)
@@ -590,32 +567,8 @@ def vrep_density(env, ring_current, vctrl=0.9, offset=1e6):
     """VREP's one-sided noise density at the offset (V^2/Hz): vbuf with its bias, vmux selecting VCTRL (TEST_FORCE
     low), loaded by the ring's mean current as a DC source and by its decoupling. VCTRL is an ideal source, because
     the loop filter is not part of the macro."""
-    vdd, vddh = float(env["vdd"]), float(env["vddh"])
-    parents = f".include {ROOT / 'cells' / 'vbuf.spice'}"
     name = "pn_vrep"
-    text = f"""* {name}
-.include {env["header"]}
-.include {env["netlist"]}
-{parents}
-
-* SUPPLIES AND PINS
-Vdd vdd 0 dc {vdd:.6g}
-Vddh vddh 0 dc {vddh:.6g}
-Vctrl vctrl 0 dc {vctrl:.6g} ac 1
-Vforce vforce 0 dc {decks.FORCE}
-Vtf tf 0 dc 0
-Ven en 0 dc {vdd:.6g}
-
-* BUFFER PATH
-Xshift_en en enh enhb vdd vddh 0 lshift
-Xshift_force tf sel selb vdd vddh 0 lshift
-Xmux vctrl vforce sel selb vin vddh 0 vmux
-Xbias enh enhb vbp vbs vddh 0 bias
-Xbuffer vin vrep vrep enh enhb vbp vbs vddh 0 vbuf
-Iring vrep 0 dc {ring_current:.6g}
-
-.nodeset v(vbp)={vddh - 0.9:.6g} v(vbs)={vddh - 1.0:.6g}
-* KLU breaks .noise
+    text = decks.buffer_circuit(env, ring_current, vctrl, name) + f"""* KLU breaks .noise
 .options sparse
 .control
 set num_threads=1

@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from addro import core_alone, decks, model, session, spice  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 BUFFER_SWEEP = (0.55, 1.15, 0.01)
 PERIODS = 4             # the core alone has no divider on P3 to modulate its period
 NOISE_CORNER = "typical"
@@ -50,40 +49,10 @@ def all_sweeps(env):
     return [results[code] for code in codes]
 
 
-def buffer_deck(env, load):
-    parents = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in decks.PARENTS if name != "addro")
-    vdd, vddh = float(env["vdd"]), float(env["vddh"])
-    return f"""* addro buffer transfer
-.include {env["header"]}
-.include {env["netlist"]}
-{parents}
-
-* SUPPLIES AND PINS
-Vdd vdd 0 dc {vdd:.6g}
-Vddh vddh 0 dc {vddh:.6g}
-Ven en 0 dc {vdd:.6g}
-Vtf tf 0 dc 0
-Vctrl vctrl 0 dc 0.9
-Vforce vforce 0 dc 0.9
-
-* BUFFER PATH, AS IN THE TOP
-Xshift_en en enh enhb vdd vddh 0 lshift
-Xshift_force tf sel selb vdd vddh 0 lshift
-Xmux vctrl vforce sel selb vin vddh 0 vmux
-Xbias enh enhb vbp vbs vddh 0 bias
-Xbuffer vin vrep vrep enh enhb vbp vbs vddh 0 vbuf
-
-* RING LOAD
-Iload vrep 0 dc {load:.6g}
-
-.nodeset v(vbp)={vddh - 0.9:.6g} v(vbs)={vddh - 1.0:.6g}
-.end
-"""
-
-
 def buffer_transfer(env, load):
     """VREP over the VCTRL sweep with the ring's mean current drawn from VREP."""
-    with session.Session(buffer_deck(env, load), env["dir"], "model_buffer", 1e-12) as run:
+    with session.Session(decks.buffer_circuit(env, load, title="addro buffer transfer") + ".end\n", env["dir"],
+                         "model_buffer", 1e-12) as run:
         run.command("save v(vrep)")
         run.command("dc vctrl {} {} {}".format(*BUFFER_SWEEP))
         vctrl, (vrep,) = run.waveforms(["v(vrep)"])

@@ -203,7 +203,7 @@ The model bench fits addro/model.py at each corner to the extracted core alone a
 
 The model's trimmed error is that of its own search on its own f per code, and reads close to the trim bench's on transistors (0.11 % at typical, where the trim bench found code 9 too). The model's linearity at the searched code is 11.4 % at slow_cold_high and 10.2 % at fast_wcs, over the 10 % limit at two crossings (listed in signoff/pending). doc/records/ holds every code and corner, and doc/datasheet.md tables them.
 
-The phase-noise estimate at typical is -86.34 dBc/Hz at 1 MHz (ring white -97.75, ring flicker -86.99, buffer -98.09), at the searched code 9, against -86 and the stretch's -92. Flicker noise of stage 1's main PMOS dominates. The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run of 2026-12-25 on the drawn core that took 20.1 CPU-minutes. The white part therefore agrees within 1.2 dB. The flicker part is not checked by a transient, since trrandom gives white noise only.
+The phase-noise estimate at typical is -86.34 dBc/Hz at 1 MHz (ring white -97.75, ring flicker -86.99, buffer -98.09), at the searched code 9, against -86 and the stretch's -92. Flicker noise of stage 1's main PMOS dominates. The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run on 2026-12-25 with the code of commit 3874be6 on the drawn core, which took 20.1 CPU-minutes. The white part therefore agrees within 1.2 dB. The flicker part is not checked by a transient, since trrandom gives white noise only.
 
 The search logic waits 24 REFCLK periods after EN and TEST_FORCE are both high. The EN-to-VREP settling into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16) is 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs, so the 480 ns wait holds 1.9 times the slowest. search_tb runs the RTL in Icarus around every table of doc/records/f_code.csv and the own cases in tests/cases/search/, with TEST_FORCE raised before EN, EN raised before TEST_FORCE, TEST_FORCE falling mid-search, EN pulsed low for 20 ns while counting, TRIM passed through and the latched code held, and checks the code against addro/search.py. A count window opens on a REFCLK edge, so a count reads the model's floor or one more, and the testbench accepts every code that such counts reach (at typical in the records, 9 or 10). It found 0 failures and 0 unknown outputs, and a longest trim time of 5.04 us, in a run on the records above. The flow bench runs the stock ORFS flow for ihp-sg13g2 on the RTL (flow/config.mk, flow/constraint.sdc with both clocks in asynchronous groups and a 5 % derate) and times the result in OpenSTA at the slow and the fast corner, one at a time. In a run while integrating it reported 0 routing violations, setup slack 0.334 / 1.556 ns and hold slack 0.239 / 0.073 ns (slow / fast), with 797 cells on 20,822 um². The flow's own `make lvs` fails as installed, so no LVS of the search logic is run.
 
