@@ -13,7 +13,7 @@ SDC = ROOT / "flow" / "constraint.sdc"
 DESIGN = "addro_search"
 PLATFORM = "ihp-sg13g2"
 CORNERS = ("slow", "fast")
-FLOW_MINUTES = 20    # the search logic takes about 3
+FLOW_MINUTES = 40    # the search logic took 3 to 13 minutes on the machines met (doc/failures.md)
 STA_MINUTES = 5
 
 # The parasitics are the stock flow's own OpenRCX extraction of the routed design (6_final.spef), one set for both

@@ -20,7 +20,7 @@ The core is drawn, and every bench runs on its extraction. The other blocks have
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 9704b57 on a clean clone (`.ci/run`, spec/values.csv of `signoff run signoff/addro.toml` and `signoff run signoff/core.toml`). The core's figures come from its extracted layout in every bench, and the other blocks are simulated from their schematics, since they have no layout yet (signoff therefore reports the rows as met or missed "on the schematic"). Both configurations ended SIGNOFF OPEN, and everything that missed is on the pending list.
+Every figure in this section comes from the CI run of commit 55f72ee on a clean clone (`.ci/run`, spec/values.csv of `signoff run signoff/addro.toml` and `signoff run signoff/core.toml`), but the rows count, vrep_settled and vrep_standby. In that run the whole-circuit deck at fast_cold outlived its time-out on a slow machine (doc/failures.md), and signoff gave those three rows no value. Their figures at typical, slow_hot and slow_cold are read from that run's logs of the deck, and at fast_cold from the CI run of 9704b57, whose circuit is the same and whose other figures are equal to these. The core's figures come from its extracted layout in every bench, and the other blocks are simulated from their schematics, since they have no layout yet (signoff therefore reports the rows as met or missed "on the schematic"). core ended SIGNOFF OPEN in both runs, and addro ended SIGNOFF OPEN in the run of 9704b57 and SIGNOFF FAIL in that of 55f72ee, on the time-out alone. Everything else that missed is on the pending list.
 
 Each cell is the worst value at that corner over the bench's points (VCTRL for duty and buffer_stability, the two ramps for bias_startup). The tune rows run once a process, since the bench sweeps supply and temperature itself.
 
@@ -52,8 +52,14 @@ Each cell is the worst value at that corner over the bench's points (VCTRL for d
 | bias_design_gm | at least 0.8 and at most 1.2 | 0.947 |  |  |  |  |
 | bias_design_th | at least 0.8 and at most 1.2 | 0.908 |  |  |  |  |
 | duty_loop_stability | at least 60 deg | 73.15 | 71.70 | 71.22 | 74.04 |  |
-| phase_noise, model_agreement | | | | | | not measured: no model bench yet |
-| search_bench, search_reset, flow_violations and the four slack rows | | | | | | not measured: no search logic yet |
+| phase_noise | at most -86 dBc/Hz | -86.35 |  |  |  |  |
+| phase_noise_stretch | at most -92 dBc/Hz (stretch) | -86.35 |  |  |  |  |
+| model_agreement | at most 2 % | 0.642 | 0.832 | 0.345 | 0.622 |  |
+| search_bench | 0 failures | 0 |  |  |  |  |
+| search_reset | 0 unknown outputs | 0 |  |  |  |  |
+| flow_violations | 0 | 0 |  |  |  |  |
+| setup_slow, setup_fast | at least 0 ns | 0.334, 1.556 |  |  |  |  |
+| hold_slow, hold_fast | at least 0 ns | 0.239, 0.073 |  |  |  |  |
 
 The rows of signoff/core.toml run the core alone on its extraction (core_trim bench, VREP held at 0.9 V behind 20 ohm):
 
@@ -63,7 +69,7 @@ The rows of signoff/core.toml run the core alone on its extraction (core_trim be
 | core_trim_step | at most 2 % | 1.563 | 1.714 | 1.836 | 1.368 |
 | core_trim_span | at least 20 % | 20.74 | 23.09 | 22.43 | 18.12 |
 
-Missed, and pending with their records: trimmed_error at slow_hot, slow_cold and fast_cold, trim_span and core_trim_span at fast_cold, and tune_high at slow_hot, whose search stops at code 0 (see the corner data below). The project's own rows (vrep_headroom to duty_loop_stability in the table, and the two core_trim rows) are all met but core_trim_span. The stretch row linearity_stretch is missed at typical, slow_cold and fast_cold.
+Missed, and pending with their records: trimmed_error at slow_hot, slow_cold and fast_cold, trim_span and core_trim_span at fast_cold, and tune_high at slow_hot, whose search stops at code 0 (see the corner data below). The project's own rows (vrep_headroom to duty_loop_stability in the table, and the two core_trim rows) are all met but core_trim_span. The stretch rows linearity_stretch (at typical, slow_cold and fast_cold) and phase_noise_stretch are missed. The model, search_tb and flow rows are all met.
 
 ## Getting started
 
@@ -145,7 +151,7 @@ The benches are entries of signoff/addro.toml and signoff/core.toml. The command
 | search_tb | once, no corners | the search RTL in Icarus around the model's records and the own cases, then the reset test | 1.7 CPU (signoff sim) |
 | flow | once, no corners | the stock OpenROAD flow on the search RTL, then OpenSTA at the slow and fast corners | 156 CPU on one core (signoff sim) |
 
-The command benches' times are their own ngspice CPU time in the CI run. The decks do not report theirs, so their column gives the wall time from deck to log in that run, with eight runs sharing the machine. The whole CI run took 34.2 minutes of wall time on 8 cores and 226 CPU-minutes (user and system time of ngspice, Python, Magic and signoff together), over our CI budget of 30 minutes. Listing the long benches first and running the two configurations side by side made it worse (36.5 minutes in the CI run of 61edd00) and was undone. A repeat CI run of 317acc4, whose code is that of 9704b57, gave the same figures in 33.7 minutes and 222 CPU-minutes. The extracted core holds 258 transistor instances, about four times the schematic's (each finger and bank switch is its own), and 2,610 wiring capacitors. At typical, core_trim took 147 s of ngspice CPU on it in the CI run, against 25 s on the core's schematic in a run while designing.
+The command benches' times are their own ngspice CPU time in the CI run of 9704b57, and for model, search_tb and flow in the runs that their rows name. The decks do not report theirs, so their column gives the wall time from deck to log in that run, with eight runs sharing the machine. The whole CI run took 34.2 minutes of wall time on 8 cores and 226 CPU-minutes (user and system time of ngspice, Python, Magic and signoff together), over our CI budget of 30 minutes. Listing the long benches first and running the two configurations side by side made it worse (36.5 minutes in the CI run of 61edd00) and was undone. A repeat CI run of 317acc4, whose code is that of 9704b57, gave the same figures in 33.7 minutes and 222 CPU-minutes. The extracted core holds 258 transistor instances, about four times the schematic's (each finger and bank switch is its own), and 2,610 wiring capacitors. At typical, core_trim took 147 s of ngspice CPU on it in the CI run, against 25 s on the core's schematic in a run while designing. The CI run of 55f72ee, with model, search_tb, flow and the faults msb_half and farther_code added, took 84.9 minutes and 565 CPU-minutes on a machine that ran every bench 2.3 to 2.7 times slower: there model took 322 to 560 s of ngspice CPU at the three other corners and 830 s at typical, the flow 796 s (690 s of it in detailed routing) and trim up to 816 s (doc/failures.md).
 
 The searches in tune, lin and duty run on the rig one count at a time, as the search logic asks for them, with 3 ns after each code change. lin, duty, tune's 12 points, top and stab use a 20 ps step, which reads f 0.4 to 0.6 % lower than 10 ps. trim, charge, core_trim and every search use 10 ps, which reads f 0.11 % lower than a converged 2 ps run.
 
@@ -203,7 +209,7 @@ The model bench fits addro/model.py at each corner to the extracted core alone a
 
 The model's trimmed error is that of its own search on its own f per code, and reads close to the trim bench's on transistors (0.11 % at typical, where the trim bench found code 9 too). The model's linearity at the searched code is 11.4 % at slow_cold_high and 10.2 % at fast_wcs, over the 10 % limit at two crossings (listed in signoff/pending). doc/records/ holds every code and corner, and doc/datasheet.md tables them.
 
-The phase-noise estimate at typical is -86.34 dBc/Hz at 1 MHz (ring white -97.75, ring flicker -86.99, buffer -98.09), at the searched code 9, against -86 and the stretch's -92. Flicker noise of stage 1's main PMOS dominates. The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run on 2026-12-25 with the code of commit 3874be6 on the drawn core, which took 20.1 CPU-minutes. The white part therefore agrees within 1.2 dB. The flicker part is not checked by a transient, since trrandom gives white noise only.
+The phase-noise estimate at typical is -86.34 dBc/Hz at 1 MHz (ring white -97.75, ring flicker -86.99, buffer -98.09; `make records` on the code of 3874be6, and -86.35 in the CI run of 55f72ee), at the searched code 9, against -86 and the stretch's -92. Flicker noise of stage 1's main PMOS dominates. The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run on 2026-12-25 with the code of commit 3874be6 on the drawn core, which took 20.1 CPU-minutes. The white part therefore agrees within 1.2 dB. The flicker part is not checked by a transient, since trrandom gives white noise only.
 
 The search logic waits 24 REFCLK periods after EN and TEST_FORCE are both high. The EN-to-VREP settling into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16) is 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs, so the 480 ns wait holds 1.9 times the slowest. search_tb runs the RTL in Icarus around every table of doc/records/f_code.csv and the own cases in tests/cases/search/, with TEST_FORCE raised before EN, EN raised before TEST_FORCE, TEST_FORCE falling mid-search, EN pulsed low for 20 ns while counting, TRIM passed through and the latched code held, and checks the code against addro/search.py. A count window opens on a REFCLK edge, so a count reads the model's floor or one more, and the testbench accepts every code that such counts reach (at typical in the records, 9 or 10). It found 0 failures and 0 unknown outputs, and a longest trim time of 5.04 us, in a run on the records above. The flow bench runs the stock ORFS flow for ihp-sg13g2 on the RTL (flow/config.mk, flow/constraint.sdc with both clocks in asynchronous groups and a 5 % derate) and times the result in OpenSTA at the slow and the fast corner, one at a time. In a run while integrating it reported 0 routing violations, setup slack 0.334 / 1.556 ns and hold slack 0.239 / 0.073 ns (slow / fast), with 797 cells on 20,822 um². The flow's own `make lvs` fails as installed, so no LVS of the search logic is run.
 

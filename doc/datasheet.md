@@ -52,7 +52,7 @@ With EN and TEST_FORCE both high, the search first waits 24 REFCLK periods (480 
 
 ## Results
 
-Transistor figures come from the CI run of commit 769fca2 on a clean clone (`signoff run signoff/addro.toml` and `signoff run signoff/core.toml`), with the core extracted from its layout and the other blocks from their schematics. The circuit has not changed since. Model figures come from the model bench in `make records` (below) and in CI. Logic figures come from the search_tb and flow benches.
+Transistor, model and logic figures in these two tables come from the CI run of commit 55f72ee on a clean clone (`signoff run signoff/addro.toml` and `signoff run signoff/core.toml`), with the core extracted from its layout and the other blocks from their schematics. Its transistor figures are equal to those of the CI run of 769fca2, and the circuit has not changed since. The model's table below comes from the model bench in `make records`. Logic figures come from the search_tb and flow benches.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Transistor figures come from the CI run of commit 769fca2 on a clean clone (`sig
 | duty cycle | 45 to 55 % | 49.56 | 50.45 | 50.60 | 49.13 | extracted core |
 | power, search idle | at most 4.5 mW | 4.345 | | | | extracted core |
 | buffer phase margin | at least 60 deg | 69.62 | 68.27 | 71.21 | 68.87 | extracted core |
-| phase noise at 1 MHz | at most -86 dBc/Hz | -86.34 | | | | model |
+| phase noise at 1 MHz | at most -86 dBc/Hz | -86.35 | | | | model |
 | model against transistors, f at 0.9 V and code 16 | at most 2 % | 0.642 | 0.832 | 0.345 | 0.622 | model and extracted core |
 
 The tune rows run once a process (typical, slow and fast), since their bench sweeps supply and temperature itself. Missed rows stand in signoff/pending with their records: the trimmed error at slow_hot, slow_cold and fast_cold, the trim span at fast_cold and f at 1.1 V at slow_hot. The corner spread of the ring's frequency at a fixed code is 2.07, wider than a 5-bit bank with a 2 % step can cover (README, Corner data).
@@ -103,7 +103,7 @@ The last four rows are crossings beyond the sign-off corners (README, Crossings)
 
 ## Phase noise
 
-The phase noise at 1 MHz offset is an estimate from .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient. At typical, at the searched code 9 and VCTRL 0.9 V, it is -86.34 dBc/Hz against the specification's -86, and it misses the -92 stretch (model bench at typical in `make records`).
+The phase noise at 1 MHz offset is an estimate from .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient. At typical, at the searched code 9 and VCTRL 0.9 V, it is -86.34 dBc/Hz against the specification's -86, and it misses the -92 stretch (model bench at typical in `make records`, on the code of commit 3874be6). The CI run of 55f72ee, where the model and the estimate share one deck of the core alone, gives -86.35.
 
 | Part | L(1 MHz), dBc/Hz |
 |---|---|

@@ -145,3 +145,9 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 - **Failed:** the model bench's first version settled the core alone at every VREP point by reading f until two looks of 8 periods agreed, and took 467 s of ngspice CPU at slow_cold.
 - **Cause:** each point needed three or more looks, while VREP comes from a source behind 20 ohm and settles in about 0.1 ns.
 - **Fix:** 2 ns after each VREP step and one look of 4 periods, since the core alone has no divider on P3 to modulate its period. f at every point moved by less than 0.01 %, and the bench took 130 to 195 s at the eight record corners.
+
+## Whole-circuit deck outlived its time-out at fast_cold
+
+- **Failed:** in the CI run of 55f72ee the top deck at fast_cold had reached 265 of its 406 ns after 20 minutes, and signoff stopped it at the bench's time-out, so the rows count, vrep_settled and vrep_standby had no value and addro ended SIGNOFF FAIL. Everything else gave the figures of the CI run of 9704b57.
+- **Cause:** the machine. The same commit's CI run in an earlier session had finished, while this one ran every bench 2.3 to 2.7 times slower in CPU time than the CI run of 9704b57 (trim up to 816 s against 340, core_trim 245 to 326 s against 134 to 180, the flow 796 s against 156), and the whole run took 84.9 minutes and 565 CPU-minutes. Alone on the idle machine afterwards, the flow bench took 11.2 minutes, with the same routing and slacks. The deck at fast_cold was already the slowest, at 580 s in the CI run of 9704b57.
+- **Fix:** each bench's time-out in signoff/addro.toml is about twice its longest run on that machine: top 60 minutes, tune and flow 40 (and the flow script's own limit on the stock flow 40), trim and lin 30. The time-outs guard against a hung run and judge nothing. The CI time stays pending.
