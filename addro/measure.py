@@ -148,3 +148,13 @@ def phase_margin_from_overshoot(fraction):
         logarithm = np.log(fraction)
         zeta = -logarithm / np.sqrt(np.pi ** 2 + logarithm ** 2)
     return float(np.degrees(np.arctan(2 * zeta / np.sqrt(np.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2))))
+
+
+def check_started(figures, levels, within=0.05):
+    """Fails unless each named start figure (a node's value at the transient's first point) is within `within` V of
+    the level that its .ic sets: ngspice ignores an .ic on a node that does not exist, and then prints no figure."""
+    for name, level in levels.items():
+        if name not in figures:
+            raise MeasureError(f"run.log holds no {name}: the node of its .ic is missing")
+        if abs(figures[name] - level) > within:
+            raise MeasureError(f"{name} is {figures[name]:.4g} V, not the {level:.4g} V of its .ic")

@@ -349,6 +349,7 @@ def core_deck(env, code, vrep, title, extra=""):
 
 
 def transient_deck(env, code, vrep, name, stop, sources=""):
+    decks.check_core_nodes(env["netlist"], ["p1", "p2"])
     vectors = "v(xcore.p1) v(xcore.p2) v(p3) i(vrep)"
     return core_deck(env, code, vrep, name, sources) + f"""
 .ic v(xcore.p1)=0

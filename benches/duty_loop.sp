@@ -77,9 +77,15 @@ Chold vc_held 0 1
 set num_threads=1
 
 * STEP WITH THE RING RUNNING
-save v(clk) v(div8) v(clk_high) v(clk_low) v(xdut.xclock.vc) v(xhigh.vc) v(xlow.vc) v(xsense.vc) v(clk_ac)
+save v(clk) v(div8) v(clk_high) v(clk_low) v(xdut.xcore.p1) v(xdut.xclock.fb) v(xdut.xclock.vc) v(xhigh.vc) v(xlow.vc) v(xsense.vc) v(clk_ac)
 tran 20p $&tstop 0 20p
 wrdata duty_loop.dat v(clk) v(div8)
+* ngspice ignores an .ic on a missing node, so the post step fails unless each node started where the .ic
+* holds it.
+meas tran p1_start find v(xdut.xcore.p1) at=0
+meas tran vc_start find v(xdut.xclock.vc) at=0
+meas tran fb_start find v(xdut.xclock.fb) at=0
+print p1_start vc_start fb_start
 
 * CLOCK PATH GAIN
 * Read over exactly 16 periods, two DIV8 cycles, that end before the step.

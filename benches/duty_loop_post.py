@@ -17,6 +17,7 @@ def main():
     for name in ("pm_loop_deg", "loop_dc", "clock_gain", "vc_mean", "vc_op", "gain_end_ns", "step_at_ns"):
         if name not in figures:
             raise measure.MeasureError(f"run.log holds no {name}")
+    measure.check_started(figures, {"p1_start": 0.0, "vc_start": 0.64, "fb_start": 0.75 * vdd})
 
     # SIGN AND OPERATING POINT
     if figures["clock_gain"] > -LEAST_CLOCK_GAIN:

@@ -85,5 +85,8 @@ print dc_gain_db f_unity_mhz pm_loop_deg step_at_ns
 save v(clk) v(xdut.vrep) v(xdut.xbuffer.gate) v(xdut.xcore.p1)
 tran 20p $&tstop 0 20p
 wrdata step.dat v(clk) v(xdut.vrep)
+* ngspice ignores an .ic on a missing node, so the post step fails unless P1 started where the .ic holds it.
+meas tran p1_start find v(xdut.xcore.p1) at=0
+print p1_start
 .endc
 .end

@@ -41,6 +41,7 @@ def main():
     for name in ("pm_loop_deg", "step_at_ns"):
         if name not in figures:
             raise measure.MeasureError(f"run.log holds no {name}")
+    measure.check_started(figures, {"p1_start": 0.0})
 
     time, (clock, vrep) = spice.read_wrdata(folder / "step.dat", 2)
     result = margins(time, clock, vrep, vdd, figures["step_at_ns"] * 1e-9, figures["pm_loop_deg"])

@@ -15,6 +15,7 @@ PEAK_AFTER = 15e-9
 FIGURES = {
     "clk_mean": 0.6, "vc_mean": 0.64, "vc_op": 0.641, "clock_gain": -1.0,
     "gain_end_ns": 46.0, "step_at_ns": 50.0, "loop_dc": 5.8, "pm_loop_deg": 80.0,
+    "p1_start": 0.0, "vc_start": 0.64, "fb_start": 0.75 * VDD,
 }
 
 
@@ -140,4 +141,10 @@ def test_garbled_waveform_fails(tmp_path, monkeypatch, capsys):
 def test_step_that_does_not_move_fails(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, step=-0.005)
     with pytest.raises(measure.MeasureError):
+        run_post(tmp_path, monkeypatch, capsys)
+
+
+def test_ic_node_that_did_not_start_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, figures={name: value for name, value in FIGURES.items() if name != "fb_start"})
+    with pytest.raises(measure.MeasureError, match="fb_start"):
         run_post(tmp_path, monkeypatch, capsys)

@@ -235,3 +235,20 @@ def test_period_means_need_a_clock():
     time = np.linspace(0, 1e-9, 101)
     with pytest.raises(measure.MeasureError):
         measure.period_means(time, np.zeros_like(time), np.ones_like(time), 0.6)
+
+
+# START LEVELS OF AN .IC
+def test_started_at_the_ic_levels():
+    measure.check_started({"p1_start": 0.01, "vc_start": 0.66}, {"p1_start": 0.0, "vc_start": 0.64})
+
+
+def test_start_away_from_its_ic_fails():
+    with pytest.raises(measure.MeasureError, match="vc_start"):
+        measure.check_started({"p1_start": 0.0, "vc_start": 0.32}, {"p1_start": 0.0, "vc_start": 0.64})
+    with pytest.raises(measure.MeasureError, match="p1_start"):
+        measure.check_started({"p1_start": 0.6, "vc_start": 0.64}, {"p1_start": 0.0, "vc_start": 0.64})
+
+
+def test_start_of_a_missing_node_fails():
+    with pytest.raises(measure.MeasureError, match="no fb_start"):
+        measure.check_started({"p1_start": 0.0}, {"p1_start": 0.0, "fb_start": 0.9})

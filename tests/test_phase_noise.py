@@ -151,40 +151,79 @@ def test_resistors_of_each_main_node():
     assert found == {"p1": ["xra", "xrb", "xrdirect"], "p2": [], "p3": []}
 
 
-def test_resistor_listing_complete():
-    _, vectors = read_noise(CASES / "noise_all.raw")
+# Noise listings in ngspice's ascii raw format, typed out here for each case: a device's total is the root sum of
+# squares of its sources, and onoise_spectrum that of the totals. PSP names its two flicker sources alike.
+DEVICES = {
+    "n.xcore.xra.nr1": [("body 1/f noise", 4e-15), ("body thermal noise", 3e-15)],
+    "n.xcore.xrb.nr1": [("body 1/f noise", 1e-15), ("body thermal noise", 2e-15)],
+    "n.xcore.xrdirect.nr1": [("body 1/f noise", 2e-14), ("body thermal noise", 5e-14)],
+    "n.xcore.xrother.nr1": [("body 1/f noise", 0.0), ("body thermal noise", 1e-16)],
+    "n.xcore.x0.nsg13_lv_pmos": [("flicker", 0.0), ("flicker", 2e-11), ("idid", 4e-12)],
+}
+
+
+def noise_listing(path, devices=DEVICES, garble=None):
+    """Writes a one-point noise spectrum at 1 MHz; garble replaces the text of the first source's value."""
+    vectors = [("inoise_spectrum", 1.0)]
+    totals = []
+    listed = []
+    for device, sources in devices.items():
+        total = math.sqrt(sum(value ** 2 for _, value in sources))
+        totals.append(total)
+        listed.append((f"onoise_{device}", total))
+        listed += [(f"onoise_{device}_{source}", value) for source, value in sources]
+    vectors.append(("onoise_spectrum", math.sqrt(sum(total ** 2 for total in totals))))
+    vectors += listed
+    names = ["frequency"] + [name for name, _ in vectors]
+    values = [f"{1e6:.15e}"] + [f"{value:.15e}" for _, value in vectors]
+    if garble is not None:
+        values[4] = garble
+    lines = ["Title: * phase noise test case", "Date: none", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'frequency' if index == 0 else 'voltage-density'}"
+              for index, name in enumerate(names)]
+    lines += ["Values:", f" 0\t{values[0]}"] + [f"\t{value}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_resistor_listing_complete(tmp_path):
+    _, vectors = read_noise(noise_listing(tmp_path / "all.raw"))
     noise = check_resistors(["xra", "xrb", "xrdirect"], device_densities(vectors))
     assert noise["xrb"] > 0
 
 
-def test_resistor_listing_missing_one_fails():
-    _, vectors = read_noise(CASES / "noise_missing.raw")
+def test_resistor_listing_missing_one_fails(tmp_path):
+    devices = {name: sources for name, sources in DEVICES.items() if ".xrb." not in name}
+    _, vectors = read_noise(noise_listing(tmp_path / "missing.raw", devices))
     with pytest.raises(spice.SimulationError, match="missing xrb"):
         check_resistors(["xra", "xrb", "xrdirect"], device_densities(vectors))
 
 
-def test_silent_resistor_fails():
-    _, vectors = read_noise(CASES / "noise_silent.raw")
+def test_silent_resistor_fails(tmp_path):
+    devices = dict(DEVICES)
+    devices["n.xcore.xrdirect.nr1"] = [("body 1/f noise", 0.0), ("body thermal noise", 0.0)]
+    _, vectors = read_noise(noise_listing(tmp_path / "silent.raw", devices))
     with pytest.raises(spice.SimulationError, match="silent xrdirect"):
         check_resistors(["xra", "xrb", "xrdirect"], device_densities(vectors))
 
 
-def test_garbled_listing_fails():
+def test_garbled_listing_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
-        read_noise(CASES / "noise_garbled.raw")
+        read_noise(noise_listing(tmp_path / "garbled.raw", garble="3.2e-1x"))
     with pytest.raises(spice.SimulationError):
-        read_noise(CASES / "no_such.raw")
+        read_noise(tmp_path / "no_such.raw")
 
 
-def test_sources_must_add_up():
-    _, vectors = read_noise(CASES / "noise_all.raw")
+def test_sources_must_add_up(tmp_path):
+    _, vectors = read_noise(noise_listing(tmp_path / "all.raw"))
     vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 2
     with pytest.raises(spice.SimulationError):
         device_densities(vectors)
 
 
-def test_flicker_and_white_split():
-    _, vectors = read_noise(CASES / "noise_all.raw")
+def test_flicker_and_white_split(tmp_path):
+    _, vectors = read_noise(noise_listing(tmp_path / "all.raw"))
     white, flicker = device_densities(vectors)["n.xcore.xra.nr1"]
     assert white[0] == pytest.approx(9e-30)
     assert flicker[0] == pytest.approx(16e-30)
