@@ -6,14 +6,19 @@ import numpy as np
 
 from addro import decks, measure, session, spice
 
-R_VREP = 20             # follower's 1/gm
-C_VREP = "5p"
+# VREP's source, from the buffer's output admittance at typical and VCTRL 0.9 V with the core's 0.3 mA drawn
+# (design bench vrep_zout): its real part at 2 GHz, the loop's shunt inductance at 1 MHz, and the decoupling.
+R_VREP = 159
+L_VREP = "1.31u"
+C_VREP = "5.2p"
+R_STIFF = 1             # the source while VREP steps, so that a step is not a slow bench artefact
+STIFF = 0.3e-9
 R_EN = 50
 R_CODE = "1k"
 STEP = 10e-12
 PERIODS = 8
 CODE_SETTLE = 3.0e-9    # as the search waits; 1 ns read steps up to 0.6 % off on the drawn bank
-VREP_SETTLE = 2.0e-9    # after a 50 mV step of VREP, which its source sets within 0.1 ns
+VREP_SETTLE = 2.0e-9    # after a 50 mV step of VREP through the stiff source
 SETTLE_LOOKS = 20
 SETTLE_F = 2e-4
 PROBES = ["p1", "p2", "p3"]
@@ -32,6 +37,7 @@ def circuit(env, code=0, vrep=0.9, title="addro core alone"):
 Vdd vdd 0 dc {vdd:.6g}
 Vrep vrep_src 0 dc {vrep:.6g}
 Rrep vrep_src vrep {R_VREP}
+Lrep vrep_src vrep {L_VREP}
 Crep vrep 0 {C_VREP}
 
 * PINS
@@ -100,7 +106,11 @@ class Core:
         self.code = code
 
     def set_vrep(self, vrep):
+        """A step of VREP through a stiff source, which then returns to the buffer's impedance."""
+        self.session.command(f"alter rrep = {R_STIFF}")
         self.session.alter("vrep", vrep)
+        self.session.advance(STIFF)
+        self.session.command(f"alter rrep = {R_VREP}")
         self.vrep = vrep
 
     def start(self):

@@ -6,8 +6,9 @@
     f(n, VCTRL) = 1 / T(n, B(VCTRL))
     Kvco(n, VCTRL) = df / dVCTRL
 
-The binary bank adds n LSB steps of capacitance, but the period grows by a little less for each step as the load
-grows, so the period is a parabola in n through codes 0, 15 and 31. Code 15 holds every bit but the MSB, so a bank
+The binary bank adds n LSB steps of capacitance, but the period is not straight in n. On the drawn core each step
+adds more period at high codes than at low ones at every record corner but slow_bcs, where the steps shrink a
+little, so the period is a parabola in n through codes 0, 15 and 31. Code 15 holds every bit but the MSB, so a bank
 whose MSB is not worth 16 LSBs shows at code 16. T0, T15 and T31 are polynomials in VREP fitted to the core's
 period at those codes; B is interpolated from the buffer's DC transfer. The search is addro.search run on
 f(n, 0.9 V), which the buffer gives from VFORCE exactly as from VCTRL.
@@ -23,7 +24,7 @@ CODES = 32
 LAST = CODES - 1
 MIDDLE = 15                                     # every bit but the MSB
 CHECK = 16                                      # the centre code, the MSB alone: no fit point
-ORDER = 4                                       # polynomial order of T0(V) and T31(V)
+ORDER = 4                                       # polynomial order of T0(V), T15(V) and T31(V)
 VREP_GRID = np.round(np.arange(0.55, 1.1501, 0.05), 3)
 VCTRL_LIN = np.round(np.linspace(0.6, 1.1, 11), 3)
 FORCE = 0.9

@@ -29,6 +29,7 @@ MAIN_NODES = ("p1", "p2", "p3")
 POLY_RESISTORS = ("rhigh", "rppd", "rsil")
 RAILS = {"vdd", "vss", "vrep", "en", "b0", "b1", "b2", "b3", "b4", "0"}
 FLICKER = re.compile(r"flicker|1/f|1overf", re.I)
+TOP = 8                 # contributors printed
 NOTE = ("estimate from .noise densities at DC states along the cycle and an ISF found by charge injection, "
         "not a periodic noise analysis")
 
@@ -55,7 +56,7 @@ class Estimate:
     ring_current: float         # mean current that the ring draws from VREP (A)
     linearity: float            # ISF rms at the larger charge over that at the smaller
     resistors: list = field(default_factory=list)
-    dominant: list = field(default_factory=list)
+    contributors: list = field(default_factory=list)  # Contributor, largest first
     isf_curve: list = field(default_factory=list)     # (phase, Gamma) at each injection
     cpu_s: float = 0.0
 
@@ -78,7 +79,7 @@ class Estimate:
                 f"pn_isf_linearity = {self.linearity:.4f}",
                 f"pn_poly_resistors = {len(self.resistors)}",
                 f"pn_cpu_s = {self.cpu_s:.1f}",
-                "phase noise is an " + NOTE]
+                "phase noise is an " + NOTE] + contributor_lines(self.contributors, self.offset)
 
 
 # MATHS
@@ -156,6 +157,105 @@ def ring_sidebands(phase, gamma, white, flicker, q_max, offset, nodes=3):
             flicker_part += sideband(cycle_mean(phase, np.asarray(gamma) * np.sqrt(density / peak)), peak, q_max,
                                      offset)
     return nodes * white_part, nodes * flicker_part
+
+
+# CONTRIBUTORS
+@dataclass
+class Contributor:
+    block: str                  # ring (the three main nodes) or buffer (VREP through Kvco)
+    device: str                 # ngspice's name of the noise device
+    white: float                # its white and flicker parts of L(offset), as ratios
+    flicker: float
+    share: float                # of the total L(offset)
+    label: str = ""
+
+    @property
+    def ratio(self):
+        return self.white + self.flicker
+
+    def dbc_hz(self):
+        return dbc(self.ratio) if self.ratio > 0 else None
+
+
+def ring_device_parts(phase, gamma, white, flicker, q_max, offset, nodes=3):
+    """Each device's white and flicker parts of the ring's L(offset), as ratios, from its own densities at each
+    phase (white and flicker map a device to them). They add up to what ring_sidebands gives for the summed
+    densities, because white noise adds through the rms of Gamma and flicker device by device through its mean."""
+    gamma = np.asarray(gamma, dtype=float)
+    parts = {}
+    for device in sorted(set(white) | set(flicker)):
+        white_part = flicker_part = 0.0
+        if device in white:
+            root = np.sqrt(cycle_density(device, white[device], gamma))
+            white_part = sideband(cycle_rms(phase, gamma * root), 1.0, q_max, offset)
+        if device in flicker:
+            root = np.sqrt(cycle_density(device, flicker[device], gamma))
+            flicker_part = sideband(cycle_mean(phase, gamma * root), 1.0, q_max, offset)
+        parts[device] = (nodes * white_part, nodes * flicker_part)
+    return parts
+
+
+def cycle_density(device, density, gamma):
+    density = np.asarray(density, dtype=float)
+    if density.shape != gamma.shape or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise measure.MeasureError(f"{device}: {density.size} densities against {gamma.size} phases, or one that "
+                                   "is negative or not finite")
+    return density
+
+
+def buffer_device_parts(buffer, densities):
+    """Each device's white and flicker parts of the buffer's L(offset): its share of VREP's density at the offset
+    (densities map a device to its white and flicker density there) times the buffer's part."""
+    values = {device: finite_pair(device, pair) for device, pair in densities.items()}
+    total = sum(sum(pair) for pair in values.values())
+    if not total > 0:
+        raise measure.MeasureError("VREP's noise densities add up to nothing")
+    return {device: (buffer * white / total, buffer * flicker / total) for device, (white, flicker) in values.items()}
+
+
+def finite_pair(device, pair):
+    """A white and a flicker value, each finite and not negative."""
+    try:
+        white, flicker = (float(value) for value in pair)
+    except (TypeError, ValueError):
+        raise measure.MeasureError(f"{device}: unread white and flicker parts {pair!r}") from None
+    if not (math.isfinite(white) and math.isfinite(flicker)) or white < 0 or flicker < 0:
+        raise measure.MeasureError(f"{device}: white and flicker parts {white:.4g}, {flicker:.4g}, one negative "
+                                   "or not finite")
+    return white, flicker
+
+
+def rank(parts, labels=None):
+    """Contributors from the largest down. parts maps (block, device) to its white and flicker parts of L, and each
+    gets its share of their sum."""
+    if not parts:
+        raise measure.MeasureError("no noise contributors")
+    rows = []
+    for (block, device), pair in parts.items():
+        white, flicker = finite_pair(device, pair)
+        rows.append(Contributor(block, device, white, flicker, 0.0, (labels or {}).get((block, device), device)))
+    total = sum(row.ratio for row in rows)
+    if not total > 0:
+        raise measure.MeasureError("the noise contributors add up to nothing")
+    for row in rows:
+        row.share = row.ratio / total
+    return sorted(rows, key=lambda row: (-row.ratio, row.block, row.device))
+
+
+def contributor_lines(contributors, offset, top=TOP):
+    """The largest contributors as printed by the model bench, with no figure names, since signoff judges those."""
+    if not contributors:
+        return []
+    lines = [f"pn contributors at {offset / 1e6:.4g} MHz, largest first: share of the total and own part in dBc/Hz"]
+    for index, row in enumerate(contributors[:top], 1):
+        level = row.dbc_hz()
+        own = f"{level:7.2f} dBc/Hz" if level is not None else "silent"
+        white = 100 * row.white / row.ratio if row.ratio > 0 else 0.0
+        lines.append(f"pn {index:2d}  {100 * row.share:5.1f} %  {own}  {row.block}, {white:.0f} % white  {row.label}")
+    rest = contributors[top:]
+    if rest:
+        lines.append(f"pn the other {len(rest)} devices {100 * sum(row.share for row in rest):.1f} % together")
+    return lines
 
 
 # MEASUREMENT
@@ -434,7 +534,7 @@ class Ring:
     ring_current: float
     linearity: float
     resistors: list
-    contributions: dict         # device: share of the ring's white and flicker parts
+    white_devices: dict         # device: A^2/Hz into P1 at each phase
     instances: dict
 
 
@@ -492,18 +592,9 @@ def ring_estimate(env, code, vrep, offset=1e6):
                                     "the charge")
     gamma = gammas[0]
 
-    # SHARES
-    white_parts, flicker_parts = {}, {}
-    for device, white in noise["white"].items():
-        white_parts[device] = sideband(cycle_rms(phase, gamma * np.sqrt(white)), 1.0, q_max, offset)
-    for device, flicker in noise["flicker"].items():
-        flicker_parts[device] = sideband(cycle_mean(phase, gamma * np.sqrt(flicker)), 1.0, q_max, offset)
-    total = sum(white_parts.values()) + sum(flicker_parts.values())
-    contributions = {device: (white_parts.get(device, 0.0) + flicker_parts.get(device, 0.0)) / total
-                     for device in set(white_parts) | set(flicker_parts)}
     instances = {name: (model, nodes) for name, model, nodes in core_instances(netlist_text)}
     return Ring(phase, gamma, noise["node_white"], noise["flicker"], q_max, 1 / period, offset, ring_current,
-                linearity, sorted(set(sum(expected.values(), []))), contributions, instances)
+                linearity, sorted(set(sum(expected.values(), []))), noise["white"], instances)
 
 
 def time_mean(time, value):
@@ -565,9 +656,9 @@ def noise_states(env, code, vrep, states, frequencies):
 
 # BUFFER
 def vrep_density(env, ring_current, vctrl=0.9, offset=1e6):
-    """VREP's one-sided noise density at the offset (V^2/Hz): vbuf with its bias, vmux selecting VCTRL (TEST_FORCE
-    low), loaded by the ring's mean current as a DC source and by its decoupling. VCTRL is an ideal source, because
-    the loop filter is not part of the macro."""
+    """VREP's one-sided noise density at the offset (V^2/Hz), and each device's white and flicker density there.
+    vbuf with its bias and vmux selecting VCTRL (TEST_FORCE low) is loaded by the ring's mean current as a DC source
+    and by its decoupling. VCTRL is an ideal source, because the loop filter is not part of the macro."""
     name = "pn_vrep"
     text = decks.buffer_circuit(env, ring_current, vctrl, name) + f"""* KLU breaks .noise
 .options sparse
@@ -592,9 +683,7 @@ quit
     frequency, vectors = read_noise(Path(env["dir"]) / f"{name}.raw")
     densities = device_densities(vectors)
     output = float(vectors["onoise_spectrum"][0] ** 2)
-    ranked = sorted(((float(white[0] + flicker[0]) / output, device) for device, (white, flicker) in
-                     densities.items()), reverse=True)
-    return output, ranked[:3]
+    return output, {device: (float(white[0]), float(flicker[0])) for device, (white, flicker) in densities.items()}
 
 
 # KVCO
@@ -634,11 +723,17 @@ def estimate(env, code, vrep, kvco_vrep, offset=1e6):
                                     offset, nodes=3)
     buffer = fm_sideband(kvco_vrep, density, offset)
     alpha = np.sqrt(ring.white / np.max(ring.white))
-    ranked = sorted(ring.contributions.items(), key=lambda item: -item[1])[:3]
-    dominant = [(describe(device, ring.instances), share) for device, share in ranked]
-    dominant += [(f"VREP: {device}", share) for share, device in buffer_sources]
+
+    # CONTRIBUTORS
+    parts = {("ring", device): pair for device, pair in
+             ring_device_parts(ring.phase, ring.gamma, ring.white_devices, ring.flicker, ring.q_max, offset).items()}
+    parts |= {("buffer", device): pair for device, pair in buffer_device_parts(buffer, buffer_sources).items()}
+    contributors = rank(parts, {key: describe(key[1], ring.instances) for key in parts})
+    total = white + flicker + buffer
+    if abs(sum(row.ratio for row in contributors) / total - 1) > 1e-6:
+        raise measure.MeasureError("the devices' parts do not add up to the estimate")
     return Estimate(
-        total_dbc=dbc(white + flicker + buffer), ring_white_dbc=dbc(white), ring_flicker_dbc=dbc(flicker),
+        total_dbc=dbc(total), ring_white_dbc=dbc(white), ring_flicker_dbc=dbc(flicker),
         buffer_dbc=dbc(buffer), f0=ring.f0, offset=offset,
         gamma_rms=cycle_rms(ring.phase, ring.gamma), gamma_mean=cycle_mean(ring.phase, ring.gamma),
         gamma_eff_rms=cycle_rms(ring.phase, ring.gamma * alpha),
@@ -646,5 +741,5 @@ def estimate(env, code, vrep, kvco_vrep, offset=1e6):
         q_max=ring.q_max, white_density=cycle_mean(ring.phase, ring.white), white_density_max=float(np.max(ring.white)),
         flicker_density=cycle_mean(ring.phase, sum(ring.flicker.values())), vrep_density=density,
         kvco_vrep=kvco_vrep, ring_current=ring.ring_current, linearity=ring.linearity, resistors=ring.resistors,
-        dominant=dominant, isf_curve=list(zip(ring.phase.tolist(), ring.gamma.tolist())),
+        contributors=contributors, isf_curve=list(zip(ring.phase.tolist(), ring.gamma.tolist())),
         cpu_s=session.CPU_SECONDS[0] - start_cpu)

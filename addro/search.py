@@ -3,6 +3,7 @@
 import math
 
 REFCLK_HZ = 50e6
+WAIT = 24            # REFCLK periods from EN and TEST_FORCE both high to the first count
 WINDOW = 32          # REFCLK periods a count
 DIVIDE = 8
 TARGET = 160         # counts at 2.0 GHz

@@ -93,6 +93,12 @@ class Session:
     def close(self):
         """Quit ngspice, reap it and add its CPU time to CPU_SECONDS."""
         if self.process.returncode is None:
+            # ngspice's own accounting of time points, rejections and iterations, into the session's log
+            if self.process.poll() is None:
+                try:
+                    self.command("rusage all")
+                except spice.SimulationError:
+                    pass
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.flush()

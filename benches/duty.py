@@ -3,7 +3,8 @@
 The search runs on the rig itself, one count per code as the search logic asks for them, with 3 ns after each
 code change. VREP is then still up to a few millivolts from where a settled count would see it, so the code can
 differ by one step from a settled search's; the code used is printed. CLK is then read at a new operating point
-with TEST_FORCE low and VCTRL at the value signoff names.
+with TEST_FORCE low and VCTRL at the value signoff names, together with the mean power from VDD and VDDH over
+the same periods.
 """
 
 import os
@@ -32,7 +33,9 @@ def main():
     env = spice.environment()
     vctrl = float(os.environ["SIGNOFF_VCTRL"])
     vdd = float(env["vdd"])
-    with decks.Rig(env, "duty", code=16, step=STEP, extra={"skew": "v(xdut.xclock.vc)"}, start=start_levels(vdd)) as rig:
+    vddh = float(env["vddh"])
+    extra = {"skew": "v(xdut.xclock.vc)", "i_vdd": "i(vdd)", "i_vddh": "i(vddh)"}
+    with decks.Rig(env, "duty", code=16, step=STEP, extra=extra, start=start_levels(vdd)) as rig:
         rig.start(LOOSE_F, LOOSE_VREP)
         code = decks.searched_code(rig)
         print(f"code = {code}")
@@ -45,6 +48,8 @@ def main():
     print(f"vrep = {point['vrep']:.4f}")
     print(f"duty_pct = {100 * point['duty']:.3f}")
     print(f"skew_v = {point['skew']:.4f}")
+    # i(vdd) runs from the source's plus node through it, so the macro draws its negative
+    print(f"power_mw = {-1000 * (vdd * point['i_vdd'] + vddh * point['i_vddh']):.4f}")
 
     print(f"ngspice_cpu_s = {session.CPU_SECONDS[0]:.1f}")
 

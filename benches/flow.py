@@ -42,6 +42,24 @@ puts "core_area_um2 [format %.1f [expr {{[[ord::get_db_core] area] / double($mic
 """
 
 
+# Idle power of the logic after a search: DIV8 runs at 250 MHz (the ring trimmed to 2.0 GHz) and REFCLK at 50 MHz,
+# while every other input and every register holds still.
+POWER_SCRIPT = """\
+read_db {odb}
+foreach lib {{{libs}}} {{ read_liberty $lib }}
+read_sdc {sdc}
+create_clock -name div8 -period {div8_ns} [get_ports div8]
+set_clock_groups -asynchronous -group [get_clocks refclk] -group [get_clocks div8]
+set_propagated_clock [all_clocks]
+read_spef {spef}
+set_power_activity -input -activity 0
+puts "power begin"
+report_power -digits 6
+puts "power end"
+"""
+DIV8_IDLE_NS = 4.0
+
+
 class FlowError(Exception):
     pass
 
@@ -109,6 +127,23 @@ def setup_warnings(log):
     return found.group(1).strip()
 
 
+def total_power(log):
+    """Total power (W) from an OpenSTA report_power."""
+    found = re.search(r"^power begin\n(.*?)^power end$", log, re.MULTILINE | re.DOTALL)
+    if not found:
+        raise FlowError("no power section in the power log")
+    total = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s", found.group(1), re.MULTILINE)
+    if not total:
+        raise FlowError("the power report has no Total line")
+    try:
+        internal, switching, leakage, whole = map(float, total.groups())
+    except ValueError:
+        raise FlowError(f"unreadable Total line in the power report: {total.group(0).strip()}") from None
+    if whole <= 0 or abs(internal + switching + leakage - whole) > 1e-3 * whole:
+        raise FlowError(f"the power report's Total does not add up: {total.group(0).strip()}")
+    return whole
+
+
 def design_size(log):
     cells = re.search(r"^cell_count (\d+)$", log, re.MULTILINE)
     area = re.search(r"^core_area_um2 (\d+\.\d+)$", log, re.MULTILINE)
@@ -168,6 +203,15 @@ def main():
         setup, hold = worst_slacks(log)
         print(f"setup_{corner}_ns = {setup:.4f}")
         print(f"hold_{corner}_ns = {hold:.4f}")
+
+    # Idle power at typical
+    libs = make_variable(work, "TYP_LIB_FILES")
+    script = work / "power.tcl"
+    script.write_text(POWER_SCRIPT.format(odb=results / "6_final.odb", spef=results / "6_final.spef", sdc=SDC,
+                                          libs=" ".join(libs), div8_ns=DIV8_IDLE_NS))
+    power_log = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
+                    work, work / "power.log", STA_MINUTES)
+    print(f"idle_power_uw = {1e6 * total_power(power_log):.3f}")
 
     cells, area = design_size(log)
     print(f"cell_count = {cells}")

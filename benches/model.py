@@ -1,5 +1,5 @@
-"""Model bench: block runs at the corner, the model fitted to them, its search, and one ring run on transistors at
-the centre code and VCTRL 0.9 V. At typical it also gives the phase-noise estimate."""
+"""Model bench: block runs at the corner, the model fitted to them, its search, and the whole circuit on transistors
+at the centre code and at the searched code, VCTRL 0.9 V. At typical it also gives the phase-noise estimate."""
 
 import csv
 import sys
@@ -59,10 +59,15 @@ def buffer_transfer(env, load):
     return model.BufferTransfer(vctrl=vctrl, vrep=vrep)
 
 
-def transistor_f(env, code):
-    """f of the whole circuit on transistors at a code, VCTRL 0.9 V and TEST_FORCE low."""
-    with decks.Rig(env, "model_ring", code=code, vctrl=model.FORCE, test_force=False) as rig:
-        return rig.start()
+def transistor_f(env, codes):
+    """f of the whole circuit on transistors at each code in turn, VCTRL 0.9 V and TEST_FORCE low, settled at
+    each: the first from the operating point, the others in the same transient."""
+    with decks.Rig(env, "model_ring", code=codes[0], vctrl=model.FORCE, test_force=False) as rig:
+        points = [rig.start()]
+        for code in codes[1:]:
+            rig.at_code(code)
+            points.append(rig.settle())
+    return points
 
 
 def write_records(path, corner, rows):
@@ -94,10 +99,12 @@ def main():
     code = ring.searched_code()
     vrep = float(ring.vrep(model.FORCE))
     f_model = float(ring.f(model.CHECK, model.FORCE))
-    point = transistor_f(env, model.CHECK)
+    f_code = float(ring.f(code, model.FORCE))
+    points = transistor_f(env, [model.CHECK] + ([code] if code != model.CHECK else []))
+    point, at_code = points[0], points[-1]
 
     print(f"code = {code}")
-    print(f"f_code_ghz = {ring.f(code, model.FORCE) / 1e9:.5f}")
+    print(f"f_code_ghz = {f_code / 1e9:.5f}")
     print(f"vrep_v = {vrep:.4f}")
     print(f"fit_err_pct = {ring.fit_error_pct():.4f}")
     print(f"check_code = {model.CHECK}")
@@ -107,7 +114,13 @@ def main():
     print(f"f_agree_pct = {model.agreement_pct(f_model, point['f']):.4f}")
     print(f"kvco_ghz_per_v = {ring.kvco(code, model.FORCE) / 1e9:.4f}")
     print(f"linearity_pct = {ring.linearity_pct(code):.3f}")
-    print(f"f_err_pct = {100 * abs(ring.f(code, model.FORCE) / 2e9 - 1):.4f}")
+    print(f"f_err_pct = {100 * abs(f_code / 2e9 - 1):.4f}")
+
+    # The trim bench searches on transistors and can pick a neighbouring code, so the transistors' f at the
+    # model's own code is printed beside the model's.
+    print(f"f_code_transistors_ghz = {at_code['f'] / 1e9:.5f}")
+    print(f"f_err_transistors_pct = {100 * abs(at_code['f'] / 2e9 - 1):.4f}")
+    print(f"f_code_agree_pct = {model.agreement_pct(f_code, at_code['f']):.4f}")
 
     rows = ring.records()
     write_records(Path(env["dir"]) / "model_records.csv", env["corner"], rows)
@@ -130,6 +143,13 @@ def main():
                        for part, value in parts.items()])
         write_records(Path(env["dir"]) / "model_isf.csv", env["corner"],
                       [{"code": code, "phase": float(x), "gamma": float(gamma)} for x, gamma in estimate.isf_curve])
+        total = sum(row.ratio for row in estimate.contributors)
+        write_records(Path(env["dir"]) / "model_pn_devices.csv", env["corner"],
+                      [{"code": code, "offset_hz": estimate.offset, "rank": index, "block": row.block,
+                        "device": row.device, "label": row.label, "white_pct": 100 * row.white / total,
+                        "flicker_pct": 100 * row.flicker / total, "share_pct": 100 * row.share,
+                        "dbc_hz": row.dbc_hz()}
+                       for index, row in enumerate(estimate.contributors, 1)])
     else:
         print(f"phase noise: estimated at {NOISE_CORNER} only, the corner of its row")
 

@@ -94,10 +94,9 @@ def reachable_codes(freq_hz):
 
 
 def parse_run(text):
-    """Found code, trim time in ns and failed checks from the output of the search testbench."""
+    """Found code, failed checks and the trim time in ns of each sequence, from the output of the search testbench."""
     patterns = {
         "found": r"found code = (\d+)",
-        "trim_time_ns": r"trim time = (\d+(?:\.\d+)?) ns",
         "failures": r"failed checks = (\d+)",
     }
     values = {}
@@ -105,8 +104,30 @@ def parse_run(text):
         found = re.findall(rf"^{pattern}\s*$", text, re.MULTILINE)
         if len(found) != 1:
             raise ValueError(f"{len(found)} lines match '{pattern}'")
-        values[key] = float(found[0]) if key == "trim_time_ns" else int(found[0])
+        values[key] = int(found[0])
+    values["trim_times_ns"] = {name: float(time) for time, name in
+                               re.findall(r"^trim time = (\d+(?:\.\d+)?) ns in (\S.*?)\s*$", text, re.MULTILINE)}
+    if not values["trim_times_ns"] and values["failures"] == 0:
+        raise ValueError("no trim time from a run without failures")
     return values
+
+
+def first_flop_reads(text):
+    """Two-flop synchronisers (vectors named *_sync, shifted as {name[0], input}), and those whose first flop
+    is read anywhere but in that shift."""
+    text = re.sub(r"//.*", "", text)
+    body = re.sub(r"^\s*logic\b[^;]*;", "", text, flags=re.MULTILINE)
+    names = sorted(set(re.findall(r"\b(\w+_sync)\s*<=\s*\{\s*\1\s*\[\s*0\s*\]", body)))
+    if not names:
+        raise ValueError("no synchroniser found")
+    leaks = []
+    for name in names:
+        shifts = len(re.findall(rf"\b{name}\s*<=\s*\{{\s*{name}\s*\[\s*0\s*\]", body))
+        indices = [index.replace(" ", "") for index in re.findall(rf"\b{name}\s*\[([^\]]*)\]", body)]
+        bare = re.findall(rf"\b{name}\b(?!\s*(?:\[|<=))", body)
+        if indices.count("0") != shifts or set(indices) - {"0", "1"} or bare:
+            leaks.append(name)
+    return names, leaks
 
 
 def parse_reset(text):
@@ -123,17 +144,19 @@ def parse_reset(text):
 
 
 def longest(times):
+    times = list(times)
     if not times:
         raise ValueError("no trim time")
     return max(times)
 
 
-def compile_benches(folder):
+def compile_benches(folder, design=None):
     """Compile both testbenches into folder, and give the search testbench's and the reset test's images."""
+    design = design or DESIGN
     images = []
     for bench in (SEARCH_TB, RESET_TB):
         image = Path(folder) / f"{bench.stem}.vvp"
-        subprocess.run(["iverilog", "-g2012", "-o", str(image), str(DESIGN), str(bench)], check=True,
+        subprocess.run(["iverilog", "-g2012", "-o", str(image), str(design), str(bench)], check=True,
                        cwd=folder)
         images.append(image)
     return images
@@ -149,7 +172,8 @@ def run_table(image, folder, name, freq_ghz):
     mask = sum(1 << code for code in accepted)
     seed = zlib.crc32(name.encode()) & 0x7FFFFFFF
     command = ["vvp", "-n", str(image), f"+table={table_file}", f"+expected={expected}",
-               f"+accept={mask:08x}", f"+seed={seed}"]
+               f"+accept={mask:08x}", f"+seed={seed}", f"+wait={search.WAIT}", f"+window={search.WINDOW}",
+               f"+target={search.TARGET}", f"+refclk_hz={round(search.REFCLK_HZ)}"]
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=GUARD_S, cwd=folder)
         output = done.stdout + done.stderr
@@ -185,7 +209,19 @@ def main():
     for problem in problems:
         print(f"table failed: {problem}")
 
-    times = []
+    # SYNCHRONISERS
+    try:
+        names, leaks = first_flop_reads(DESIGN.read_text())
+        print(f"synchronisers: {' '.join(names)}")
+        for name in leaks:
+            print(f"crossing failed: the first flop of {name} is read outside the synchroniser")
+        failures += len(leaks)
+    except ValueError as error:
+        problems.append("synchroniser check")
+        print(f"synchroniser check could not run: {error}")
+
+    # TABLES
+    times = {}
     for name, freq in table_set.items():
         expected, accepted, output = run_table(search_image, folder, name, freq)
         (Path(folder) / (re.sub(r"\W+", "_", name) + ".log")).write_text(output)
@@ -200,7 +236,8 @@ def main():
             print(f"table {name}: expected {expected}, no result ({error})")
             continue
         failures += result["failures"]
-        times.append(result["trim_time_ns"])
+        for sequence, time in result["trim_times_ns"].items():
+            times[f"{name}, {sequence}"] = time
         also = "" if accepted == [expected] else f", accepted {' '.join(map(str, accepted))}"
         print(f"table {name}: expected {expected}, found {result['found']}{also}")
 
@@ -215,7 +252,9 @@ def main():
         problems.append("reset test")
         print(f"reset test gave no result: {error}")
     if times:
-        print(f"trim_time_us = {longest(times) / 1000:.3f}")
+        slowest = max(times, key=times.get)
+        print(f"longest trim time in {slowest}")
+        print(f"trim_time_us = {longest(times.values()) / 1000:.3f}")
     if problems:
         sys.exit(f"search_tb could not run: {'; '.join(problems)}")
 

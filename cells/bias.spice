@@ -40,4 +40,9 @@ XPgoff VBP ENH VDDH VDDH sg13_hv_pmos w=1u l=0.45u
 XNgoff ngate ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u
 XPtoff VBS ENH VDDH VDDH sg13_hv_pmos w=1u l=0.45u
 XNtoff tgate ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* WIRE LOADS
+* Estimated routes at 0.22 fF/um, the drawn core's P3 line (43.6 fF over 196 um). They go when the block is drawn.
+Cwire_vbp VBP VSS 16.5f ; 75 um at 0.22 fF/um, to the OTA's tail and cascode biases
+Cwire_vbs VBS VSS 6.6f ; 30 um at 0.22 fF/um, to the sink's reference
 .ends bias

@@ -39,4 +39,11 @@ xnr vc ref tail VSS sg13_lv_nmos w=2u l=0.5u
 xpm md md VDD VDD sg13_lv_pmos w=1u l=0.5u
 xpo vc md VDD VDD sg13_lv_pmos w=1u l=0.5u
 xcc vc VSS cap_cmim w=12u l=12u ; dominant pole, well below the sense filter's, for 60 deg at fast_cold
+
+* WIRE LOADS
+* Estimated routes at 0.22 fF/um, the drawn core's P3 line (43.6 fF over 196 um). They go when the block is drawn.
+Cwire_in IN VSS 8.8f ; 40 um at 0.22 fF/um, P3 from the core's edge to the first inverter
+Cwire_clki CLKI VSS 6.6f ; 30 um at 0.22 fF/um, tap to the divider
+Cwire_clk CLK VSS 9.9f ; 45 um at 0.22 fF/um, drivers to the pin and the sense resistor
+Cwire_vc vc VSS 8.8f ; 40 um at 0.22 fF/um, error amplifier to the skew stage
 .ends clkbuf

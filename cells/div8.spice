@@ -23,4 +23,10 @@ xn13 o1 q3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xp13 o1 q3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xn14 DIV8 o1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xp14 DIV8 o1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+
+* WIRE LOADS
+* Estimated routes at 0.22 fF/um, the drawn core's P3 line (43.6 fF over 196 um). They go when the block is drawn.
+Cwire_en EN VSS 68.2f ; 310 um at 0.22 fF/um, from the control pins past the core's EN port, then along the three stages
+Cwire_enb ENB VSS 5.5f ; 25 um at 0.22 fF/um, along the three stages
+Cwire_div8 DIV8 VSS 26.4f ; 120 um at 0.22 fF/um, to the search logic and the pin
 .ends div8

@@ -23,4 +23,14 @@ XPbc vcn VBP VDDH VDDH sg13_hv_pmos w=10u l=1u
 XNbc vcn vcn VSS VSS sg13_hv_nmos w=2u l=2u ; Vgs plus a saturation margin for the sinks
 XNbp vcp vbn VSS VSS sg13_hv_nmos w=4u l=2u
 XPbp vcp vcp VDDH VDDH sg13_hv_pmos w=5u l=2u ; leaves about 0.35 V across the top devices
+
+* WIRE LOADS
+* Estimated routes at 0.22 fF/um, the drawn core's P3 line (43.6 fF over 196 um). They go when the block is drawn.
+Cwire_tail tail VSS 16.5f ; 75 um at 0.22 fF/um, along the input pair
+Cwire_fold1 fold1 VSS 18.7f ; 85 um at 0.22 fF/um, along the input pair to the fold
+Cwire_fold2 fold2 VSS 18.7f ; 85 um at 0.22 fF/um, along the input pair to the fold
+Cwire_mirror mirror VSS 5.5f ; 25 um at 0.22 fF/um, top mirror
+Cwire_vbn vbn VSS 6.6f ; 30 um at 0.22 fF/um, to both sinks
+Cwire_vcn vcn VSS 6.6f ; 30 um at 0.22 fF/um, to both NMOS cascodes
+Cwire_vcp vcp VSS 6.6f ; 30 um at 0.22 fF/um, to both PMOS cascodes
 .ends ota

@@ -16,4 +16,10 @@ XNsink VREP sref VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ; about 0.16 mA, three tim
 * STANDBY CLAMPS
 XNgoff gate ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u
 XNroff VREP ENHB VSS VSS sg13_hv_nmos w=2u l=0.45u
+
+* WIRE LOADS
+* Estimated routes at 0.22 fF/um, the drawn core's P3 line (43.6 fF over 196 um). They go when the block is drawn.
+Cwire_vrep VREP VSS 35.2f ; 160 um at 0.22 fF/um, core's VREP port to the follower and on to Crep
+Cwire_vfb VFB VSS 30.8f ; 140 um at 0.22 fF/um, sense line from the core's VREP port to the OTA
+Cwire_gate gate VSS 27.5f ; 125 um at 0.22 fF/um, OTA output to the follower and Cg
 .ends vbuf

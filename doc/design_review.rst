@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, working cases through it by hand (no simulation). A second reading added cases R1 to R5, and the review of the revised plan after the first cut added R6 to R12. The table keeps each finding that held, what we did about it, and the bench or run in this project that covers it. Benches named here are entries of ``signoff/addro.toml``.
+The plan was read by reviewers who had no part in it, working cases through it by hand (no simulation). A second reading added cases R1 to R5, the review of the revised plan after the first cut added R6 to R12, and a review of the built macro at commit f5ed08e, by reading and by runs of its own, added R13 to R31. The table keeps each finding that held, what we did about it, and the bench or run in this project that covers it. Benches named here are entries of ``signoff/addro.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan was read by reviewers who had no part in it, working cases through it b
      - Planted MSB fault changed nothing.
      - medium
      - The fault draws the MSB at half its weight.
-     - tests/faults/msb_half.patch on the layout script, caught by model_agreement (6.8 % at typical in a run on a patched copy)
+     - tests/faults/msb_half.patch on the layout script. model_agreement read 6.8 % at typical on a patched copy. Since the benches run on the project's merged extraction, which signoff simulates only where it matches the schematic, CI catches the fault by LVS.
    * - R1
      - Trim unit inner nodes held only by junction leakage, so the same code gives a capacitance that depends on stored charge.
      - high
@@ -127,3 +127,98 @@ The plan was read by reviewers who had no part in it, working cases through it b
      - medium
      - The script measures coverage: N+ outside NWell less the ties grown by 20 um must be empty. The 40 um strip is one of its cases.
      - ``make rules`` in CI, ``tests/test_layout_rules.py``
+   * - R13
+     - No schematic block carries estimated wire loads, so power, duty and the divider's margin are flattered and P3 carries no stub.
+     - high
+     - A WIRE LOADS group of plain capacitors in clkbuf, div8, vbuf, ota, bias, lshift and vmux, one for each net that leaves the block or runs far, at 0.22 fF/um (the drawn P3 line, 43.6 fF over 196 um) on lengths from an assumed floorplan given in the README. The P3 stub (40 um, 8.8 fF) sits on the clock buffer's input. Each group goes when its block is drawn. The searched-code power then misses its project row (power_searched, pending).
+     - every bench on the whole circuit
+   * - R14
+     - vrep_standby cannot fail on a missing VREP clamp, because VREP holds about 0.85 V then.
+     - medium
+     - Project row vrep_clamp: VREP 25 ns after EN falls at most 0.2 V at every corner.
+     - ``top`` (vrep_clamp)
+   * - R15
+     - The power row is read at code 16, not at the searched code, and leaves out the search logic.
+     - medium
+     - Project row power_searched from the duty bench at typical and VCTRL 0.9 V at the code that the search picks on transistors. The flow bench reads the routed logic's idle power in OpenSTA (DIV8 at 250 MHz, REFCLK at 50 MHz, every other input still), and the goal power_searched_with_logic_mw adds the two against 4.5 mW. Both are pending with their figures.
+     - ``duty``, ``flow``, goal power_searched_with_logic_mw
+   * - R16
+     - VDD and VDDH only ever move together, so the level shifters' worst cases are never simulated.
+     - medium
+     - Crossings slow_cold_crossed (ss, -40 C, VDD 1.14 V, VDDH 3.6 V) and fast_hot_crossed (ff, 125 C, 1.26 V, 3.0 V) in benches/design.toml, run by every bench of ``make crossings``.
+     - ``make crossings``, README's crossings table
+   * - R17
+     - The phase-noise row passes by a small margin on an estimate whose largest part no run checks.
+     - high
+     - Open. The margins work that follows adds a bound to pn_check, the noise envelope, a transistor-level check of the flicker path by injection, and at least 2 dB of margin beyond the checks' error.
+     - to come: ``make pn-check`` with its bound, the model bench at typical
+   * - R18
+     - The noise ranking in the documents comes from no printed or recorded output.
+     - medium
+     - The estimate splits the total among the devices, the model bench prints the largest contributors, and ``make records`` writes one row per device to doc/records/pn_devices.csv. The datasheet's ranking cites that output.
+     - ``model`` at typical, tests/test_phase_noise.py
+   * - R19
+     - The core-alone decks feed VREP through 20 ohm called the follower's 1 / gm.
+     - low
+     - The design bench vrep_zout reads the buffer's output admittance at typical with the core's 0.3 mA drawn: 159 ohm at 2 GHz, a loop inductance of 1.31 uH and 5.2 pF. The decks use that network, and a VREP step is made through a stiff source. The old deck held VREP about 6 mV low from the core's own current, so core_trim now reads f 0.3 to 0.7 % higher at typical (run of 2026-12-26).
+     - ``core_trim``, ``model``
+   * - R20
+     - The search testbench set the RTL's parameters itself.
+     - high
+     - search_tb instantiates addro_search with its defaults and checks them against the model's constants (WAIT, WINDOW, TARGET). Copies with another default fail it.
+     - ``search_tb``, tests/test_search_tb.py with the cases window_31, target_150 and wait_2
+   * - R21
+     - The first synchroniser flop of the count gate fed logic.
+     - high
+     - The count and its flag are cleared on the synchronised rise, so every first flop feeds only its second. The bench checks in the source that every first flop of a synchroniser is read only by the second, and every other crossing was looked at the same way.
+     - ``search_tb``, tests/test_search_tb.py with the case first_flop_clear
+   * - R22
+     - A dead DIV8 passed as a trimmed part on code 0.
+     - high
+     - No time-out into DONE. A dead ring leaves TRIM_DONE low, the dead-ring sequence expects that, and the datasheet says that such a part fails at step 3 of the tester steps.
+     - ``search_tb``, the planted fault return_timeout
+   * - R23
+     - The trim time was neither bounded nor stated from every sequence.
+     - medium
+     - Every sequence fails past the tester's 6 us, and the stated trim time (5.02 us) is the longest over all sequences.
+     - ``search_tb``, tests/test_search_tb.py with the case gap_wait
+   * - R24
+     - The README said that the trim bench found the model's code.
+     - medium
+     - The model bench also prints the transistors' f at the model's searched code, and the README gives the code that each search found.
+     - ``model``
+   * - R25
+     - The datasheet described a mechanism that measurement refuted.
+     - medium
+     - The datasheet describes the feed-forward from the auxiliary inverter through Cc. The stale lines in doc/failures.md, the README and the model's docstring were corrected.
+     - reading
+   * - R26
+     - P3 is not drawn like P1 and P2.
+     - medium
+     - Open. The compact redraw places each bank beside its own stage.
+     - to come: ``core_trim`` and the wiring per ring node in the README
+   * - R27
+     - The core uses a fifth of its box.
+     - medium
+     - Open. The compact redraw packs the rhigh resistors in one field.
+     - to come: core.area_um2 in the README
+   * - R28
+     - The common-centroid claim is false for bits 0 and 1, and a slot has no dummy.
+     - low
+     - Open. The compact redraw puts bits 0 and 1 on the diagonal with a real dummy in the empty slot.
+     - to come: the layout script and its PNG
+   * - R29
+     - The three stages are not drawn alike.
+     - low
+     - Open. The compact redraw draws every OUT on the same side, as far as its drains.
+     - to come: the wiring per ring node in the README
+   * - R30
+     - The trim span at the fast corner is missed without a mechanism.
+     - high
+     - Open. The margins work measures each part of the node's fixed capacitance on the core alone and cuts it, starting with the compact drawing.
+     - to come: ``core_trim`` and ``trim`` at every corner
+   * - R31
+     - The extraction was simulated device by device.
+     - high
+     - ``make layout`` merges the parallel devices of signoff's extraction into m copies (layout/merge.py), with each node's junction area and perimeter summed, and parallel MIM units into one plate of the same area and perimeter. Both configurations name it with ``extracted``. ``make extraction-check`` runs core_trim on both extractions at typical and slow_cold and bounds the difference of f per code at 0.05 %.
+     - ``make extraction-check``, tests/test_merge.py, CI time in the README

@@ -17,6 +17,13 @@ export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export MAKE_TRACKS = $(FLOW_SOURCES)/tracks.tcl
 
+# PINS
+# The core ring ties every Metal1 rail to TopMetal1 at the left and right edges through stacked vias on Metal2 to
+# Metal5, and a pin between them leaves the detailed router a spacing conflict with the supply that it repairs
+# only after minutes of rework. The pins are kept to the top and bottom edges, clear of the corners, where the
+# ring uses TopMetal2 alone.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:* -corner_avoidance 20
+
 # CORNERS AND REPAIR
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib

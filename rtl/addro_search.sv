@@ -14,7 +14,6 @@ module addro_search #(
 );
 
   localparam int WIDTH = 10;          // count bits, saturating
-  localparam int RETURN_LIMIT = 8;    // REFCLK periods allowed for the count to come back
   localparam logic [4:0] FIRST = 5'b10000;
   localparam logic [4:0] LAST = 5'b11111;
   localparam logic [WIDTH-1:0] GOAL = WIDTH'(TARGET);
@@ -103,7 +102,7 @@ module addro_search #(
       gate  <= 1'b0;
       timer <= '0;
     end else begin
-      if (state == SETTLE || state == COUNT || state == RETURN) timer <= timer + 8'd1;
+      if (state == SETTLE || state == COUNT) timer <= timer + 8'd1;
 
       case (state)
         IDLE: begin
@@ -133,14 +132,12 @@ module addro_search #(
           end
         end
 
-        // A dead ring never returns its flag, so its count is taken as zero after RETURN_LIMIT periods.
+        // RETURN has no time-out. A dead ring never returns its flag, and a count taken as zero would end
+        // on code 0 with TRIM_DONE high, so the search waits here with TRIM_DONE low for the tester to fail it.
         RETURN: begin
           if (!returned) cleared <= 1'b1;
           if (cleared && returned) begin
             result <= count;
-            state  <= DECIDE;
-          end else if (timer == 8'(RETURN_LIMIT - 1)) begin
-            result <= '0;
             state  <= DECIDE;
           end
         end
@@ -199,11 +196,13 @@ module addro_search #(
       gate_sync <= {gate_sync[0], gate};
       gate_seen <= gate_sync[1];
 
-      if (gate_sync[1]) begin
-        if (count != FULL) count <= count + 1'b1;
-      end else if (gate_sync[0]) begin
-        count    <= '0;
+      // The synchronised rise clears the count and counts its own edge. The first flop of the gate must feed
+      // only the second, because it can resolve late and leave some bits uncleared.
+      if (gate_sync[1] && !gate_seen) begin
+        count    <= WIDTH'(1);
         finished <= 1'b0;
+      end else if (gate_sync[1]) begin
+        if (count != FULL) count <= count + 1'b1;
       end else if (gate_seen) begin
         finished <= 1'b1;
       end

@@ -113,3 +113,23 @@ def test_design_size_read():
 def test_missing_size_fails():
     with pytest.raises(flow.FlowError):
         flow.design_size(case("sta_no_hold.log").replace("cell_count 330\n", ""))
+
+
+# IDLE POWER
+
+def test_idle_power_reads_total():
+    assert flow.total_power(case("power_idle.log")) == pytest.approx(25e-6)
+
+
+def test_idle_power_total_that_does_not_add_up_fails():
+    with pytest.raises(flow.FlowError):
+        flow.total_power(case("power_idle.log").replace("2.500000e-05 100.0%", "5.000000e-05 100.0%"))
+
+
+def test_idle_power_missing_or_garbled_fails():
+    with pytest.raises(flow.FlowError):
+        flow.total_power(case("power_idle.log").replace("power end", ""))
+    with pytest.raises(flow.FlowError):
+        flow.total_power(case("power_idle.log").replace("Total              1.9", "Total              x.9"))
+    with pytest.raises(flow.FlowError):
+        flow.total_power("power begin\npower end\n")

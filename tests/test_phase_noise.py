@@ -5,9 +5,10 @@ import numpy as np
 import pytest
 
 from addro import measure, spice
-from addro.phase_noise import (check_resistors, cycle_mean, cycle_rms, dbc, device_densities, edge_advance,
-                               fm_sideband, held_rms, injection_isf, isf, main_node_resistors, periodic_interp,
-                               random_walk_sideband, read_noise, ring_sidebands, sideband)
+from addro.phase_noise import (buffer_device_parts, check_resistors, contributor_lines, cycle_mean, cycle_rms, dbc,
+                               device_densities, edge_advance, fm_sideband, held_rms, injection_isf, isf,
+                               main_node_resistors, periodic_interp, random_walk_sideband, rank, read_noise,
+                               ring_device_parts, ring_sidebands, sideband)
 
 CASES = Path(__file__).parent / "cases" / "phase_noise"
 PERIOD = 500e-12
@@ -143,6 +144,71 @@ def test_random_walk_gives_its_sideband():
 def test_random_walk_of_a_clean_clock_fails():
     with pytest.raises(measure.MeasureError):
         random_walk_sideband(np.arange(200) / 2e9, 2e9, 1e6)
+
+
+# CONTRIBUTORS
+def test_larger_part_ranks_first_in_either_order():
+    ranked = rank({("ring", "a"): (1e-10, 2e-10), ("buffer", "b"): (1e-10, 0.0)})
+    assert [row.device for row in ranked] == ["a", "b"]
+    assert [row.share for row in ranked] == pytest.approx([0.75, 0.25], rel=1e-12)
+    assert ranked[0].dbc_hz() == pytest.approx(-95.229, abs=1e-3)
+    ranked = rank({("ring", "a"): (1e-10, 0.0), ("buffer", "b"): (0.0, 3e-10)})
+    assert [row.device for row in ranked] == ["b", "a"]
+    assert ranked[0].share == pytest.approx(0.75, rel=1e-12)
+    assert (ranked[0].white, ranked[0].flicker) == (0.0, 3e-10)
+
+
+def test_ring_device_parts_of_known_envelopes():
+    phase = np.arange(24) / 24
+    gamma = 0.2 + np.cos(2 * math.pi * phase)
+    white = {"a": np.full(24, 1e-23), "b": np.where(phase < 0.5, 2e-23, 0.0)}
+    flicker = {"b": np.full(24, 1e-20), "c": np.where(phase < 0.5, 4e-20, 0.0)}
+    parts = ring_device_parts(phase, gamma, white, flicker, 100e-15, 1e6, nodes=3)
+    scale = 2 * (100e-15) ** 2 * (2 * math.pi * 1e6) ** 2
+    assert parts["a"] == pytest.approx((3 * 0.54 * 1e-23 / scale, 0.0), rel=1e-9)
+    assert parts["b"][1] == pytest.approx(3 * 0.04 * 1e-20 / scale, rel=1e-9)
+    assert parts["c"][0] == 0.0
+    ring_white, ring_flicker = ring_sidebands(phase, gamma, white["a"] + white["b"], list(flicker.values()), 100e-15,
+                                              1e6, nodes=3)
+    assert sum(pair[0] for pair in parts.values()) == pytest.approx(ring_white, rel=1e-12)
+    assert sum(pair[1] for pair in parts.values()) == pytest.approx(ring_flicker, rel=1e-12)
+
+
+def test_buffer_parts_follow_each_density():
+    parts = buffer_device_parts(1e-9, {"x": (3e-17, 1e-17), "y": (0.0, 4e-17)})
+    assert parts["x"] == pytest.approx((3.75e-10, 1.25e-10), rel=1e-12)
+    assert parts["y"] == pytest.approx((0.0, 5e-10), rel=1e-12)
+
+
+def test_printed_ranking_carries_no_figure_names():
+    parts = {("ring", f"d{index}"): (index * 1e-12, 0.0) for index in range(1, 11)}
+    lines = contributor_lines(rank(parts), 1e6, top=3)
+    assert len(lines) == 5 and not any("=" in line for line in lines)
+    assert "d10" in lines[1] and "18.2 %" in lines[1] and "-110.00 dBc/Hz" in lines[1]
+    assert "d8" in lines[3]
+    assert "other 7 devices 50.9 %" in lines[4]
+
+
+@pytest.mark.parametrize("pair", [(float("nan"), 0.0), (-1e-10, 0.0), ("3.2e-1x", 0.0), (1e-10,), None])
+def test_garbled_part_fails(pair):
+    with pytest.raises(measure.MeasureError):
+        rank({("ring", "a"): (1e-10, 0.0), ("ring", "b"): pair})
+    with pytest.raises(measure.MeasureError):
+        buffer_device_parts(1e-9, {"x": (1e-17, 0.0), "y": pair})
+
+
+def test_missing_or_silent_parts_fail():
+    with pytest.raises(measure.MeasureError):
+        rank({})
+    with pytest.raises(measure.MeasureError):
+        rank({("ring", "a"): (0.0, 0.0)})
+    with pytest.raises(measure.MeasureError):
+        buffer_device_parts(1e-9, {})
+    phase = np.arange(24) / 24
+    with pytest.raises(measure.MeasureError):
+        ring_device_parts(phase, np.ones(24), {"a": np.full(24, -1e-23)}, {}, 100e-15, 1e6)
+    with pytest.raises(measure.MeasureError):
+        ring_device_parts(phase, np.ones(24), {"a": np.full(20, 1e-23)}, {}, 100e-15, 1e6)
 
 
 # POLY RESISTORS

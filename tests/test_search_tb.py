@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,8 +13,9 @@ from addro import search  # noqa: E402
 COUNT_HZ = 12.5e6   # one count of the 32-period window
 CASES = Path(__file__).resolve().parent / "cases" / "search"
 
-RUN = """found code = 17
-trim time = 5017.9 ns
+RUN = """trim time = 5017.9 ns in force then enable
+found code = 17
+trim time = 4272.7 ns in enable pulse
 failed checks = 3
 """
 
@@ -79,7 +82,15 @@ def test_fraction_near_target_opens_two_codes():
 
 # PARSING
 def test_parse_run():
-    assert search_tb.parse_run(RUN) == {"found": 17, "trim_time_ns": 5017.9, "failures": 3}
+    assert search_tb.parse_run(RUN) == {"found": 17, "failures": 3,
+                                        "trim_times_ns": {"force then enable": 5017.9, "enable pulse": 4272.7}}
+
+
+def test_run_without_trim_time_needs_a_failure():
+    text = "found code = 17\nfailed checks = 2\n"
+    assert search_tb.parse_run(text)["trim_times_ns"] == {}
+    with pytest.raises(ValueError):
+        search_tb.parse_run(text.replace("= 2", "= 0"))
 
 
 @pytest.mark.parametrize("text", [
@@ -88,9 +99,14 @@ def test_parse_run():
     RUN.replace("failed checks = 3", "failed checks = x"),
     RUN.replace("found code = 17", "found code ="),
     RUN + "failed checks = 0\n",
-    RUN.replace("trim time = 5017.9 ns", "trim time = 5017.9 us"),
 ])
 def test_garbled_run_fails(text):
+    with pytest.raises(ValueError):
+        search_tb.parse_run(text)
+
+
+def test_trim_time_in_other_units_is_not_read():
+    text = RUN.replace("failed checks = 3", "failed checks = 0").replace(" ns in ", " us in ")
     with pytest.raises(ValueError):
         search_tb.parse_run(text)
 
@@ -105,9 +121,31 @@ def test_parse_reset():
 
 def test_longest_trim_time():
     assert search_tb.longest([4272.7, 5017.9]) == 5017.9
-    assert search_tb.longest([5017.9, 4272.7]) == 5017.9
+    assert search_tb.longest({"a": 5017.9, "b": 4272.7}.values()) == 5017.9
     with pytest.raises(ValueError):
         search_tb.longest([])
+
+
+# SYNCHRONISERS
+def test_synchronisers_of_the_rtl():
+    names, leaks = search_tb.first_flop_reads(search_tb.DESIGN.read_text())
+    assert names == ["force_sync", "gate_sync", "reset_sync", "returned_sync"]
+    assert leaks == []
+
+
+@pytest.mark.parametrize("line", [
+    "assign early = gate_sync[0];",
+    "assign early = |gate_sync;",
+    "assign early = gate_sync[1:0] == 2'b01;",
+])
+def test_first_flop_read_is_a_leak(line):
+    text = search_tb.DESIGN.read_text().replace("endmodule", line + "\nendmodule")
+    assert search_tb.first_flop_reads(text)[1] == ["gate_sync"]
+
+
+def test_no_synchroniser_cannot_pass():
+    with pytest.raises(ValueError):
+        search_tb.first_flop_reads("module empty;\nendmodule\n")
 
 
 def test_main_needs_a_folder(monkeypatch):
@@ -118,12 +156,56 @@ def test_main_needs_a_folder(monkeypatch):
 
 
 # ONE TABLE IN ICARUS
-def test_icarus_upper_nearer(tmp_path):
+def run_upper_nearer(folder, design=None):
     freq = search_tb.read_tables(CASES / "whole_counts.csv")["upper_nearer"]
-    image, _ = search_tb.compile_benches(tmp_path)
-    expected, accepted, output = search_tb.run_table(image, tmp_path, "upper_nearer", freq)
-    result = search_tb.parse_run(output)
+    image, _ = search_tb.compile_benches(folder, design)
+    expected, accepted, output = search_tb.run_table(image, folder, "upper_nearer", freq)
     assert (expected, accepted) == (17, [17])
+    return search_tb.parse_run(output), output
+
+
+def patched_copy(folder, name):
+    """The RTL with a deliberate bug from tests/cases/search, applied as signoff applies a planted fault."""
+    copy = folder / "rtl" / "addro_search.sv"
+    copy.parent.mkdir()
+    shutil.copy(search_tb.DESIGN, copy)
+    subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(CASES / f"{name}.patch")], cwd=folder,
+                   check=True, capture_output=True)
+    return copy
+
+
+def test_icarus_upper_nearer(tmp_path):
+    result, _ = run_upper_nearer(tmp_path)
     assert result["found"] == 17
     assert result["failures"] == 0
-    assert 4000 < result["trim_time_ns"] < 6000
+    assert len(result["trim_times_ns"]) == 6
+    assert 4000 < max(result["trim_times_ns"].values()) < 6000
+
+
+@pytest.mark.parametrize("name, message", [
+    ("window_31", "FAIL setup: WINDOW is 31, the model's is 32"),
+    ("target_150", "FAIL setup: TARGET is 150, the model's is 160"),
+    ("wait_2", "FAIL setup: WAIT is 2, the model's is 24"),
+    ("return_timeout", "FAIL dead ring: TRIM_DONE rose on a dead ring"),
+    ("gap_wait", "past the tester's 6 us"),
+])
+def test_deliberate_bug_fails(tmp_path, name, message):
+    result, output = run_upper_nearer(tmp_path, patched_copy(tmp_path, name))
+    assert result["failures"] > 0
+    assert message in output
+
+
+def test_first_flop_clear_fails_the_bench(tmp_path, monkeypatch, capsys):
+    copy = patched_copy(tmp_path, "first_flop_clear")
+    assert search_tb.first_flop_reads(copy.read_text())[1] == ["gate_sync"]
+    monkeypatch.setattr(search_tb, "DESIGN", copy)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    search_tb.main()
+    printed = capsys.readouterr().out
+    assert "crossing failed: the first flop of gate_sync is read outside the synchroniser" in printed
+    assert "failures = 1\n" in printed
+
+
+def test_cases_say_they_are_deliberate():
+    for patch in CASES.glob("*.patch"):
+        assert patch.read_text().startswith("Deliberate test bug:"), patch.name

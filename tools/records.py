@@ -2,7 +2,8 @@
 
 model.csv holds every code and corner; f_code.csv holds f at VFORCE 0.9 V alone, which the search testbench
 reads; tuning.csv holds f against VCTRL at the code that the model's search picks at each corner; phase_noise.csv
-and isf.csv hold the phase-noise estimate's parts and its impulse-sensitivity function at typical.
+and isf.csv hold the phase-noise estimate's parts and its impulse-sensitivity function at typical, and
+pn_devices.csv its part from each device, largest first.
 """
 
 import csv
@@ -44,7 +45,7 @@ def main(runs, out):
     write(out / "f_code.csv", rows, ["corner", "code", "f_ghz"])
     tuning = read(tunings)
     write(out / "tuning.csv", tuning, list(tuning[0]))
-    for name in ("phase_noise", "isf"):
+    for name in ("phase_noise", "isf", "pn_devices"):
         found = sorted(runs.glob(f"*/spec/model/*/model_{name}.csv"))
         if not found:
             raise SystemExit(f"{runs}: no {name} file from the model bench at typical")

@@ -3,10 +3,7 @@
 module addro_search_tb;
 
   localparam real REFCLK_PERIOD = 20.0;   // ns
-  localparam int  WAIT = 24;
-  localparam int  WINDOW = 32;
-  localparam int  TARGET = 160;
-  localparam int  SEARCH_LIMIT = 1000;    // REFCLK periods allowed for one search
+  localparam real TESTER_LIMIT = 6000.0;  // ns from the later of EN and TEST_FORCE to TRIM_DONE
   localparam int  RUN_LIMIT = 20000;      // REFCLK periods allowed for the whole run
 
   logic       refclk = 1'b0;
@@ -19,6 +16,10 @@ module addro_search_tb;
   logic       trim_done;
 
   real         freq_ghz [32];
+  int          model_wait;
+  int          model_window;
+  int          model_target;
+  int          model_refclk_hz;
   int          expected;
   logic [31:0] accept;
   int          seed;
@@ -28,12 +29,15 @@ module addro_search_tb;
   string   sequence_name = "setup";
   realtime en_rise = 0.0;
   realtime force_rise = 0.0;
+  realtime pin_change = 0.0;
   realtime code_change = 0.0;
+  realtime opened = 0.0;
+  bit      first_window = 1'b0;
   int      windows = 0;
   logic [4:0] found;
-  realtime trim_time;
 
-  addro_search #(.WAIT(WAIT), .WINDOW(WINDOW), .TARGET(TARGET)) dut (.*);
+  // Built with its defaults, as the flow builds it
+  addro_search dut (.*);
 
   // CLOCKS
   always #(REFCLK_PERIOD / 2.0) refclk = ~refclk;
@@ -91,13 +95,32 @@ module addro_search_tb;
     offset();
   endtask
 
+  function automatic realtime later_rise();
+    return en_rise > force_rise ? en_rise : force_rise;
+  endfunction
+
+  // The task first steps past the monitors of pins that the sequence has just raised. TRIM_DONE only rises on
+  // a REFCLK edge, so the wake on its rise comes first and gives the time. A late TRIM_DONE is still timed, up
+  // to twice the tester's limit, so that the trim time shows how late it was.
   task automatic wait_done(output bit ok);
+    realtime limit;
+    realtime taken;
+    #0.001;
+    limit = later_rise() + TESTER_LIMIT;
     ok = 1'b0;
-    for (int i = 0; i < SEARCH_LIMIT && !ok; i++) begin
-      @(posedge refclk);
-      ok = trim_done === 1'b1;
+    if (trim_done === 1'b1) begin
+      check(1'b0, "TRIM_DONE high before the search");
+      return;
     end
-    check(ok, "no TRIM_DONE within the search limit");
+    while (trim_done !== 1'b1 && $realtime <= limit + TESTER_LIMIT) @(posedge trim_done or negedge refclk);
+    taken = $realtime - later_rise();
+    ok = trim_done === 1'b1 && $realtime <= limit;
+    if (trim_done === 1'b1) begin
+      $display("trim time = %0.1f ns in %s", taken, sequence_name);
+      check(ok, $sformatf("TRIM_DONE %0.1f ns after the later of EN and TEST_FORCE, past the tester's 6 us", taken));
+    end else begin
+      check(1'b0, "no TRIM_DONE within twice the tester's 6 us");
+    end
   endtask
 
   task automatic check_result(input string what);
@@ -113,17 +136,29 @@ module addro_search_tb;
   // MONITORS
   always @(posedge en) en_rise = $realtime;
   always @(posedge test_force) force_rise = $realtime;
+  always @(en or test_force) pin_change = $realtime;
   always @(code) code_change = $realtime;
+  always @(posedge en or posedge test_force) first_window = 1'b1;
 
+  // The first window of a search must open within 8 periods of the wait's end, which covers the synchronisers.
   // The code is read a step after the gate rises, so that a code change at the same instant is seen.
   always @(posedge dut.gate) begin
-    realtime opened;
     opened = $realtime;
     windows++;
-    check(opened >= (en_rise > force_rise ? en_rise : force_rise) + WAIT * REFCLK_PERIOD,
-          "count window opened before the wait ended");
+    check(opened >= later_rise() + model_wait * REFCLK_PERIOD, "count window opened before the wait ended");
+    if (first_window) check(opened <= later_rise() + (model_wait + 8) * REFCLK_PERIOD,
+                            "first count window opened over 8 periods after the wait");
+    first_window = 1'b0;
     #0.001;
     check(opened - code_change > REFCLK_PERIOD - 0.1, "count window opened within a period of a code change");
+  end
+
+  // A window cut short by EN or TEST_FORCE falling is not a count.
+  always @(negedge dut.gate) begin
+    if (pin_change < opened)
+      check($realtime - opened > (model_window - 0.01) * REFCLK_PERIOD
+            && $realtime - opened < (model_window + 0.01) * REFCLK_PERIOD,
+            $sformatf("count window of %0.2f periods", ($realtime - opened) / REFCLK_PERIOD));
   end
 
   always @(posedge refclk) begin
@@ -142,13 +177,22 @@ module addro_search_tb;
     bit ok;
     int handle;
     realtime restart;
+    realtime limit;
 
     if (!$value$plusargs("table=%s", table_path) || !$value$plusargs("expected=%d", expected)
-        || !$value$plusargs("accept=%h", accept) || !$value$plusargs("seed=%d", seed)) begin
-      $display("FAIL setup: need +table, +expected, +accept and +seed");
+        || !$value$plusargs("accept=%h", accept) || !$value$plusargs("seed=%d", seed)
+        || !$value$plusargs("wait=%d", model_wait) || !$value$plusargs("window=%d", model_window)
+        || !$value$plusargs("target=%d", model_target) || !$value$plusargs("refclk_hz=%d", model_refclk_hz)) begin
+      $display("FAIL setup: need +table, +expected, +accept, +seed, +wait, +window, +target and +refclk_hz");
       $display("failed checks = 1");
       $finish;
     end
+
+    // Defaults against the model
+    check(dut.WAIT == model_wait, $sformatf("WAIT is %0d, the model's is %0d", dut.WAIT, model_wait));
+    check(dut.WINDOW == model_window, $sformatf("WINDOW is %0d, the model's is %0d", dut.WINDOW, model_window));
+    check(dut.TARGET == model_target, $sformatf("TARGET is %0d, the model's is %0d", dut.TARGET, model_target));
+    check(model_refclk_hz * REFCLK_PERIOD == 1.0e9, $sformatf("REFCLK is %0d Hz in the model", model_refclk_hz));
 
     handle = $fopen(table_path, "r");
     for (int i = 0; i < 32; i++) begin
@@ -169,17 +213,15 @@ module addro_search_tb;
     en = 1'b1;
     windows = 0;
     wait_done(ok);
-    trim_time = $realtime - en_rise;
     found = code;
     check_result("search");
     check(windows >= 5 && windows <= 6, $sformatf("%0d count windows", windows));
     $display("found code = %0d", code);
-    $display("trim time = %0.1f ns", trim_time);
 
     // Enable before force
     start("enable then force");
     en = 1'b1;
-    periods(WAIT + 10);
+    periods(model_wait + 10);
     offset();
     check_pass_through("pass-through with TEST_FORCE low");
     test_force = 1'b1;
@@ -206,7 +248,7 @@ module addro_search_tb;
     test_force = 1'b1;
     windows = 0;
     wait (windows == 3);
-    periods(WINDOW / 2);
+    periods(model_window / 2);
     offset();
     test_force = 1'b0;
     periods(3);
@@ -228,7 +270,7 @@ module addro_search_tb;
     test_force = 1'b1;
     windows = 0;
     wait (windows == 2);
-    periods(WINDOW / 2);
+    periods(model_window / 2);
     offset();
     en = 1'b0;
     check_pass_through("pass-through with EN low");
@@ -237,7 +279,7 @@ module addro_search_tb;
     restart = $realtime;
     wait_done(ok);
     check_result("search after the pulse");
-    check($realtime - restart >= (WAIT + 5 * WINDOW) * REFCLK_PERIOD, "search did not restart");
+    check($realtime - restart >= (model_wait + 5 * model_window) * REFCLK_PERIOD, "search did not restart");
 
     // Latched code held after force falls
     start("hold after done");
@@ -257,14 +299,27 @@ module addro_search_tb;
     end
     check(windows == 0, "count window opened after TRIM_DONE");
 
-    // Dead ring, whose every count is taken as zero
+    // Dead ring, watched for twice the tester's limit
     start("dead ring");
     ring_dead = 1'b1;
     en = 1'b1;
     test_force = 1'b1;
-    wait_done(ok);
-    check(trim_done === 1'b1 && code === 5'd0, "search on a dead ring did not end on code 0");
+    limit = $realtime + 2.0 * TESTER_LIMIT;
+    while (trim_done !== 1'b1 && $realtime < limit) @(posedge trim_done or negedge refclk);
+    check(trim_done === 1'b0, "TRIM_DONE rose on a dead ring");
+
+    // Retest once the ring runs, with TEST_FORCE lowered and raised again
+    sequence_name = "retest after a dead ring";
     ring_dead = 1'b0;
+    periods(40);
+    check(trim_done === 1'b0, "TRIM_DONE rose when the ring started");
+    offset();
+    test_force = 1'b0;
+    periods(3);
+    offset();
+    test_force = 1'b1;
+    wait_done(ok);
+    check_result("search");
 
     $display("failed checks = %0d", failures);
     $finish;

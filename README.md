@@ -78,9 +78,9 @@ make setup
 make run test
 ```
 
-`make setup` installs the Python packages and builds the counter for d_cosim with Verilator. `make run` simulates the whole circuit at the typical corner and prints f, the count, the duty cycle and the power. `make test` runs the unit tests, draws the core (`make layout`), checks the own layout rules on it (`make rules`) and then runs `signoff run` on every configuration in signoff/. CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending.
+`make setup` installs the Python packages and builds the counter for d_cosim with Verilator. `make run` draws and extracts the core if it is not built yet, then runs the macro as a user meets it at the typical corner: the search picks the code on the whole circuit with VFORCE selected, and the macro then runs from VCTRL 0.9 V at that code. It shows the simulated time and the code as it goes and ends by printing the code, f, VREP, the duty cycle and the power (the duty bench, a few minutes). `make test` runs the unit tests, draws the core (`make layout`), checks the own layout rules on it (`make rules`) and then runs `signoff run` on every configuration in signoff/. CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending.
 
-While designing, `make sim BENCH=trim CORNER=slow_hot` runs one bench at one corner, and `make design BENCH=core_f` runs the core alone with an ideal VREP (benches/design.toml). `make crossings` runs each block's shortest bench at the four crossings, outside CI. `make layout LAYOUT_PNG=1` also renders doc/core_layout.png. `make records` runs the model bench at the four sign-off corners and the four crossings and writes doc/records/, and `make plots` then draws the datasheet's curves from it.
+While designing, `make sim BENCH=trim CORNER=slow_hot` runs one bench at one corner, and `make design BENCH=core_f` runs the core alone with an ideal VREP (benches/design.toml). Each of them, and `make crossings`, builds the core's layout and extraction first when they are missing or older than their sources. `make crossings` runs each block's shortest bench at the six crossings, outside CI. `make extraction-check` compares f per code on the merged extraction with signoff's own (below). `make layout LAYOUT_PNG=1` also renders doc/core_layout.png. `make records` runs the model bench at the four sign-off corners and the four crossings and writes doc/records/, and `make plots` then draws the datasheet's curves from it.
 
 The project needs `signoff`, the sign-off command of the chip machine image (`signoff help`), together with ngspice 45 with OSDI, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under FLOW_HOME, Magic, the klayout Python module and the IHP SG13G2 kit under PDK_ROOT. The datasheet's plots need matplotlib, which requirements.txt installs. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which gives the reason for each item.
 
@@ -121,7 +121,7 @@ Each block is one SPICE subcircuit in cells/, written by hand except trim_bank, 
 
 rtl/addro_search.sv is the trim search. With EN and TEST_FORCE both high it waits 24 REFCLK periods for VREP, counts DIV8 over 32 periods for each of five bits toward 160 counts, keeps the nearer of its last two codes and latches it with TRIM_DONE (doc/datasheet.md gives its sequence and the tester steps). rtl/addro_counter.sv counts DIV8 over a window of REFCLK periods for the whole-circuit run, with a 12-period wait and a 4-period window.
 
-addro/model.py is the behavioural model of the ring. It is fitted at each corner to two block runs, the extracted core alone at codes 0 and 31 over VREP and the buffer's DC transfer, and gives f, Kvco and linearity at every code, and the code of its own search. addro/phase_noise.py estimates the phase noise at 1 MHz from .noise densities through an impulse-sensitivity function found by injecting charge into a main node.
+addro/model.py is the behavioural model of the ring. It is fitted at each corner to two block runs, the extracted core alone at codes 0, 15 and 31 over VREP and the buffer's DC transfer, and gives f, Kvco and linearity at every code, and the code of its own search. addro/phase_noise.py estimates the phase noise at 1 MHz from .noise densities through an impulse-sensitivity function found by injecting charge into a main node.
 
 ## Layout
 
@@ -130,6 +130,28 @@ The core is drawn by layout/core.tcl, a Magic script run in batch by `make layou
 ![core layout](doc/core_layout.png)
 
 In the CI run the core passes the kit's DRC deck and LVS (288 devices, 10 ports), covers 38,243 um² and carries 2,893 fF of extracted wiring. Each ring node carries 38 to 44 fF of it, each auxiliary node 16.4 to 17.0 fF, and the inner node na of bit 4 22.8 fF over its 16 units (tallied from the extracted netlist). This wiring leaves the drawn ring 17 % slower than its own schematic at code 16 and typical (1.832 against 2.204 GHz on core_trim), with a span of 20.7 % against 24.8 %. tools/layout_rules.py measures two rules of the kit on the GDS in CI (`make rules`): LU.b as coverage (N+ outside NWell less the substrate ties grown by 20 um must be empty) and the space beside wide Metal1, Metal2 to Metal5 and TopMetal2 lines. On the core it finds 7 ties, no uncovered N+ and no space error.
+
+### Merged extraction
+
+signoff's extraction of the core writes every finger and every m copy as its own device: 258 MOS, 188 rhigh and 214 MIM instances against 66 MOS in the schematic. `make layout` therefore merges it before any bench runs. signoff's pex check writes the flat netlist with the schematic's net names, and layout/merge.py merges the devices that are in parallel with equal sizes into m copies. Each node's junction area and perimeter are summed over the merged MOS and shared among the copies, because PSP multiplies the per-copy values by m. Parallel MIM units become one plate of the same area and perimeter, because an m copy would share one mismatch draw while the kit scales each MIM's mismatch by its own area. The kit's MOS mismatch scales sigma by 1 / sqrt(m w l), so an m copy keeps the mismatch of its total area. The result has 136 devices and every wiring capacitor of signoff's extraction, and both configurations name it as the core's `extracted` netlist, which signoff checks against the schematic before it simulates it.
+
+Magic's own `ext2spice merge` was not used, because it gives every copy the first device's junction areas (f read 0.38 % high at typical in an earlier trial) and names the nets by Magic's labels. `make extraction-check` runs core_trim on both extractions. In its run on 2026-12-26 the merged netlist gave f within 0.0062 % of signoff's own at every code at typical and within 0.0098 % at slow_cold (step 1.5699 against 1.5697 %, span 20.8670 against 20.8668 % at typical), in 61.9 s of ngspice CPU against 172.0 s at typical and 76.0 s against 216.7 s at slow_cold.
+
+### Wire loads of the schematic blocks
+
+The blocks other than the core are not drawn yet, so each of their schematics ends in a WIRE LOADS group of plain capacitors to VSS, one for each net that leaves the block or runs far in it. They are sized at 0.22 fF/um, the drawn core's P3 line (43.6 fF over about 196 um, of which 14 fF couples to bank 3's inner nodes), on Manhattan lengths in the floorplan below, which no other document gives yet. The P3 stub from the core's edge (40 um, 8.8 fF) sits on the clock buffer's input. Each group goes when its block is drawn.
+
+| Block | Size, um | Placed |
+|---|---|---|
+| core | 291 x 131 | as drawn |
+| vbuf with the OTA | about 150 x 115 | above the core, the follower and sink over the VREP port |
+| bias | about 60 x 50 | above the core, left of vbuf |
+| lshift (two) and vmux | small | top left, beside the VCTRL, VFORCE, TEST_FORCE and EN pins |
+| clkbuf | about 90 x 35 | below the core, under the P3 port |
+| div8 | about 30 x 20 | beside the clock buffer's tap |
+| search logic | about 145 x 145 | left of the core, by the B ports |
+
+The longest routes are EN to the divider (310 um, 68 fF), VREP (160 um, 35 fF), VFB (140 um), the multiplexer's output (135 um) and DIV8 (120 um). Note that P1 and P2 carry dummy loads equal to the clock buffer's first inverter but not the P3 stub, so stage 3 is the more loaded until the core is redrawn with its exits alike.
 
 ## Benches
 
@@ -147,7 +169,7 @@ The benches are entries of signoff/addro.toml and signoff/core.toml. The command
 | stab | 4 corners by 2 VCTRL | loop gain with the core stopped (AC), and the VREP step response with the ring running | 135 (121 to 184) wall |
 | startup | 4 corners by 2 ramps | supplies ramped from zero, then EN cycled with the supplies up | 6 (3 to 9) wall |
 | duty_loop | 4 corners | the duty loop's gain from the clock path and the sense path, and its settling after a current step | 93 (86 to 104) wall |
-| model | 4 corners | the core alone at codes 0, 15 and 31 over VREP, the buffer's DC transfer, the model's search, one whole-circuit run at code 16, and at typical the phase-noise estimate | 211 (162 to 218) CPU, 337 at typical with 135 for the estimate (make records) |
+| model | 4 corners | the core alone at codes 0, 15 and 31 over VREP, the buffer's DC transfer, the model's search, one whole-circuit run at code 16 and then at the searched code, and at typical the phase-noise estimate | 211 (162 to 218) CPU, 337 at typical with 135 for the estimate (make records) |
 | search_tb | once, no corners | the search RTL in Icarus around the model's records and the own cases, then the reset test | 1.7 CPU (signoff sim) |
 | flow | once, no corners | the stock OpenROAD flow on the search RTL, then OpenSTA at the slow and fast corners | 156 CPU on one core (signoff sim) |
 
@@ -194,7 +216,7 @@ The follower's sink was cut from 0.35 to 0.16 mA once the tune bench measured th
 
 ## Model, search logic and flow
 
-The model bench fits addro/model.py at each corner to the extracted core alone at codes 0, 15 and 31 over VREP and to the buffer's DC transfer, runs the search on the model's f per code, and compares the model with one whole-circuit run on transistors at code 16 and VCTRL 0.9 V. Code 16 is not a fit point, so the comparison tests the model's interpolation, and with the MSB at half its weight (the planted fault tests/faults/msb_half.patch) the model's f at code 16 missed the transistors' by 6.8 % at typical and 11.9 % at slow_cold in runs on a patched copy. `make records` on commit 77abb73 gave these figures (model bench, `signoff sim benches/design.toml model`, each corner once):
+The model bench fits addro/model.py at each corner to the extracted core alone at codes 0, 15 and 31 over VREP and to the buffer's DC transfer, runs the search on the model's f per code, and compares the model with one whole-circuit run on transistors at code 16 and VCTRL 0.9 V. The same run then moves to the searched code and prints the transistors' f there. Code 16 is not a fit point, so the comparison tests the model's interpolation, and with the MSB at half its weight (the planted fault tests/faults/msb_half.patch) the model's f at code 16 missed the transistors' by 6.8 % at typical and 11.9 % at slow_cold in runs on a patched copy. `make records` on commit 77abb73 gave these figures (model bench, `signoff sim benches/design.toml model`, each corner once):
 
 | Corner | searched code | trimmed error | model / transistors at code 16 | agreement |
 |---|---|---|---|---|
@@ -207,9 +229,9 @@ The model bench fits addro/model.py at each corner to the extracted core alone a
 | slow_bcs | 0 | 21.08 % | 1.2622 / 1.2659 GHz | 0.30 % |
 | fast_wcs | 31 | 1.29 % | 2.4493 / 2.4679 GHz | 0.75 % |
 
-The model's trimmed error is that of its own search on its own f per code, and reads close to the trim bench's on transistors (0.11 % at typical, where the trim bench found code 9 too). The model's linearity at the searched code is 11.4 % at slow_cold_high and 10.2 % at fast_wcs, over the 10 % limit at two crossings (listed in signoff/pending). doc/records/ holds every code and corner, and doc/datasheet.md tables them.
+The model's trimmed error is that of its own search on its own f per code, not the error of a part on transistors. At typical the model's search picks code 9, where the model gives 2.0144 GHz and the whole circuit 2.0238 GHz, 1.19 % over 2.0 GHz (model bench at typical, run of `signoff sim signoff/addro.toml model` on 2026-12-26). The trim bench searches on transistors and found code 10 at typical, with a trimmed error of 0.106 % (CI run of 55f72ee), so the two searches end one code apart there. The model's linearity at the searched code is 11.4 % at slow_cold_high and 10.2 % at fast_wcs, over the 10 % limit at two crossings (listed in signoff/pending). doc/records/ holds every code and corner, and doc/datasheet.md tables them.
 
-The phase-noise estimate at typical is -86.34 dBc/Hz at 1 MHz (ring white -97.75, ring flicker -86.99, buffer -98.09; `make records` on the code of 3874be6, and -86.35 in the CI run of 55f72ee), at the searched code 9, against -86 and the stretch's -92. Flicker noise of stage 1's main PMOS dominates. The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run on 2026-12-25 with the code of commit 3874be6 on the drawn core, which took 20.1 CPU-minutes. The white part therefore agrees within 1.2 dB. The flicker part is not checked by a transient, since trrandom gives white noise only.
+The phase-noise estimate at typical is -86.34 dBc/Hz at 1 MHz (ring white -97.75, ring flicker -86.99, buffer -98.09; `make records` on the code of 3874be6, and -86.35 in the CI run of 55f72ee), at the searched code 9, against -86 and the stretch's -92. Flicker noise of the main PMOS dominates, at 79.6 % of the total for the three alike devices (the ranking printed by the model bench at typical in the run of 2026-12-26, tabled in the datasheet's Phase noise section). The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run on 2026-12-25 with the code of commit 3874be6 on the drawn core, which took 20.1 CPU-minutes. The white part therefore agrees within 1.2 dB. The flicker part is not checked by a transient, since trrandom gives white noise only.
 
 The search logic waits 24 REFCLK periods after EN and TEST_FORCE are both high. The EN-to-VREP settling into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16) is 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs, so the 480 ns wait holds 1.9 times the slowest. search_tb runs the RTL in Icarus around every table of doc/records/f_code.csv and the own cases in tests/cases/search/, with TEST_FORCE raised before EN, EN raised before TEST_FORCE, TEST_FORCE falling mid-search, EN pulsed low for 20 ns while counting, TRIM passed through and the latched code held, and checks the code against addro/search.py. A count window opens on a REFCLK edge, so a count reads the model's floor or one more, and the testbench accepts every code that such counts reach (at typical in the records, 9 or 10). It found 0 failures and 0 unknown outputs, and a longest trim time of 5.04 us, in a run on the records above. The flow bench runs the stock ORFS flow for ihp-sg13g2 on the RTL (flow/config.mk, flow/constraint.sdc with both clocks in asynchronous groups and a 5 % derate) and times the result in OpenSTA at the slow and the fast corner, one at a time. In a run while integrating it reported 0 routing violations, setup slack 0.334 / 1.556 ns and hold slack 0.239 / 0.073 ns (slow / fast), with 797 cells on 20,822 um². The flow's own `make lvs` fails as installed, so no LVS of the search logic is run.
 

@@ -1,6 +1,6 @@
 # Addro datasheet
 
-Addro is a 2.0 GHz ring VCO macro on IHP SG13G2 for an accelerator's clock PLL. Three Miller delay cells form the ring. Each pairs a main inverter on VDD with an auxiliary inverter on VREP, a buffered copy of VCTRL, and a MIM capacitor between their outputs loads the main node by Cc(1 - K), with K rising with VREP. A higher VCTRL therefore gives a higher frequency. A 5-bit binary MIM bank on each main node sets the centre frequency, and an on-chip search picks its code against a 50 MHz REFCLK in production test. CLK drives 30 fF, and DIV8 (CLK / 8) feeds the search.
+Addro is a 2.0 GHz ring VCO macro on IHP SG13G2 for an accelerator's clock PLL. Three Miller delay cells form the ring. Each pairs a main inverter on VDD with an auxiliary inverter on VREP, a buffered copy of VCTRL. The two inverters share one input, and a MIM capacitor Cc joins their outputs. Both switch the same way, so each auxiliary edge pushes the main node along through Cc by a charge that grows with the auxiliary swing, VREP. A higher VCTRL therefore gives a higher frequency. A 5-bit binary MIM bank on each main node sets the centre frequency, and an on-chip search picks its code against a 50 MHz REFCLK in production test. CLK drives 30 fF, and DIV8 (CLK / 8) feeds the search.
 
 The core (the three cells, their banks and the bank bias) is drawn and extracted. The buffer, bias, multiplexer, level shifters, clock buffer and divider are simulated from their schematics. The search logic is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow.
 
@@ -37,15 +37,15 @@ In normal operation EN is high, TEST_FORCE is low, and the trim code comes from 
 With EN and TEST_FORCE both high, the search first waits 24 REFCLK periods (480 ns) with code 16 on the banks, so that VREP settles after EN. It then counts DIV8 over 32 REFCLK periods for each of five successive-approximation bits, keeping a bit while the count is at least 160 (2.0 GHz), and takes at most one more count to keep the nearer of its last two codes. One count is 12.5 MHz, 0.63 % of 2.0 GHz. The result is latched on CODE and TRIM_DONE rises. TEST_FORCE falling before TRIM_DONE aborts the search and returns the banks to TRIM, and raising it again starts a new search, wait included. TEST_FORCE falling after TRIM_DONE changes nothing.
 
 - The wait was sized from the EN-to-VREP settling of the whole circuit into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16): 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs. The 480 ns wait holds 1.9 times the slowest.
-- The count runs in the DIV8 domain behind a gate synchronised from REFCLK, and returns through a synchronised flag. If DIV8 does not run, each count is taken as zero after 8 REFCLK periods and the search ends on code 0.
-- The trim time from EN rising to TRIM_DONE is at most 5.04 us (search_tb bench in Icarus, the longest over the model's records and the project's cases).
+- The count runs in the DIV8 domain behind a gate synchronised from REFCLK, and returns through a synchronised flag. The search has no time-out. If DIV8 does not run, the count never returns and the search waits with TRIM_DONE low, so the part fails at step 3 of the tester steps.
+- The trim time from the later of EN and TEST_FORCE rising to TRIM_DONE is at most 5.02 us (search_tb bench in Icarus, the longest over every sequence of the testbench on the model's records and the project's cases). The testbench fails any sequence whose TRIM_DONE comes more than 6 us after that rise.
 - A window opens on a REFCLK edge, so a count reads the model's floor count or one more. The search can therefore end one code away from the model's own search where a frequency lies between whole counts.
 
 ## Tester steps
 
 1. Apply VDD and VDDH, with EN and TEST_FORCE low, VFORCE at 0.9 V and REFCLK running at 50 MHz.
 2. Raise EN and then TEST_FORCE (either order works, because the wait starts when both are high).
-3. Wait for TRIM_DONE, at most 6 us after the later of the two. A search that has not ended by then is a fail.
+3. Wait for TRIM_DONE, at most 6 us after the later of the two. A search that has not ended by then is a fail. A dead ring leaves TRIM_DONE low and fails here.
 4. Read CODE[4:0] and check f on CLK or DIV8 if the tester can.
 5. Write CODE into the fuses or the trim register that drives TRIM[4:0].
 6. Lower TEST_FORCE. The latched code stays on the banks until EN falls, after which TRIM sets the code.
@@ -82,7 +82,7 @@ The tune rows run once a process (typical, slow and fast), since their bench swe
 
 ## Model
 
-The model (addro/model.py) is fitted at each corner to block runs: the extracted core alone at codes 0, 15 and 31 over VREP from 0.55 to 1.15 V in 50 mV steps, and the buffer's DC transfer from VCTRL to VREP. The period is a parabola in the code through those three codes, because each LSB adds a little less period as the load grows, and each code's period is a fourth-order polynomial in VREP. The model bench compares it with one run of the whole circuit on transistors at code 16 and VCTRL 0.9 V, a code that is not a fit point. The table gives its figures at VCTRL 0.9 V at the code that its own search picks, from `make records` (on commit 77abb73, with the phase-noise estimate of the same day). doc/records/model.csv holds f, Kvco and linearity at every code and corner.
+The model (addro/model.py) is fitted at each corner to block runs: the extracted core alone at codes 0, 15 and 31 over VREP from 0.55 to 1.15 V in 50 mV steps, and the buffer's DC transfer from VCTRL to VREP. The period is a parabola in the code through those three codes, and each code's period is a fourth-order polynomial in VREP. The model bench compares it with one run of the whole circuit on transistors at code 16 and VCTRL 0.9 V, a code that is not a fit point, and the same run then reads f at the code that the model's search picks. The table gives its figures at VCTRL 0.9 V at that code, from `make records` (on commit 77abb73, with the phase-noise estimate of the same day). doc/records/model.csv holds f, Kvco and linearity at every code and corner.
 
 | Corner | searched code | f at the code, GHz | trimmed error, % | f(0) / f(31), GHz | Kvco at 0.9 V, GHz/V | f at 0.6 / 1.1 V, GHz | linearity, % | code 16, model / transistors, GHz |
 |---|---|---|---|---|---|---|---|---|
@@ -96,6 +96,10 @@ The model (addro/model.py) is fitted at each corner to block runs: the extracted
 | fast_wcs | 31 | 2.0258 | 1.29 | 3.054 / 2.026 | 1.671 | 1.706 / 2.441 | 10.22 | 2.4493 / 2.4679 |
 
 The last four rows are crossings beyond the sign-off corners (README, Crossings). At slow_cold_high and fast_wcs the model's linearity at the searched code is over the 10 % of the specification, which signoff/pending lists.
+
+The parabola is needed because the period is not straight in the code. In these records the period at code 15 lies 3.2 to 15.9 ps under the straight line from code 0 to code 31 at every corner but slow_bcs, against a mean step of 4.6 to 11.8 ps, so the steps grow with the code. At slow_bcs it lies 1.1 ps over the line.
+
+The model reads 0.64 % under the transistors at code 16 at typical, so the search on a part can end one code away from the model's. At the model's code 9 the whole circuit runs at 2.0238 GHz, 1.19 % over 2.0 GHz, against the model's 2.0144 GHz (model bench at typical, run on 2026-12-26), and the trim bench, which searches on transistors, picks code 10 at typical (CI run of 55f72ee).
 
 ![f against VCTRL](plot_tuning.png)
 
@@ -113,10 +117,23 @@ The phase noise at 1 MHz offset is an estimate from .noise densities, because ng
 | total | -86.34 |
 
 - The ring's impulse-sensitivity function comes from charge steps of 1 % and 2 % of q_max injected into P1 at 24 phases of the period (rms 1.86, mean -0.06, q_max 262 fC). The noise current into P1 comes from .noise at the ring's levels at each of those phases, with the three main nodes held, and the result counts three times for the three alike nodes.
-- Flicker noise of stage 1's main PMOS dominates, through the small mean of the ISF weighted by that device's noise envelope. A longer or larger main PMOS would be needed for the stretch.
-- The buffer's part uses VREP's 9.2 nV/rtHz at 1 MHz (OTA input pair and the multiplexer's switch lead) and df/dVREP of 1.91 GHz/V.
-- The 186 rhigh bias resistors of the three banks each make noise at their main node in .noise, which the estimate checks.
+- The buffer's part uses VREP's 9.2 nV/rtHz at 1 MHz and df/dVREP of 1.91 GHz/V.
+- The rhigh bias resistors of the three banks each make noise at their main node in .noise, which the estimate checks (30 instances on the main nodes in the extraction with parallel devices merged, in the run of 2026-12-26 below).
 - A long transient with seeded white noise sources sized from the same densities (make pn-check, code 16) gave -96.8 dBc/Hz against the estimate's matching white part of -97.9 dBc/Hz.
+
+The estimate ranks every device by its part of the total. The model bench prints the largest eight, and `make records` writes every device to doc/records/pn_devices.csv. The table gives the printed ranking from a run of the model bench at typical on 2026-12-26 (`signoff sim signoff/addro.toml model --corner typical`, code 9, total -86.35 dBc/Hz). The ring's devices are ranked by their noise into P1, and their parts count three times, so each ring row stands for that device in all three stages.
+
+| Device (instance in the extraction) | Share of the total | Own part, dBc/Hz | Flicker share of its part |
+|---|---|---|---|
+| main PMOS, VDD to P1 with its gate on P3 (x55) | 79.6 % | -87.34 | 95 % |
+| main NMOS, enable foot to P1 with its gate on P3 (x200) | 11.8 % | -95.62 | 85 % |
+| OTA input pair of the buffer (xpin1, xpin2) | 1.5 % each | -104.7 each | 7 % |
+| the multiplexer's NMOS switch (xmcn) | 1.3 % | -105.28 | 0 % |
+| OTA current sinks of the buffer (xnsink1, xnsink2) | 0.9 % each | -106.9 each | 25 % |
+| enable foot under the main NMOS (x127) | 0.6 % | -108.43 | 12 % |
+| the other 405 devices | 1.9 % together | | |
+
+Flicker noise of the main PMOS dominates, through the small mean of the ISF weighted by that device's noise envelope. A longer or larger main PMOS would be needed for the stretch.
 
 ![phase-noise estimate](plot_phase_noise.png)
 

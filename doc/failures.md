@@ -18,7 +18,7 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 
 - **Failed:** the whole-circuit run counted with VREP still rising, and VREP was 0.53 V from VFORCE in the count window.
 - **Cause:** the bias loops start some 35 ns after EN, and the OTA then slews the 4.5 pF gate capacitor at about 13 mV/ns.
-- **Fix:** none in the circuit yet. The search's 320 ns wait covers it, and the counter of the whole-circuit run waits ten REFCLK periods.
+- **Fix:** none in the circuit. The search waits 24 REFCLK periods (480 ns) before its first count, and the counter of the whole-circuit run waits 12 (240 ns) before its window.
 
 ## Ring died at code 0 and low VREP
 
