@@ -151,3 +151,27 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 - **Failed:** in the CI run of 55f72ee the top deck at fast_cold had reached 265 of its 406 ns after 20 minutes, and signoff stopped it at the bench's time-out, so the rows count, vrep_settled and vrep_standby had no value and addro ended SIGNOFF FAIL. Everything else gave the figures of the CI run of 9704b57.
 - **Cause:** the machine. The same commit's CI run in an earlier session had finished, while this one ran every bench 2.3 to 2.7 times slower in CPU time than the CI run of 9704b57 (trim up to 816 s against 340, core_trim 245 to 326 s against 134 to 180, the flow 796 s against 156), and the whole run took 84.9 minutes and 565 CPU-minutes. Alone on the idle machine afterwards, the flow bench took 11.2 minutes, with the same routing and slacks. The deck at fast_cold was already the slowest, at 580 s in the CI run of 9704b57.
 - **Fix:** each bench's time-out in signoff/addro.toml is about twice its longest run on that machine: top 60 minutes, tune and flow 40 (and the flow script's own limit on the stock flow 40), trim and lin 30. The time-outs guard against a hung run and judge nothing. The CI time stays pending.
+
+## Benches ran on the extraction device by device
+
+- **Failed:** CI took 78 to 85 minutes and over 500 CPU-minutes on a slow machine and 40 minutes on 8 cores, against 30 minutes.
+- **Cause:** signoff's extraction writes every finger and every m copy of the core as its own device (258 MOS, 188 rhigh, 214 MIM), and every bench runs on it. At typical core_trim took 172 s of ngspice CPU on it.
+- **Fix:** `make layout` merges the parallel devices into m copies (layout/merge.py) and both configurations name the result as the core's extracted netlist. core_trim then takes 62 s and gives f within 0.01 % at every code (`make extraction-check`). The flow's detailed routing also spent about 3.5 minutes of rework on one spacing conflict between the DIV8 pin and the core ring's via stacks on the left edge, so the pins were moved to the top and bottom edges (210 s of flow CPU against 359 s).
+
+## signoff extract copied the project's own netlist
+
+- **Failed:** with `extracted` named in signoff/core.toml, `signoff extract` wrote the merged netlist back instead of extracting the GDS, and failed when it did not exist yet. Under the planted layout fault msb_half it also refused to extract a layout that does not match the schematic, so the fault's build failed, which counts as no catch.
+- **Cause:** `signoff extract` copies whatever netlist the configuration simulates, and checks the match first.
+- **Fix:** the project's netlist is named through a [vars] entry, which `make layout` clears, and the flat netlist is taken from signoff's pex check, which writes it even where LVS fails. signoff simulates a project netlist only where it matches the schematic, so msb_half is now caught by LVS.
+
+## VREP held 6 mV low in the core-alone decks
+
+- **Failed:** core_trim and the model's core sweeps read f 0.3 to 0.7 % low at typical.
+- **Cause:** the decks fed VREP through 20 ohm from an ideal source, so the core's own 0.3 mA dropped about 6 mV, while the buffer's loop holds VREP at DC. The 20 ohm was also not the follower's output impedance. A first measurement of that impedance (design bench vrep_zout) loaded VREP with the 50 uA that the ring returns at VCTRL 0.6 V, whereas at 0.9 V the core draws 0.3 mA, and read 319 ohm.
+- **Fix:** vrep_zout with the core's 0.3 mA reads 159 ohm at 2 GHz, a loop inductance of 1.31 uH and 5.2 pF, and the decks use that network. A VREP step is made through a stiff source for 0.3 ns, because the loop's own settling takes tens of nanoseconds and is not what the model sweep measures.
+
+## Power at the searched code over its limit
+
+- **Failed:** with the estimated wire loads in the schematic blocks, the power at the searched code (duty bench, typical, VCTRL 0.9 V) is 4.549 mW against 4.5 mW, and the routed search logic adds 0.615 mW of idle power (OpenSTA at typical, both clocks running).
+- **Cause:** the search picks code 8 or 9, about 2.01 GHz, where the ring and the clock path draw more than at code 16 (4.37 mW there), and the wire loads add about 53 uW. The logic's flops and clock trees keep switching at 250 and 50 MHz after the search.
+- **Status:** pending. The buffer's currents are to be budgeted again and the logic's clocks gated while it is idle.
