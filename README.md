@@ -20,56 +20,61 @@ The core is drawn, and every bench runs on its extraction. The other blocks have
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 55f72ee on a clean clone (`.ci/run`, spec/values.csv of `signoff run signoff/addro.toml` and `signoff run signoff/core.toml`), but the rows count, vrep_settled and vrep_standby. In that run the whole-circuit deck at fast_cold outlived its time-out on a slow machine (doc/failures.md), and signoff gave those three rows no value. Their figures at typical, slow_hot and slow_cold are read from that run's logs of the deck, and at fast_cold from the CI run of 9704b57, whose circuit is the same and whose other figures are equal to these. The core's figures come from its extracted layout in every bench, and the other blocks are simulated from their schematics, since they have no layout yet (signoff therefore reports the rows as met or missed "on the schematic"). core ended SIGNOFF OPEN in both runs, and addro ended SIGNOFF OPEN in the run of 9704b57 and SIGNOFF FAIL in that of 55f72ee, on the time-out alone. Everything else that missed is on the pending list.
+Every figure in this section comes from the CI run of commit 98f6075 on a clean clone (`.ci/run` with an empty HOME, spec/values.csv of `signoff run signoff/addro.toml` and `signoff run signoff/core.toml`). The core's figures come from its extraction with parallel devices merged in every bench, and the other blocks are simulated from their schematics with estimated wire loads, since they have no layout yet. addro and core both ended SIGNOFF OPEN, and everything that missed is on the pending list.
 
 Each cell is the worst value at that corner over the bench's points (VCTRL for duty and buffer_stability, the two ramps for bias_startup). The tune rows run once a process, since the bench sweeps supply and temperature itself.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | mismatch (10 samples) |
 |---|---|---|---|---|---|---|
-| trimmed_error | at most 2 % | 0.106 | 13.85 | 21.00 | 7.305 |  |
-| pretrim_error | reported | -7.805 | -32.54 | -38.67 | 27.60 |  |
+| trimmed_error | at most 2 % | 0.982 | 15.40 | 22.51 | 5.695 |  |
+| pretrim_error | reported | -9.379 | -33.69 | -39.65 | 25.44 |  |
 | trim_monotonic | at least 1 | 1.000 | 1.000 | 1.000 | 1.000 |  |
-| trim_step | at most 2 % | 1.570 | 1.711 | 1.867 | 1.377 |  |
-| trim_span | at least 20 % | 20.86 | 23.15 | 22.53 | 18.25 |  |
+| trim_step | at most 2 % | 1.548 | 1.698 | 1.877 | 1.365 |  |
+| trim_span | at least 20 % | 20.69 | 23.03 | 22.27 | 18.09 |  |
 | trim_monotonic_mismatch | at least 1 |  |  |  |  | 1.000 |
-| trim_step_mismatch | at most 2 % |  |  |  |  | 1.575 |
-| tune_low | at most 1.94 GHz | 1.802 | 1.634 |  | 1.838 |  |
-| tune_high | at least 2.06 GHz | 2.087 | 1.863 |  | 2.089 |  |
-| linearity | at most 10 % | 8.354 | 4.894 | 8.916 | 9.454 |  |
-| linearity_stretch | at most 6 % (stretch) | 8.354 | 4.894 | 8.916 | 9.454 |  |
-| duty | at least 45 and at most 55 % | 49.56 | 50.45 | 50.60 | 49.13 |  |
-| duty_mismatch | at least 45 and at most 55 % |  |  |  |  | 48.03 |
-| count_typical | at most 1 | 0.407 |  |  |  |  |
-| count | at most 1 | 0.407 | 0.462 | 0.232 | 0.502 |  |
-| power | at most 4.5 mW | 4.345 |  |  |  |  |
-| buffer_stability | at least 60 deg | 69.62 | 68.27 | 71.21 | 68.87 |  |
-| bias_startup | at least 0.9 and at most 1.1 | 1 | 1.000 | 1 | 1 |  |
-| vrep_headroom | at least 0 mV | 36.52 | 37.12 |  | 35.59 |  |
-| charge_independence | at most 0.1 % | 0.0928 |  |  |  |  |
-| vrep_settled | at most 20 mV | 0.277 | 0.0946 | 0.628 | 0.384 |  |
-| vrep_standby | at least -0.1 and at most 1.14 V | 0.0044 | 0.0892 | 0.00588 | 6.93e-05 |  |
-| buffer_step_follow | at least 0.8 | 0.969 | 0.904 | 0.956 | 0.994 |  |
+| trim_step_mismatch | at most 2 % |  |  |  |  | 1.568 |
+| tune_low | at most 1.94 GHz | 1.797 | 1.607 |  | 1.830 |  |
+| tune_high | at least 2.06 GHz | 2.079 | 1.826 |  | 2.078 |  |
+| linearity | at most 10 % | 8.341 | 5.026 | 8.934 | 9.388 |  |
+| linearity_stretch | at most 6 % (stretch) | 8.341 | 5.026 | 8.934 | 9.388 |  |
+| duty | at least 45 and at most 55 % | 49.75 | 50.53 | 50.69 | 49.20 |  |
+| duty_mismatch | at least 45 and at most 55 % |  |  |  |  | 47.92 |
+| count_typical | at most 1 | 0.091 |  |  |  |  |
+| count | at most 1 | 0.091 | 0.234 | 0.031 | 0.071 |  |
+| power | at most 4.5 mW | 4.370 |  |  |  |  |
+| buffer_stability | at least 60 deg | 69.20 | 67.89 | 71.13 | 68.40 |  |
+| bias_startup | at least 0.9 and at most 1.1 | 1.000 | 1.000 | 1.000 | 1.000 |  |
+| vrep_headroom | at least 0 mV | 36.45 | 37.17 |  | 35.52 |  |
+| charge_independence | at most 0.1 % | 0.0917 |  |  |  |  |
+| vrep_settled | at most 20 mV | 0.278 | 0.0982 | 0.404 | 0.385 |  |
+| vrep_standby | at least -0.1 and at most 1.14 V | 0.0049 | 0.0946 | 0.0066 | 7.8e-05 |  |
+| vrep_clamp | at most 0.2 V | 0.0049 | 0.0946 | 0.0066 | 7.8e-05 |  |
+| buffer_step_follow | at least 0.8 | 0.970 | 0.904 | 0.956 | 0.994 |  |
 | bias_design_gm | at least 0.8 and at most 1.2 | 0.947 |  |  |  |  |
 | bias_design_th | at least 0.8 and at most 1.2 | 0.908 |  |  |  |  |
-| duty_loop_stability | at least 60 deg | 73.15 | 71.70 | 71.22 | 74.04 |  |
-| phase_noise | at most -86 dBc/Hz | -86.35 |  |  |  |  |
-| phase_noise_stretch | at most -92 dBc/Hz (stretch) | -86.35 |  |  |  |  |
-| model_agreement | at most 2 % | 0.642 | 0.832 | 0.345 | 0.622 |  |
+| power_searched | at most 4.5 mW | 4.549 |  |  |  |  |
+| duty_loop_stability | at least 60 deg | 72.94 | 71.69 | 70.49 | 72.02 |  |
+| phase_noise | at most -86 dBc/Hz | -86.19 |  |  |  |  |
+| phase_noise_stretch | at most -92 dBc/Hz (stretch) | -86.19 |  |  |  |  |
+| model_agreement | at most 2 % | 0.256 | 0.271 | 0.946 | 0.053 |  |
 | search_bench | 0 failures | 0 |  |  |  |  |
 | search_reset | 0 unknown outputs | 0 |  |  |  |  |
 | flow_violations | 0 | 0 |  |  |  |  |
-| setup_slow, setup_fast | at least 0 ns | 0.334, 1.556 |  |  |  |  |
-| hold_slow, hold_fast | at least 0 ns | 0.239, 0.073 |  |  |  |  |
+| setup_slow, setup_fast | at least 0 ns | 0.277, 1.519 |  |  |  |  |
+| hold_slow, hold_fast | at least 0 ns | 0.217, 0.061 |  |  |  |  |
+| logic_idle_power | reported (stretch) | 615 uW |  |  |  |  |
 
-The rows of signoff/core.toml run the core alone on its extraction (core_trim bench, VREP held at 0.9 V behind 20 ohm):
+The goal power_searched_with_logic_mw, power_searched plus the logic's idle power, reads 5.164 mW against 4.5 mW.
+
+The rows of signoff/core.toml run the core alone on its extraction (core_trim bench, VREP held at 0.9 V behind the buffer's measured output impedance, R19 in doc/design_review.rst):
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | core_trim_monotonic | at least 1 | 1 | 1 | 1 | 1 |
-| core_trim_step | at most 2 % | 1.563 | 1.714 | 1.836 | 1.368 |
-| core_trim_span | at least 20 % | 20.74 | 23.09 | 22.43 | 18.12 |
+| core_trim_step | at most 2 % | 1.570 | 1.743 | 1.886 | 1.351 |
+| core_trim_span | at least 20 % | 20.87 | 23.18 | 22.54 | 18.23 |
 
-Missed, and pending with their records: trimmed_error at slow_hot, slow_cold and fast_cold, trim_span and core_trim_span at fast_cold, and tune_high at slow_hot, whose search stops at code 0 (see the corner data below). The project's own rows (vrep_headroom to duty_loop_stability in the table, and the two core_trim rows) are all met but core_trim_span. The stretch rows linearity_stretch (at typical, slow_cold and fast_cold) and phase_noise_stretch are missed. The model, search_tb and flow rows are all met.
+Missed, and pending with their records: trimmed_error at slow_hot, slow_cold and fast_cold, trim_span and core_trim_span at fast_cold, tune_high at slow_hot, whose search stops at code 0 (see the corner data below), power_searched and the goal that adds the logic. signoff ends trimmed_error and tune_high in an error before judging them, because it reads the locked file's out_of_reach entries as paths of record files while the lock gives the records as text (a 'tool:' reason in signoff/pending). The project's own rows (vrep_headroom to duty_loop_stability in the table, and the two core_trim rows) are all met but power_searched and core_trim_span. The stretch rows linearity_stretch (at typical, slow_cold and fast_cold) and phase_noise_stretch are missed. The model, search_tb and flow rows are all met. Compared with the CI run of f5ed08e, the wire loads slowed the ring by 1.5 to 1.9 %, so the search at typical moved from code 10 to 8, and the VREP source of the core-alone decks raised core_trim's f by 0.3 to 0.7 %.
 
 ## Getting started
 
@@ -159,21 +164,27 @@ The benches are entries of signoff/addro.toml and signoff/core.toml. The command
 
 | Bench | Runs | What it does | Time a run, s: mean (range) |
 |---|---|---|---|
-| trim | 4 corners and 10 samples | f at every code with VFORCE selected, codes 0 to 31 in turn, then the search fed those frequencies | 297 (255 to 340) CPU |
-| tune | one corner a process | the search at 27 C and 1.2 V, then f at VCTRL 0.6 and 1.1 V at VDD 1.14 and 1.26 V and -40, 27 and 125 C, with the follower and sink currents | 415 (357 to 464) CPU |
-| lin | 4 corners | the search, then VCTRL from 0.6 to 1.1 V in 50 mV steps | 339 (301 to 378) CPU |
-| duty | 4 corners by 3 VCTRL, 10 samples | the search at the corner, then CLK at VCTRL | 88 (70 to 113) CPU |
-| charge | typical | f at code 16 from inner nodes started at VSS and at VDD | 64 CPU |
-| core_trim | 4 corners (signoff/core.toml) | the core alone, every code in turn with VREP held at 0.9 V | 157 (134 to 180) CPU |
-| top | 4 corners | the whole circuit with the counter in d_cosim: EN rises, 12 REFCLK periods of wait, 4 counted, EN falls | 383 (262 to 580) wall |
-| stab | 4 corners by 2 VCTRL | loop gain with the core stopped (AC), and the VREP step response with the ring running | 135 (121 to 184) wall |
-| startup | 4 corners by 2 ramps | supplies ramped from zero, then EN cycled with the supplies up | 6 (3 to 9) wall |
-| duty_loop | 4 corners | the duty loop's gain from the clock path and the sense path, and its settling after a current step | 93 (86 to 104) wall |
-| model | 4 corners | the core alone at codes 0, 15 and 31 over VREP, the buffer's DC transfer, the model's search, one whole-circuit run at code 16 and then at the searched code, and at typical the phase-noise estimate | 211 (162 to 218) CPU, 337 at typical with 135 for the estimate (make records) |
-| search_tb | once, no corners | the search RTL in Icarus around the model's records and the own cases, then the reset test | 1.7 CPU (signoff sim) |
-| flow | once, no corners | the stock OpenROAD flow on the search RTL, then OpenSTA at the slow and fast corners | 156 CPU on one core (signoff sim) |
+| trim | 4 corners and 10 samples | f at every code with VFORCE selected, codes 0 to 31 in turn, then the search fed those frequencies | 145 (128 to 169) CPU |
+| tune | one corner a process | the search at 27 C and 1.2 V, then f at VCTRL 0.6 and 1.1 V at VDD 1.14 and 1.26 V and -40, 27 and 125 C, with the follower and sink currents | 206 (182 to 227) CPU |
+| lin | 4 corners | the search, then VCTRL from 0.6 to 1.1 V in 50 mV steps | 168 (144 to 186) CPU |
+| duty | 4 corners by 3 VCTRL, 10 samples | the search at the corner, then CLK and the power at VCTRL | 41 (35 to 50) CPU |
+| charge | typical | f at code 16 from inner nodes started at VSS and at VDD | 30 CPU |
+| core_trim | 4 corners (signoff/core.toml) | the core alone, every code in turn with VREP held at 0.9 V | 72 (64 to 80) CPU |
+| top | 4 corners | the whole circuit with the counter in d_cosim: EN rises, 12 REFCLK periods of wait, 4 counted, EN falls | 205 (134 to 321) wall |
+| stab | 4 corners by 2 VCTRL | loop gain with the core stopped (AC), and the VREP step response with the ring running | 61 (48 to 106) wall |
+| startup | 4 corners by 2 ramps | supplies ramped from zero, then EN cycled with the supplies up | 10 (4 to 22) wall |
+| duty_loop | 4 corners | the duty loop's gain from the clock path and the sense path, and its settling after a current step | 46 (42 to 52) wall |
+| model | 4 corners | the core alone at codes 0, 15 and 31 over VREP, the buffer's DC transfer, the model's search, one whole-circuit run at code 16 and then at the searched code, and at typical the phase-noise estimate | 132 (100 to 171) CPU, with 58 at typical for the estimate |
+| search_tb | once, no corners | the search RTL in Icarus around the model's records and the own cases, then the reset test | 2 wall |
+| flow | once, no corners | the stock OpenROAD flow on the search RTL, then OpenSTA at the slow and fast corners and its idle power at typical | 197 CPU on one core |
 
-The command benches' times are their own ngspice CPU time in the CI run of 9704b57, and for model, search_tb and flow in the runs that their rows name. The decks do not report theirs, so their column gives the wall time from deck to log in that run, with eight runs sharing the machine. The whole CI run took 34.2 minutes of wall time on 8 cores and 226 CPU-minutes (user and system time of ngspice, Python, Magic and signoff together), over our CI budget of 30 minutes. Listing the long benches first and running the two configurations side by side made it worse (36.5 minutes in the CI run of 61edd00) and was undone. A repeat CI run of 317acc4, whose code is that of 9704b57, gave the same figures in 33.7 minutes and 222 CPU-minutes. The extracted core holds 258 transistor instances, about four times the schematic's (each finger and bank switch is its own), and 2,610 wiring capacitors. At typical, core_trim took 147 s of ngspice CPU on it in the CI run, against 25 s on the core's schematic in a run while designing. The CI run of 55f72ee, with model, search_tb, flow and the faults msb_half and farther_code added, took 84.9 minutes and 565 CPU-minutes on a machine that ran every bench 2.3 to 2.7 times slower: there model took 322 to 560 s of ngspice CPU at the three other corners and 830 s at typical, the flow 796 s (690 s of it in detailed routing) and trim up to 816 s (doc/failures.md).
+The command benches' times are their own ngspice CPU time (the flow's, for flow) in the CI run of 98f6075, and the decks' are the wall time from deck to log in that run, with eight runs sharing the machine. That CI run took 20.6 minutes of wall time on 8 cores and 121.8 CPU-minutes (user and system time of ngspice, Python, Magic, OpenROAD and signoff together), against 77 minutes and 499 CPU-minutes for the run of f5ed08e that the README cited before and 39.9 minutes and 243 CPU-minutes for a run of f5ed08e on this machine. Three changes made the difference:
+
+- The benches run on the merged extraction (Merged extraction, above), which took trim from 272 to 145 s of ngspice CPU a run and core_trim from 157 to 72 s.
+- The flow's pins are kept off the left and right edges, which took its detailed routing from 283 to 116 s of CPU.
+- The planted layout fault msb_half is caught by LVS in seconds in place of four model runs, and no_sink by one stab run in place of eight.
+
+With every bench's codes, periods, corners, samples and time step kept, a run on a 2-core machine would take about an hour. Of what is left, trim's 14 runs take 34 minutes of CPU. About a fifth of each trim run is the rig's start, where VREP dips by 40 mV as the ring starts and the buffer's loop takes about 40 ns to bring it back, which is the loop's own settling. ngspice's own accounting (`rusage all`, written at the end of every session's log) shows where the rest goes. In trim at typical it took 31,223 time points for 312 ns, none rejected, so the 10 ps step holds throughout, and 110,532 iterations, 3.5 a point. Of its 143 s, 105 s went into loading the device models and 23 s into factoring the matrix, so the time is the devices' evaluation at the fixed step.
 
 The searches in tune, lin and duty run on the rig one count at a time, as the search logic asks for them, with 3 ns after each code change. lin, duty, tune's 12 points, top and stab use a 20 ps step, which reads f 0.4 to 0.6 % lower than 10 ps. trim, charge, core_trim and every search use 10 ps, which reads f 0.11 % lower than a converged 2 ps run.
 
@@ -229,11 +240,11 @@ The model bench fits addro/model.py at each corner to the extracted core alone a
 | slow_bcs | 0 | 21.08 % | 1.2622 / 1.2659 GHz | 0.30 % |
 | fast_wcs | 31 | 1.29 % | 2.4493 / 2.4679 GHz | 0.75 % |
 
-The model's trimmed error is that of its own search on its own f per code, not the error of a part on transistors. At typical the model's search picks code 9, where the model gives 2.0144 GHz and the whole circuit 2.0238 GHz, 1.19 % over 2.0 GHz (model bench at typical, run of `signoff sim signoff/addro.toml model` on 2026-12-26). The trim bench searches on transistors and found code 10 at typical, with a trimmed error of 0.106 % (CI run of 55f72ee), so the two searches end one code apart there. The model's linearity at the searched code is 11.4 % at slow_cold_high and 10.2 % at fast_wcs, over the 10 % limit at two crossings (listed in signoff/pending). doc/records/ holds every code and corner, and doc/datasheet.md tables them.
+The model's trimmed error is that of its own search on its own f per code, not the error of a part on transistors. In the CI run of 98f6075 the model's search at typical picks code 8, where the model gives 2.0233 GHz and the whole circuit 2.0168 GHz, 0.84 % over 2.0 GHz, and the trim bench, which searches on transistors, found code 8 too (2.0196 GHz, a trimmed error of 0.98 %). In the CI run of 55f72ee, before the wire loads and the measured VREP source, the model picked code 9 and the trim bench code 10, one code apart. The model's linearity at the searched code is 11.4 % at slow_cold_high and 10.2 % at fast_wcs, over the 10 % limit at two crossings (listed in signoff/pending). doc/records/ holds every code and corner, and doc/datasheet.md tables them.
 
-The phase-noise estimate at typical is -86.34 dBc/Hz at 1 MHz (ring white -97.75, ring flicker -86.99, buffer -98.09; `make records` on the code of 3874be6, and -86.35 in the CI run of 55f72ee), at the searched code 9, against -86 and the stretch's -92. Flicker noise of the main PMOS dominates, at 79.6 % of the total for the three alike devices (the ranking printed by the model bench at typical in the run of 2026-12-26, tabled in the datasheet's Phase noise section). The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run on 2026-12-25 with the code of commit 3874be6 on the drawn core, which took 20.1 CPU-minutes. The white part therefore agrees within 1.2 dB. The flicker part is not checked by a transient, since trrandom gives white noise only.
+The phase-noise estimate at typical is -86.19 dBc/Hz at 1 MHz (ring white -97.95, ring flicker -86.79, buffer -98.21; CI run of 98f6075, at the searched code 8), against -86 and the stretch's -92. It read -86.35 in the CI run of 55f72ee, before the core-alone deck took the buffer's measured output impedance. Flicker noise of the main PMOS dominates, at 81.3 % of the total for the three alike devices (the ranking that the model bench prints, tabled in the datasheet's Phase noise section). The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run on 2026-12-25 with the code of commit 3874be6 on the drawn core, which took 20.1 CPU-minutes. The white part therefore agrees within 1.2 dB. The flicker part is not checked by a transient, since trrandom gives white noise only.
 
-The search logic waits 24 REFCLK periods after EN and TEST_FORCE are both high. The EN-to-VREP settling into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16) is 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs, so the 480 ns wait holds 1.9 times the slowest. search_tb runs the RTL in Icarus around every table of doc/records/f_code.csv and the own cases in tests/cases/search/, with TEST_FORCE raised before EN, EN raised before TEST_FORCE, TEST_FORCE falling mid-search, EN pulsed low for 20 ns while counting, TRIM passed through and the latched code held, and checks the code against addro/search.py. A count window opens on a REFCLK edge, so a count reads the model's floor or one more, and the testbench accepts every code that such counts reach (at typical in the records, 9 or 10). It found 0 failures and 0 unknown outputs, and a longest trim time of 5.04 us, in a run on the records above. The flow bench runs the stock ORFS flow for ihp-sg13g2 on the RTL (flow/config.mk, flow/constraint.sdc with both clocks in asynchronous groups and a 5 % derate) and times the result in OpenSTA at the slow and the fast corner, one at a time. In a run while integrating it reported 0 routing violations, setup slack 0.334 / 1.556 ns and hold slack 0.239 / 0.073 ns (slow / fast), with 797 cells on 20,822 um². The flow's own `make lvs` fails as installed, so no LVS of the search logic is run.
+The search logic waits 24 REFCLK periods after EN and TEST_FORCE are both high. The EN-to-VREP settling into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16) is 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs, so the 480 ns wait holds 1.9 times the slowest. search_tb runs the RTL in Icarus around every table of doc/records/f_code.csv and the own cases in tests/cases/search/, with TEST_FORCE raised before EN, EN raised before TEST_FORCE, TEST_FORCE falling mid-search, EN pulsed low for 19 ns while counting, TRIM passed through and the latched code held, a dead ring that must leave TRIM_DONE low and a retest after it, and checks the code against addro/search.py. It instantiates the RTL with the defaults that the flow builds and checks them against the model's constants, fails every sequence whose TRIM_DONE comes more than 6 us after the later of EN and TEST_FORCE, and checks in the source that the first flop of every synchroniser feeds only the second. A count window opens on a REFCLK edge, so a count reads the model's floor or one more, and the testbench accepts every code that such counts reach (at typical in the records, 9 or 10). It found 0 failures and 0 unknown outputs, and a longest trim time of 5.018 us over every sequence (CI run of 98f6075). The flow bench runs the stock ORFS flow for ihp-sg13g2 on the RTL (flow/config.mk, flow/constraint.sdc with both clocks in asynchronous groups and a 5 % derate) and times the result in OpenSTA at the slow and the fast corner, one at a time. The pins are kept off the left and right edges, where the core ring's via stacks on Metal2 to Metal5 cost the detailed router minutes of rework. In the CI run of 98f6075 it reported 0 routing violations, setup slack 0.277 / 1.519 ns and hold slack 0.217 / 0.061 ns (slow / fast), with 807 cells on 20,891 um², and an idle power of 0.615 mW at typical with DIV8 at 250 MHz and REFCLK at 50 MHz. The flow's own `make lvs` fails as installed, so no LVS of the search logic is run.
 
 ## Crossings
 

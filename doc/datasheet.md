@@ -99,7 +99,7 @@ The last four rows are crossings beyond the sign-off corners (README, Crossings)
 
 The parabola is needed because the period is not straight in the code. In these records the period at code 15 lies 3.2 to 15.9 ps under the straight line from code 0 to code 31 at every corner but slow_bcs, against a mean step of 4.6 to 11.8 ps, so the steps grow with the code. At slow_bcs it lies 1.1 ps over the line.
 
-The model reads 0.64 % under the transistors at code 16 at typical, so the search on a part can end one code away from the model's. At the model's code 9 the whole circuit runs at 2.0238 GHz, 1.19 % over 2.0 GHz, against the model's 2.0144 GHz (model bench at typical, run on 2026-12-26), and the trim bench, which searches on transistors, picks code 10 at typical (CI run of 55f72ee).
+In these records the model reads 0.64 % under the transistors at code 16 at typical, so the search on a part can end one code away from the model's. On the present circuit (CI run of 98f6075, with the schematic blocks' wire loads and the core-alone decks' VREP source from the buffer's measured impedance) the model reads 0.26 % over the transistors at code 16 at typical, its search picks code 8, where it gives 2.0233 GHz and the whole circuit 2.0168 GHz, 0.84 % over 2.0 GHz, and the trim bench, which searches on transistors, picks code 8 too (2.0196 GHz).
 
 ![f against VCTRL](plot_tuning.png)
 
@@ -107,31 +107,31 @@ The model reads 0.64 % under the transistors at code 16 at typical, so the searc
 
 ## Phase noise
 
-The phase noise at 1 MHz offset is an estimate from .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient. At typical, at the searched code 9 and VCTRL 0.9 V, it is -86.34 dBc/Hz against the specification's -86, and it misses the -92 stretch (model bench at typical in `make records`, on the code of commit 3874be6). The CI run of 55f72ee, where the model and the estimate share one deck of the core alone, gives -86.35.
+The phase noise at 1 MHz offset is an estimate from .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient. At typical, at the searched code 8 and VCTRL 0.9 V, it is -86.19 dBc/Hz against the specification's -86, and it misses the -92 stretch (model bench at typical in the CI run of 98f6075). The records below give -86.34 at code 9 on the circuit of commit 3874be6, before the wire loads and the measured VREP source.
 
 | Part | L(1 MHz), dBc/Hz |
 |---|---|
-| ring, white noise | -97.75 |
-| ring, flicker noise | -86.99 |
-| buffer, VREP noise through Kvco | -98.09 |
-| total | -86.34 |
+| ring, white noise | -97.95 |
+| ring, flicker noise | -86.79 |
+| buffer, VREP noise through Kvco | -98.21 |
+| total | -86.19 |
 
-- The ring's impulse-sensitivity function comes from charge steps of 1 % and 2 % of q_max injected into P1 at 24 phases of the period (rms 1.86, mean -0.06, q_max 262 fC). The noise current into P1 comes from .noise at the ring's levels at each of those phases, with the three main nodes held, and the result counts three times for the three alike nodes.
-- The buffer's part uses VREP's 9.2 nV/rtHz at 1 MHz and df/dVREP of 1.91 GHz/V.
-- The rhigh bias resistors of the three banks each make noise at their main node in .noise, which the estimate checks (30 instances on the main nodes in the extraction with parallel devices merged, in the run of 2026-12-26 below).
+- The ring's impulse-sensitivity function comes from charge steps of 1 % and 2 % of q_max injected into P1 at 24 phases of the period (rms 1.81, mean -0.04, q_max 261 fC). The noise current into P1 comes from .noise at the ring's levels at each of those phases, with the three main nodes held, and the result counts three times for the three alike nodes.
+- The buffer's part uses VREP's 9.2 nV/rtHz at 1 MHz and df/dVREP of 1.89 GHz/V.
+- The rhigh bias resistors of the three banks each make noise at their main node in .noise, which the estimate checks (30 instances on the main nodes in the extraction with parallel devices merged).
 - A long transient with seeded white noise sources sized from the same densities (make pn-check, code 16) gave -96.8 dBc/Hz against the estimate's matching white part of -97.9 dBc/Hz.
 
-The estimate ranks every device by its part of the total. The model bench prints the largest eight, and `make records` writes every device to doc/records/pn_devices.csv. The table gives the printed ranking from a run of the model bench at typical on 2026-12-26 (`signoff sim signoff/addro.toml model --corner typical`, code 9, total -86.35 dBc/Hz). The ring's devices are ranked by their noise into P1, and their parts count three times, so each ring row stands for that device in all three stages.
+The estimate ranks every device by its part of the total. The model bench prints the largest eight, and `make records` writes every device to doc/records/pn_devices.csv. The table gives the ranking that the model bench printed at typical in the CI run of 98f6075 (code 8, total -86.19 dBc/Hz). The ring's devices are ranked by their noise into P1, and their parts count three times, so each ring row stands for that device in all three stages.
 
 | Device (instance in the extraction) | Share of the total | Own part, dBc/Hz | Flicker share of its part |
 |---|---|---|---|
-| main PMOS, VDD to P1 with its gate on P3 (x55) | 79.6 % | -87.34 | 95 % |
-| main NMOS, enable foot to P1 with its gate on P3 (x200) | 11.8 % | -95.62 | 85 % |
-| OTA input pair of the buffer (xpin1, xpin2) | 1.5 % each | -104.7 each | 7 % |
-| the multiplexer's NMOS switch (xmcn) | 1.3 % | -105.28 | 0 % |
-| OTA current sinks of the buffer (xnsink1, xnsink2) | 0.9 % each | -106.9 each | 25 % |
-| enable foot under the main NMOS (x127) | 0.6 % | -108.43 | 12 % |
-| the other 405 devices | 1.9 % together | | |
+| main PMOS, VDD to P1 with its gate on P3 (x55) | 81.3 % | -87.09 | 96 % |
+| main NMOS, enable foot to P1 with its gate on P3 (x200) | 10.8 % | -95.87 | 85 % |
+| OTA input pair of the buffer (xpin1, xpin2) | 1.4 % each | -104.8 each | 7 % |
+| the multiplexer's NMOS switch (xmcn) | 1.2 % | -105.40 | 0 % |
+| OTA current sinks of the buffer (xnsink1, xnsink2) | 0.8 % each | -107.0 each | 25 % |
+| enable foot under the main NMOS (x127) | 0.6 % | -108.68 | 12 % |
+| the other 405 devices | 1.8 % together | | |
 
 Flicker noise of the main PMOS dominates, through the small mean of the ISF weighted by that device's noise envelope. A longer or larger main PMOS would be needed for the stretch.
 
@@ -139,7 +139,9 @@ Flicker noise of the main PMOS dominates, through the small mean of the ISF weig
 
 ## Power
 
-At typical, with CLK at 1.84 GHz at code 16 into 30 fF and the search idle, the macro takes 4.345 mW (top bench of the CI run). The split comes from the same run's supply currents and from the core alone at code 16 and VREP 0.9 V (core_f design bench, typical).
+At typical, with CLK at 1.81 GHz at code 16 into 30 fF and the search idle, the macro takes 4.370 mW (top bench, CI run of 98f6075: 1.668 mA from VDD and 0.718 mA from VDDH). At the code that the search picks (code 8, 2.01 GHz) and VCTRL 0.9 V it takes 4.549 mW (duty bench, same run), over the specification's 4.5 mW, and the routed search logic adds 0.615 mW while idle (flow bench, OpenSTA at typical with both clocks running). Both figures are pending.
+
+The split below comes from the CI run of 55f72ee, before the schematic blocks carried wire loads, and from the core alone at code 16 and VREP 0.9 V (core_f design bench, typical).
 
 | Part | Supply | Current | Power |
 |---|---|---|---|
