@@ -15,15 +15,17 @@ rtl:
 	$(MAKE) -C rtl
 
 # MAIN JOB: THE MACRO SEARCHED AT ONE CORNER
-# The duty bench searches the code on the whole circuit with VFORCE selected, then runs it from VCTRL 0.9 V.
+# The duty bench searches the code on the whole circuit with VFORCE selected, then runs it from VCTRL 0.9 V. Its
+# rows are printed as met or missed, and only a run that prints no figures fails.
 RUN_FIGURES := code|f_ghz|duty_pct|power_mw|vrep
 run: rtl $(EXTRACTED)
 	mkdir -p build
-	@echo "searching the code and running the macro at $(CORNER), VCTRL 0.9 V (several minutes)"
+	@echo "searching the code and running the macro at $(CORNER), VCTRL 0.9 V (a minute or two)"
 	@signoff sim $(CONFIG) duty --corner $(CORNER) --samples 0 --at vctrl=0.9 --out build/run > build/run.log 2>&1 & \
 	  pid=$$!; while kill -0 $$pid 2>/dev/null; do sleep 15; kill -0 $$pid 2>/dev/null && python3 tools/progress.py build/run; done; \
-	  wait $$pid || { cat build/run.log; exit 1; }
+	  wait $$pid; echo "signoff sim exited with $$?"
 	@grep -E '^($(RUN_FIGURES)) = ' build/run/spec/duty/*/command.log || { cat build/run.log; exit 1; }
+	@grep '^row ' build/run.log
 
 # ONE BENCH WHILE DESIGNING (make sim BENCH=trim CORNER=slow_hot)
 sim: rtl $(EXTRACTED)

@@ -20,7 +20,7 @@ The core is drawn, and every bench runs on its extraction. The other blocks have
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 98f6075 on a clean clone (`.ci/run` with an empty HOME, spec/values.csv of `signoff run signoff/addro.toml` and `signoff run signoff/core.toml`). The core's figures come from its extraction with parallel devices merged in every bench, and the other blocks are simulated from their schematics with estimated wire loads, since they have no layout yet. addro and core both ended SIGNOFF OPEN, and everything that missed is on the pending list.
+Every figure in this section comes from the CI run of commit 64412c3 on a clean clone (`.ci/run` with an empty HOME, spec/values.csv of `signoff run signoff/addro.toml` and `signoff run signoff/core.toml`). The core's figures come from its extraction with parallel devices merged in every bench, and the other blocks are simulated from their schematics with estimated wire loads, since they have no layout yet. addro and core both ended SIGNOFF OPEN, and everything that missed is on the pending list.
 
 Each cell is the worst value at that corner over the bench's points (VCTRL for duty and buffer_stability, the two ramps for bias_startup). The tune rows run once a process, since the bench sweeps supply and temperature itself.
 
@@ -83,7 +83,7 @@ make setup
 make run test
 ```
 
-`make setup` installs the Python packages and builds the counter for d_cosim with Verilator. `make run` draws and extracts the core if it is not built yet, then runs the macro as a user meets it at the typical corner: the search picks the code on the whole circuit with VFORCE selected, and the macro then runs from VCTRL 0.9 V at that code. It shows the simulated time and the code as it goes and ends by printing the code, f, VREP, the duty cycle and the power (the duty bench, a few minutes). `make test` runs the unit tests, draws the core (`make layout`), checks the own layout rules on it (`make rules`) and then runs `signoff run` on every configuration in signoff/. CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending.
+`make setup` installs the Python packages and builds the counter for d_cosim with Verilator. `make run` draws and extracts the core if it is not built yet, then runs the macro as a user meets it at the typical corner: the search picks the code on the whole circuit with VFORCE selected, and the macro then runs from VCTRL 0.9 V at that code. It shows the simulated time and the code as it goes and ends by printing the code, f, VREP, the duty cycle and the power, and its rows as met or missed (the duty bench, 65 s on a fresh clone of 64412c3 after an 18 s `make setup`). `make test` runs the unit tests, draws the core (`make layout`), checks the own layout rules on it (`make rules`) and then runs `signoff run` on every configuration in signoff/. CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending.
 
 While designing, `make sim BENCH=trim CORNER=slow_hot` runs one bench at one corner, and `make design BENCH=core_f` runs the core alone with an ideal VREP (benches/design.toml). Each of them, and `make crossings`, builds the core's layout and extraction first when they are missing or older than their sources. `make crossings` runs each block's shortest bench at the six crossings, outside CI. `make extraction-check` compares f per code on the merged extraction with signoff's own (below). `make layout LAYOUT_PNG=1` also renders doc/core_layout.png. `make records` runs the model bench at the four sign-off corners and the four crossings and writes doc/records/, and `make plots` then draws the datasheet's curves from it.
 
@@ -164,27 +164,27 @@ The benches are entries of signoff/addro.toml and signoff/core.toml. The command
 
 | Bench | Runs | What it does | Time a run, s: mean (range) |
 |---|---|---|---|
-| trim | 4 corners and 10 samples | f at every code with VFORCE selected, codes 0 to 31 in turn, then the search fed those frequencies | 145 (128 to 169) CPU |
-| tune | one corner a process | the search at 27 C and 1.2 V, then f at VCTRL 0.6 and 1.1 V at VDD 1.14 and 1.26 V and -40, 27 and 125 C, with the follower and sink currents | 206 (182 to 227) CPU |
-| lin | 4 corners | the search, then VCTRL from 0.6 to 1.1 V in 50 mV steps | 168 (144 to 186) CPU |
-| duty | 4 corners by 3 VCTRL, 10 samples | the search at the corner, then CLK and the power at VCTRL | 41 (35 to 50) CPU |
-| charge | typical | f at code 16 from inner nodes started at VSS and at VDD | 30 CPU |
-| core_trim | 4 corners (signoff/core.toml) | the core alone, every code in turn with VREP held at 0.9 V | 72 (64 to 80) CPU |
-| top | 4 corners | the whole circuit with the counter in d_cosim: EN rises, 12 REFCLK periods of wait, 4 counted, EN falls | 205 (134 to 321) wall |
-| stab | 4 corners by 2 VCTRL | loop gain with the core stopped (AC), and the VREP step response with the ring running | 61 (48 to 106) wall |
-| startup | 4 corners by 2 ramps | supplies ramped from zero, then EN cycled with the supplies up | 10 (4 to 22) wall |
-| duty_loop | 4 corners | the duty loop's gain from the clock path and the sense path, and its settling after a current step | 46 (42 to 52) wall |
-| model | 4 corners | the core alone at codes 0, 15 and 31 over VREP, the buffer's DC transfer, the model's search, one whole-circuit run at code 16 and then at the searched code, and at typical the phase-noise estimate | 132 (100 to 171) CPU, with 58 at typical for the estimate |
+| trim | 4 corners and 10 samples | f at every code with VFORCE selected, codes 0 to 31 in turn, then the search fed those frequencies | 153 (137 to 180) CPU |
+| tune | one corner a process | the search at 27 C and 1.2 V, then f at VCTRL 0.6 and 1.1 V at VDD 1.14 and 1.26 V and -40, 27 and 125 C, with the follower and sink currents | 204 (187 to 222) CPU |
+| lin | 4 corners | the search, then VCTRL from 0.6 to 1.1 V in 50 mV steps | 172 (151 to 198) CPU |
+| duty | 4 corners by 3 VCTRL, 10 samples | the search at the corner, then CLK and the power at VCTRL | 39 (33 to 51) CPU |
+| charge | typical | f at code 16 from inner nodes started at VSS and at VDD | 31 CPU |
+| core_trim | 4 corners (signoff/core.toml) | the core alone, every code in turn with VREP held at 0.9 V | 67 (56 to 77) CPU |
+| top | 4 corners | the whole circuit with the counter in d_cosim: EN rises, 12 REFCLK periods of wait, 4 counted, EN falls | 184 (115 to 296) wall |
+| stab | 4 corners by 2 VCTRL | loop gain with the core stopped (AC), and the VREP step response with the ring running | 53 (43 to 96) wall |
+| startup | 4 corners by 2 ramps | supplies ramped from zero, then EN cycled with the supplies up | 9 (4 to 19) wall |
+| duty_loop | 4 corners | the duty loop's gain from the clock path and the sense path, and its settling after a current step | 44 (41 to 53) wall |
+| model | 4 corners | the core alone at codes 0, 15 and 31 over VREP, the buffer's DC transfer, the model's search, one whole-circuit run at code 16 and then at the searched code, and at typical the phase-noise estimate | 126 (99 to 168) CPU, with 55 at typical for the estimate |
 | search_tb | once, no corners | the search RTL in Icarus around the model's records and the own cases, then the reset test | 2 wall |
-| flow | once, no corners | the stock OpenROAD flow on the search RTL, then OpenSTA at the slow and fast corners and its idle power at typical | 197 CPU on one core |
+| flow | once, no corners | the stock OpenROAD flow on the search RTL, then OpenSTA at the slow and fast corners and its idle power at typical | 192 CPU on one core |
 
-The command benches' times are their own ngspice CPU time (the flow's, for flow) in the CI run of 98f6075, and the decks' are the wall time from deck to log in that run, with eight runs sharing the machine. That CI run took 20.6 minutes of wall time on 8 cores and 121.8 CPU-minutes (user and system time of ngspice, Python, Magic, OpenROAD and signoff together), against 77 minutes and 499 CPU-minutes for the run of f5ed08e that the README cited before and 39.9 minutes and 243 CPU-minutes for a run of f5ed08e on this machine. Three changes made the difference:
+The command benches' times are their own ngspice CPU time (the flow's, for flow) in the CI run of 64412c3, and the decks' are the wall time from deck to log in that run, with eight runs sharing the machine. That CI run took 18.2 minutes of wall time on 8 cores and 114.2 CPU-minutes (user and system time of ngspice, Python, Magic, OpenROAD and signoff together), against 77 minutes and 499 CPU-minutes for the run of f5ed08e that the README cited before and 39.9 minutes and 243 CPU-minutes for a run of f5ed08e on this machine. Three changes made the difference:
 
-- The benches run on the merged extraction (Merged extraction, above), which took trim from 272 to 145 s of ngspice CPU a run and core_trim from 157 to 72 s.
-- The flow's pins are kept off the left and right edges, which took its detailed routing from 283 to 116 s of CPU.
+- The benches run on the merged extraction (Merged extraction, above), which took trim from 272 to 153 s of ngspice CPU a run and core_trim from 157 to 67 s.
+- The flow's pins are kept off the left and right edges, which took its detailed routing from 283 to 106 s of CPU.
 - The planted layout fault msb_half is caught by LVS in seconds in place of four model runs, and no_sink by one stab run in place of eight.
 
-With every bench's codes, periods, corners, samples and time step kept, a run on a 2-core machine would take about an hour. Of what is left, trim's 14 runs take 34 minutes of CPU. About a fifth of each trim run is the rig's start, where VREP dips by 40 mV as the ring starts and the buffer's loop takes about 40 ns to bring it back, which is the loop's own settling. ngspice's own accounting (`rusage all`, written at the end of every session's log) shows where the rest goes. In trim at typical it took 31,223 time points for 312 ns, none rejected, so the 10 ps step holds throughout, and 110,532 iterations, 3.5 a point. Of its 143 s, 105 s went into loading the device models and 23 s into factoring the matrix, so the time is the devices' evaluation at the fixed step.
+With every bench's codes, periods, corners, samples and time step kept, a run on a 2-core machine would take about an hour, over our aim of 100 CPU-minutes. Of what is left, trim's 14 runs take 36 minutes of CPU. About a fifth of each trim run is the rig's start, where VREP dips by 40 mV as the ring starts and the buffer's loop takes about 40 ns to bring it back, which is the loop's own settling. ngspice's own accounting (`rusage all`, written at the end of every session's log) shows where the rest goes. In trim at typical it took 31,223 time points for 312 ns, none rejected, so the 10 ps step holds throughout, and 110,532 iterations, 3.5 a point. Of its 166 s, 124 s went into loading the device models and 24 s into factoring the matrix, so the time is the devices' evaluation at the fixed step.
 
 The searches in tune, lin and duty run on the rig one count at a time, as the search logic asks for them, with 3 ns after each code change. lin, duty, tune's 12 points, top and stab use a 20 ps step, which reads f 0.4 to 0.6 % lower than 10 ps. trim, charge, core_trim and every search use 10 ps, which reads f 0.11 % lower than a converged 2 ps run.
 
@@ -227,24 +227,26 @@ The follower's sink was cut from 0.35 to 0.16 mA once the tune bench measured th
 
 ## Model, search logic and flow
 
-The model bench fits addro/model.py at each corner to the extracted core alone at codes 0, 15 and 31 over VREP and to the buffer's DC transfer, runs the search on the model's f per code, and compares the model with one whole-circuit run on transistors at code 16 and VCTRL 0.9 V. The same run then moves to the searched code and prints the transistors' f there. Code 16 is not a fit point, so the comparison tests the model's interpolation, and with the MSB at half its weight (the planted fault tests/faults/msb_half.patch) the model's f at code 16 missed the transistors' by 6.8 % at typical and 11.9 % at slow_cold in runs on a patched copy. `make records` on commit 77abb73 gave these figures (model bench, `signoff sim benches/design.toml model`, each corner once):
+The model bench fits addro/model.py at each corner to the extracted core alone at codes 0, 15 and 31 over VREP and to the buffer's DC transfer, runs the search on the model's f per code, and compares the model with one whole-circuit run on transistors at code 16 and VCTRL 0.9 V. The same run then moves to the searched code and prints the transistors' f there. Code 16 is not a fit point, so the comparison tests the model's interpolation, and with the MSB at half its weight (the planted fault tests/faults/msb_half.patch) the model's f at code 16 missed the transistors' by 6.8 % at typical and 11.9 % at slow_cold in runs on a patched copy before the benches moved to the merged extraction. signoff simulates a project's extraction only where it matches the schematic, so CI now catches that fault by LVS, in the core's configuration. `make records` on the circuit of commit 64412c3 gave these figures (model bench, `signoff sim benches/design.toml model`, each corner once):
 
 | Corner | searched code | trimmed error | model / transistors at code 16 | agreement |
 |---|---|---|---|---|
-| typical | 9 | 0.72 % | 1.8295 / 1.8413 GHz | 0.64 % |
-| slow_hot | 0 | 14.39 % | 1.3361 / 1.3473 GHz | 0.83 % |
-| slow_cold | 0 | 21.32 % | 1.2198 / 1.2241 GHz | 0.34 % |
-| fast_cold | 31 | 7.01 % | 2.5332 / 2.5490 GHz | 0.62 % |
-| fast_hot_low | 31 | 0.62 % | 2.4080 / 2.4370 GHz | 1.19 % |
-| slow_cold_high | 0 | 3.03 % | 1.5284 / 1.5341 GHz | 0.37 % |
-| slow_bcs | 0 | 21.08 % | 1.2622 / 1.2659 GHz | 0.30 % |
-| fast_wcs | 31 | 1.29 % | 2.4493 / 2.4679 GHz | 0.75 % |
+| typical | 8 | 1.16 % | 1.8146 / 1.8100 GHz | 0.26 % |
+| slow_hot | 0 | 15.05 % | 1.3280 / 1.3244 GHz | 0.27 % |
+| slow_cold | 0 | 21.85 % | 1.2154 / 1.2040 GHz | 0.95 % |
+| fast_cold | 31 | 6.27 % | 2.5075 / 2.5061 GHz | 0.05 % |
+| fast_hot_low | 30 | 0.58 % | 2.3743 / 2.3956 GHz | 0.89 % |
+| slow_cold_high | 0 | 3.84 % | 1.5207 / 1.5103 GHz | 0.69 % |
+| slow_bcs | 0 | 21.49 % | 1.2589 / 1.2440 GHz | 1.20 % |
+| fast_wcs | 31 | 0.34 % | 2.4168 / 2.4280 GHz | 0.46 % |
+| slow_cold_crossed | 0 | 21.83 % | 1.2157 / 1.2043 GHz | 0.95 % |
+| fast_hot_crossed | 31 | 10.77 % | 2.6278 / 2.6514 GHz | 0.89 % |
 
-The model's trimmed error is that of its own search on its own f per code, not the error of a part on transistors. In the CI run of 98f6075 the model's search at typical picks code 8, where the model gives 2.0233 GHz and the whole circuit 2.0168 GHz, 0.84 % over 2.0 GHz, and the trim bench, which searches on transistors, found code 8 too (2.0196 GHz, a trimmed error of 0.98 %). In the CI run of 55f72ee, before the wire loads and the measured VREP source, the model picked code 9 and the trim bench code 10, one code apart. The model's linearity at the searched code is 11.4 % at slow_cold_high and 10.2 % at fast_wcs, over the 10 % limit at two crossings (listed in signoff/pending). doc/records/ holds every code and corner, and doc/datasheet.md tables them.
+The model's trimmed error is that of its own search on its own f per code, not the error of a part on transistors. In the CI run of 64412c3 the model's search at typical picks code 8, where the model gives 2.0233 GHz and the whole circuit 2.0168 GHz, 0.84 % over 2.0 GHz, and the trim bench, which searches on transistors, found code 8 too (2.0196 GHz, a trimmed error of 0.98 %). In the CI run of 55f72ee, before the wire loads and the measured VREP source, the model picked code 9 and the trim bench code 10, one code apart. The model's linearity at the searched code is 11.6 % at slow_cold_high and 10.3 % at fast_wcs, over the 10 % limit at two crossings (listed in signoff/pending). doc/records/ holds every code and corner, and doc/datasheet.md tables them.
 
-The phase-noise estimate at typical is -86.19 dBc/Hz at 1 MHz (ring white -97.95, ring flicker -86.79, buffer -98.21; CI run of 98f6075, at the searched code 8), against -86 and the stretch's -92. It read -86.35 in the CI run of 55f72ee, before the core-alone deck took the buffer's measured output impedance. Flicker noise of the main PMOS dominates, at 81.3 % of the total for the three alike devices (the ranking that the model bench prints, tabled in the datasheet's Phase noise section). The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run on 2026-12-25 with the code of commit 3874be6 on the drawn core, which took 20.1 CPU-minutes. The white part therefore agrees within 1.2 dB. The flicker part is not checked by a transient, since trrandom gives white noise only.
+The phase-noise estimate at typical is -86.19 dBc/Hz at 1 MHz (ring white -97.95, ring flicker -86.79, buffer -98.21; CI run of 64412c3, at the searched code 8), against -86 and the stretch's -92. It read -86.35 in the CI run of 55f72ee, before the core-alone deck took the buffer's measured output impedance. Flicker noise of the main PMOS dominates, at 81.3 % of the total for the three alike devices (the ranking that the model bench prints, tabled in the datasheet's Phase noise section). The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run on 2026-12-25 with the code of commit 3874be6 on the drawn core, which took 20.1 CPU-minutes. The white part therefore agrees within 1.2 dB. The flicker part is not checked by a transient, since trrandom gives white noise only.
 
-The search logic waits 24 REFCLK periods after EN and TEST_FORCE are both high. The EN-to-VREP settling into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16) is 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs, so the 480 ns wait holds 1.9 times the slowest. search_tb runs the RTL in Icarus around every table of doc/records/f_code.csv and the own cases in tests/cases/search/, with TEST_FORCE raised before EN, EN raised before TEST_FORCE, TEST_FORCE falling mid-search, EN pulsed low for 19 ns while counting, TRIM passed through and the latched code held, a dead ring that must leave TRIM_DONE low and a retest after it, and checks the code against addro/search.py. It instantiates the RTL with the defaults that the flow builds and checks them against the model's constants, fails every sequence whose TRIM_DONE comes more than 6 us after the later of EN and TEST_FORCE, and checks in the source that the first flop of every synchroniser feeds only the second. A count window opens on a REFCLK edge, so a count reads the model's floor or one more, and the testbench accepts every code that such counts reach (at typical in the records, 9 or 10). It found 0 failures and 0 unknown outputs, and a longest trim time of 5.018 us over every sequence (CI run of 98f6075). The flow bench runs the stock ORFS flow for ihp-sg13g2 on the RTL (flow/config.mk, flow/constraint.sdc with both clocks in asynchronous groups and a 5 % derate) and times the result in OpenSTA at the slow and the fast corner, one at a time. The pins are kept off the left and right edges, where the core ring's via stacks on Metal2 to Metal5 cost the detailed router minutes of rework. In the CI run of 98f6075 it reported 0 routing violations, setup slack 0.277 / 1.519 ns and hold slack 0.217 / 0.061 ns (slow / fast), with 807 cells on 20,891 um², and an idle power of 0.615 mW at typical with DIV8 at 250 MHz and REFCLK at 50 MHz. The flow's own `make lvs` fails as installed, so no LVS of the search logic is run.
+The search logic waits 24 REFCLK periods after EN and TEST_FORCE are both high. The EN-to-VREP settling into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16) is 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs, so the 480 ns wait holds 1.9 times the slowest. search_tb runs the RTL in Icarus around every table of doc/records/f_code.csv and the own cases in tests/cases/search/, with TEST_FORCE raised before EN, EN raised before TEST_FORCE, TEST_FORCE falling mid-search, EN pulsed low for 19 ns while counting, TRIM passed through and the latched code held, a dead ring that must leave TRIM_DONE low and a retest after it, and checks the code against addro/search.py. It instantiates the RTL with the defaults that the flow builds and checks them against the model's constants, fails every sequence whose TRIM_DONE comes more than 6 us after the later of EN and TEST_FORCE, and checks in the source that the first flop of every synchroniser feeds only the second. A count window opens on a REFCLK edge, so a count reads the model's floor or one more, and the testbench accepts every code that such counts reach (at typical in the records, 8 or 9). It found 0 failures and 0 unknown outputs, and a longest trim time of 5.018 us over every sequence (CI run of 64412c3). The flow bench runs the stock ORFS flow for ihp-sg13g2 on the RTL (flow/config.mk, flow/constraint.sdc with both clocks in asynchronous groups and a 5 % derate) and times the result in OpenSTA at the slow and the fast corner, one at a time. The pins are kept off the left and right edges, where the core ring's via stacks on Metal2 to Metal5 cost the detailed router minutes of rework. In the CI run of 64412c3 it reported 0 routing violations, setup slack 0.277 / 1.519 ns and hold slack 0.217 / 0.061 ns (slow / fast), with 807 cells on 20,891 um², and an idle power of 0.615 mW at typical with DIV8 at 250 MHz and REFCLK at 50 MHz. The flow's own `make lvs` fails as installed, so no LVS of the search logic is run.
 
 ## Crossings
 

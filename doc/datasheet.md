@@ -82,24 +82,26 @@ The tune rows run once a process (typical, slow and fast), since their bench swe
 
 ## Model
 
-The model (addro/model.py) is fitted at each corner to block runs: the extracted core alone at codes 0, 15 and 31 over VREP from 0.55 to 1.15 V in 50 mV steps, and the buffer's DC transfer from VCTRL to VREP. The period is a parabola in the code through those three codes, and each code's period is a fourth-order polynomial in VREP. The model bench compares it with one run of the whole circuit on transistors at code 16 and VCTRL 0.9 V, a code that is not a fit point, and the same run then reads f at the code that the model's search picks. The table gives its figures at VCTRL 0.9 V at that code, from `make records` (on commit 77abb73, with the phase-noise estimate of the same day). doc/records/model.csv holds f, Kvco and linearity at every code and corner.
+The model (addro/model.py) is fitted at each corner to block runs: the extracted core alone at codes 0, 15 and 31 over VREP from 0.55 to 1.15 V in 50 mV steps, and the buffer's DC transfer from VCTRL to VREP. The period is a parabola in the code through those three codes, and each code's period is a fourth-order polynomial in VREP. The model bench compares it with one run of the whole circuit on transistors at code 16 and VCTRL 0.9 V, a code that is not a fit point, and the same run then reads f at the code that the model's search picks. The table gives its figures at VCTRL 0.9 V at that code, from `make records` on the circuit of commit 64412c3. doc/records/model.csv holds f, Kvco and linearity at every code and corner.
 
 | Corner | searched code | f at the code, GHz | trimmed error, % | f(0) / f(31), GHz | Kvco at 0.9 V, GHz/V | f at 0.6 / 1.1 V, GHz | linearity, % | code 16, model / transistors, GHz |
 |---|---|---|---|---|---|---|---|---|
-| typical | 9 | 2.0144 | 0.72 | 2.294 / 1.507 | 1.912 | 1.619 / 2.411 | 8.34 | 1.8295 / 1.8413 |
-| slow_hot | 0 | 1.7122 | 14.39 | 1.712 / 1.071 | 1.777 | 1.286 / 2.002 | 4.87 | 1.3361 / 1.3473 |
-| slow_cold | 0 | 1.5736 | 21.32 | 1.574 / 0.998 | 1.513 | 1.261 / 1.859 | 8.57 | 1.2198 / 1.2241 |
-| fast_cold | 31 | 2.1402 | 7.01 | 3.086 / 2.140 | 1.448 | 1.844 / 2.494 | 9.08 | 2.5332 / 2.5490 |
-| fast_hot_low | 31 | 2.0123 | 0.62 | 2.902 / 2.012 | 2.307 | 1.539 / 2.412 | 7.24 | 2.4080 / 2.4370 |
-| slow_cold_high | 0 | 1.9393 | 3.03 | 1.939 / 1.264 | 1.687 | 1.635 / 2.311 | 11.37 | 1.5284 / 1.5341 |
-| slow_bcs | 0 | 1.5783 | 21.08 | 1.578 / 1.065 | 1.364 | 1.276 / 1.826 | 7.16 | 1.2622 / 1.2659 |
-| fast_wcs | 31 | 2.0258 | 1.29 | 3.054 / 2.026 | 1.671 | 1.706 / 2.441 | 10.22 | 2.4493 / 2.4679 |
+| typical | 8 | 2.0233 | 1.16 | 2.269 / 1.500 | 1.886 | 1.638 / 2.421 | 8.62 | 1.8146 / 1.8100 |
+| slow_hot | 0 | 1.6989 | 15.05 | 1.699 / 1.067 | 1.774 | 1.285 / 1.998 | 5.48 | 1.3280 / 1.3244 |
+| slow_cold | 0 | 1.5630 | 21.85 | 1.563 / 0.996 | 1.489 | 1.260 / 1.851 | 8.96 | 1.2154 / 1.2040 |
+| fast_cold | 31 | 2.1254 | 6.27 | 3.044 / 2.125 | 1.389 | 1.842 / 2.466 | 9.18 | 2.5075 / 2.5061 |
+| fast_hot_low | 30 | 2.0115 | 0.58 | 2.860 / 1.988 | 2.237 | 1.551 / 2.424 | 7.51 | 2.3743 / 2.3956 |
+| slow_cold_high | 0 | 1.9232 | 3.84 | 1.923 / 1.260 | 1.619 | 1.635 / 2.288 | 11.62 | 1.5207 / 1.5103 |
+| slow_bcs | 0 | 1.5702 | 21.49 | 1.570 / 1.064 | 1.351 | 1.275 / 1.821 | 7.53 | 1.2589 / 1.2440 |
+| fast_wcs | 31 | 2.0069 | 0.34 | 3.001 / 2.007 | 1.584 | 1.704 / 2.402 | 10.33 | 2.4168 / 2.4280 |
+| slow_cold_crossed | 0 | 1.5635 | 21.83 | 1.563 / 0.996 | 1.490 | 1.261 / 1.852 | 8.93 | 1.2157 / 1.2043 |
+| fast_hot_crossed | 31 | 2.2153 | 10.77 | 3.154 / 2.215 | 2.151 | 1.791 / 2.715 | 9.23 | 2.6278 / 2.6514 |
 
-The last four rows are crossings beyond the sign-off corners (README, Crossings). At slow_cold_high and fast_wcs the model's linearity at the searched code is over the 10 % of the specification, which signoff/pending lists.
+The last six rows are crossings beyond the sign-off corners (README, Crossings), the last two with the supplies crossed. At slow_cold_high and fast_wcs the model's linearity at the searched code is over the 10 % of the specification, which signoff/pending lists.
 
-The parabola is needed because the period is not straight in the code. In these records the period at code 15 lies 3.2 to 15.9 ps under the straight line from code 0 to code 31 at every corner but slow_bcs, against a mean step of 4.6 to 11.8 ps, so the steps grow with the code. At slow_bcs it lies 1.1 ps over the line.
+The parabola is needed because the period is not straight in the code. In these records the period at code 15 lies 3.0 to 15.4 ps under the straight line from code 0 to code 31 at every corner but slow_bcs, against a mean step of 4.3 to 11.7 ps, so the steps grow with the code. At slow_bcs it lies 1.0 ps over the line.
 
-In these records the model reads 0.64 % under the transistors at code 16 at typical, so the search on a part can end one code away from the model's. On the present circuit (CI run of 98f6075, with the schematic blocks' wire loads and the core-alone decks' VREP source from the buffer's measured impedance) the model reads 0.26 % over the transistors at code 16 at typical, its search picks code 8, where it gives 2.0233 GHz and the whole circuit 2.0168 GHz, 0.84 % over 2.0 GHz, and the trim bench, which searches on transistors, picks code 8 too (2.0196 GHz).
+The model agrees with the transistors at code 16 within 0.26 % at typical and within 0.05 to 1.20 % at the other corners and crossings, so the search on a part can end one code away from the model's. At typical the model's search picks code 8, where it gives 2.0233 GHz and the whole circuit 2.0168 GHz, 0.84 % over 2.0 GHz, and the trim bench, which searches on transistors, picks code 8 too (2.0196 GHz).
 
 ![f against VCTRL](plot_tuning.png)
 
@@ -107,7 +109,7 @@ In these records the model reads 0.64 % under the transistors at code 16 at typi
 
 ## Phase noise
 
-The phase noise at 1 MHz offset is an estimate from .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient. At typical, at the searched code 8 and VCTRL 0.9 V, it is -86.19 dBc/Hz against the specification's -86, and it misses the -92 stretch (model bench at typical in the CI run of 98f6075). The records below give -86.34 at code 9 on the circuit of commit 3874be6, before the wire loads and the measured VREP source.
+The phase noise at 1 MHz offset is an estimate from .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient. At typical, at the searched code 8 and VCTRL 0.9 V, it is -86.19 dBc/Hz against the specification's -86, and it misses the -92 stretch (model bench at typical in the CI run of 64412c3, and the same in `make records`). The circuit of commit 3874be6, before the wire loads and the measured VREP source, gave -86.34 at code 9.
 
 | Part | L(1 MHz), dBc/Hz |
 |---|---|
@@ -121,7 +123,7 @@ The phase noise at 1 MHz offset is an estimate from .noise densities, because ng
 - The rhigh bias resistors of the three banks each make noise at their main node in .noise, which the estimate checks (30 instances on the main nodes in the extraction with parallel devices merged).
 - A long transient with seeded white noise sources sized from the same densities (make pn-check, code 16) gave -96.8 dBc/Hz against the estimate's matching white part of -97.9 dBc/Hz.
 
-The estimate ranks every device by its part of the total. The model bench prints the largest eight, and `make records` writes every device to doc/records/pn_devices.csv. The table gives the ranking that the model bench printed at typical in the CI run of 98f6075 (code 8, total -86.19 dBc/Hz). The ring's devices are ranked by their noise into P1, and their parts count three times, so each ring row stands for that device in all three stages.
+The estimate ranks every device by its part of the total. The model bench prints the largest eight, and `make records` writes every device to doc/records/pn_devices.csv. The table gives the ranking that the model bench printed at typical in the CI run of 64412c3 (code 8, total -86.19 dBc/Hz). The ring's devices are ranked by their noise into P1, and their parts count three times, so each ring row stands for that device in all three stages.
 
 | Device (instance in the extraction) | Share of the total | Own part, dBc/Hz | Flicker share of its part |
 |---|---|---|---|
@@ -139,7 +141,7 @@ Flicker noise of the main PMOS dominates, through the small mean of the ISF weig
 
 ## Power
 
-At typical, with CLK at 1.81 GHz at code 16 into 30 fF and the search idle, the macro takes 4.370 mW (top bench, CI run of 98f6075: 1.668 mA from VDD and 0.718 mA from VDDH). At the code that the search picks (code 8, 2.01 GHz) and VCTRL 0.9 V it takes 4.549 mW (duty bench, same run), over the specification's 4.5 mW, and the routed search logic adds 0.615 mW while idle (flow bench, OpenSTA at typical with both clocks running). Both figures are pending.
+At typical, with CLK at 1.81 GHz at code 16 into 30 fF and the search idle, the macro takes 4.370 mW (top bench, CI run of 64412c3: 1.668 mA from VDD and 0.718 mA from VDDH). At the code that the search picks (code 8, 2.01 GHz) and VCTRL 0.9 V it takes 4.549 mW (duty bench, same run), over the specification's 4.5 mW, and the routed search logic adds 0.615 mW while idle (flow bench, OpenSTA at typical with both clocks running). Both figures are pending.
 
 The split below comes from the CI run of 55f72ee, before the schematic blocks carried wire loads, and from the core alone at code 16 and VREP 0.9 V (core_f design bench, typical).
 
