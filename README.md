@@ -83,7 +83,7 @@ make setup
 make run test
 ```
 
-`make setup` installs the Python packages and builds the counter for d_cosim with Verilator. `make run` draws and extracts the core if it is not built yet, then runs the macro as a user meets it at the typical corner: the search picks the code on the whole circuit with VFORCE selected, and the macro then runs from VCTRL 0.9 V at that code. It shows the simulated time and the code as it goes and ends by printing the code, f, VREP, the duty cycle and the power, and its rows as met or missed (the duty bench, 65 s on a fresh clone of 64412c3 after an 18 s `make setup`). `make test` runs the unit tests, draws the core (`make layout`), checks the own layout rules on it (`make rules`) and then runs `signoff run` on every configuration in signoff/. CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending.
+`make setup` installs the Python packages and builds the counter for d_cosim with Verilator. `make run` draws and extracts the core if it is not built yet, then runs the macro as a user meets it at the typical corner: the search picks the code on the whole circuit with VFORCE selected, and the macro then runs from VCTRL 0.9 V at that code. It shows the simulated time and the code as it goes and ends by printing the code, f, VREP, the duty cycle and the power, and its rows as met or missed (the duty bench, 49 s with the layout built first, on a fresh clone of 334c84a after a 19 s `make setup`). `make test` runs the unit tests, draws the core (`make layout`), checks the own layout rules on it (`make rules`) and then runs `signoff run` on every configuration in signoff/. CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending.
 
 While designing, `make sim BENCH=trim CORNER=slow_hot` runs one bench at one corner, and `make design BENCH=core_f` runs the core alone with an ideal VREP (benches/design.toml). Each of them, and `make crossings`, builds the core's layout and extraction first when they are missing or older than their sources. `make crossings` runs each block's shortest bench at the six crossings, outside CI. `make extraction-check` compares f per code on the merged extraction with signoff's own (below). `make layout LAYOUT_PNG=1` also renders doc/core_layout.png. `make records` runs the model bench at the four sign-off corners and the four crossings and writes doc/records/, and `make plots` then draws the datasheet's curves from it.
 
