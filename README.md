@@ -74,7 +74,7 @@ The rows of signoff/core.toml run the core alone on its extraction (core_trim be
 | core_trim_step | at most 2 % | 1.570 | 1.743 | 1.886 | 1.351 |
 | core_trim_span | at least 20 % | 20.87 | 23.18 | 22.54 | 18.23 |
 
-Missed, and pending with their records: trimmed_error at slow_hot, slow_cold and fast_cold, trim_span and core_trim_span at fast_cold, tune_high at slow_hot, whose search stops at code 0 (see the corner data below), power_searched and the goal that adds the logic. signoff ends trimmed_error and tune_high in an error before judging them, because it reads the locked file's out_of_reach entries as paths of record files while the lock gives the records as text (a 'tool:' reason in signoff/pending). The project's own rows (vrep_headroom to duty_loop_stability in the table, and the two core_trim rows) are all met but power_searched and core_trim_span. The stretch rows linearity_stretch (at typical, slow_cold and fast_cold) and phase_noise_stretch are missed. The model, search_tb and flow rows are all met. Compared with the CI run of f5ed08e, the wire loads slowed the ring by 1.5 to 1.9 %, so the search at typical moved from code 10 to 8, and the VREP source of the core-alone decks raised core_trim's f by 0.3 to 0.7 %.
+Missed, and pending with their records: trimmed_error at slow_hot, slow_cold and fast_cold, trim_span and core_trim_span at fast_cold, tune_high at slow_hot, whose search stops at code 0 (see the corner data below), power_searched and the goal that adds the logic. signoff ends trimmed_error and tune_high in an error before judging them, because it reads the locked file's out_of_reach entries as paths of record files while the lock gives the records as text (a 'tool:' reason in signoff/pending). The project's own rows (vrep_headroom to duty_loop_stability in the table, and the two core_trim rows) are all met but power_searched and core_trim_span. The stretch rows linearity_stretch (at typical, slow_cold and fast_cold) and phase_noise_stretch are missed. The model, search_tb and flow rows are all met. Compared with the CI run of f5ed08e, the wire loads slowed the ring by 1.5 to 1.9 % over the codes at typical (trim bench with and without them, runs of 2026-12-26), so the search at typical moved from code 10 to 8, and the VREP source of the core-alone decks raised core_trim's f by 0.3 to 0.7 %.
 
 ## Getting started
 
