@@ -1,9 +1,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG  := signoff/addro.toml
 CORNER  ?= typical
+JOBS    ?= 4
 EXTRACTED := build/layout/core.spice
 
-.PHONY: all setup rtl run test pytest signoff sim design layout crossings records plots pn-check extraction-check clean
+.PHONY: all setup rtl run test pytest signoff sim design layout crossings records plots pn-check extraction-check mismatch-check clean
 
 all: rtl
 
@@ -76,6 +77,18 @@ extraction-check: $(EXTRACTED)
 	    --out build/extraction-check/$$0-$$1 > build/extraction-check/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	python3 tools/compare_f.py $(foreach corner,$(CHECK_CORNERS),$(foreach kind,own merged,\
 	  build/extraction-check/$(kind)-$(corner)/spec/core_trim/$(corner)/command.log))
+
+# MISMATCH ROWS ON SIGNOFF'S OWN EXTRACTION (make mismatch-check, outside CI)
+# The kit draws dw and dl once an instance, so the merged m copies carry more mismatch than the drawn fingers.
+# These are the trim and duty samples on the unmerged extraction, for the README beside CI's figures.
+# signoff sim exits 1 on any missed row of the two benches (power among them), so the target fails only when
+# a mismatch row has no figure.
+MISMATCH_ROWS := trim_monotonic_mismatch trim_step_mismatch duty_mismatch
+mismatch-check: rtl $(EXTRACTED)
+	-signoff sim -D extracted= -j $(JOBS) signoff/addro.toml trim duty --corner typical --samples 10 --at vctrl=0.9 \
+	  --out build/mismatch-check > build/mismatch-check.log 2>&1
+	@for row in $(MISMATCH_ROWS); do grep -E "^row $$row, (met|missed)" build/mismatch-check.log || \
+	  { echo "no figure for $$row"; tail -30 build/mismatch-check.log; exit 1; }; done
 
 # DRAWN CORE
 # build/layout/core.gds and its extraction with parallel devices merged (build/layout/core.spice), which every

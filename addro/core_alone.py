@@ -1,6 +1,6 @@
 """The drawn core alone in one ngspice session: VREP from a source behind the follower's output impedance and
-the buffer's decoupling, the clock buffer's first two inverters on P3, and the code and VREP moved within a
-running transient."""
+the buffer's decoupling, the clock buffer's input stub and first two inverters on P3, and the code and VREP moved
+within a running transient."""
 
 import numpy as np
 
@@ -11,15 +11,15 @@ from addro import decks, measure, session, spice
 R_VREP = 159
 L_VREP = "1.31u"
 C_VREP = "5.2p"
-R_STIFF = 1             # the source while VREP steps, so that a step is not a slow bench artefact
+R_STIFF = 1             # the source while VREP steps, so that the decoupling follows at once
 STIFF = 0.3e-9
+C_STUB = "8.8f"         # P3's route to the clock buffer, as the whole circuit's clkbuf carries it
 R_EN = 50
 R_CODE = "1k"
 STEP = 10e-12
 PERIODS = 8
 CODE_SETTLE = 3.0e-9    # as the search waits; 1 ns read steps up to 0.6 % off on the drawn bank
-VREP_SETTLE = 2.0e-9    # after a 50 mV step of VREP through the stiff source
-SETTLE_LOOKS = 20
+SETTLE_LOOKS = 40       # a start from the operating point takes about 40 ns at typical
 SETTLE_F = 2e-4
 PROBES = ["p1", "p2", "p3"]
 
@@ -47,6 +47,7 @@ Ren en_src en {R_EN}
 
 * CORE AND CLOCK BUFFER LOAD
 Xcore en b0 b1 b2 b3 b4 p3 vdd vrep 0 core
+Cstub p3 0 {C_STUB}
 Xln1 l1 p3 0 0 sg13_lv_nmos w=0.6u l=0.13u
 Xlp1 l1 p3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 Xln2 l2 l1 0 0 sg13_lv_nmos w=1.2u l=0.13u
@@ -106,7 +107,8 @@ class Core:
         self.code = code
 
     def set_vrep(self, vrep):
-        """A step of VREP through a stiff source, which then returns to the buffer's impedance."""
+        """A step of VREP through a stiff source, which then returns to the buffer's impedance. The loop's
+        inductance still carries the old current, so VREP settles through L / R (about 8 ns) after the step."""
         self.session.command(f"alter rrep = {R_STIFF}")
         self.session.alter("vrep", vrep)
         self.session.advance(STIFF)
@@ -140,6 +142,7 @@ class Core:
                 self.session.advance(periods / 4 / self.f)
 
     def settle(self):
+        """Looks until f moves less than SETTLE_F between looks twice in a row."""
         last, quiet = None, 0
         for _ in range(SETTLE_LOOKS):
             point = self.look()
@@ -152,9 +155,8 @@ class Core:
     def at_code(self, code, settle=CODE_SETTLE):
         self.set_code(code)
         self.session.advance(settle)
-        return self.look()
+        return self.settle()
 
-    def at_vrep(self, vrep, settle=VREP_SETTLE):
+    def at_vrep(self, vrep):
         self.set_vrep(vrep)
-        self.session.advance(settle)
-        return self.look()
+        return self.settle()

@@ -55,6 +55,24 @@ def frequency(time, value, level, start=0.0, stop=None, min_periods=3, periods=N
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def settle_time(edges, periods, tolerance, quiet=2):
+    """The end of the first look after which f, read over successive looks of periods periods each, has moved by
+    less than tolerance (a share) between looks quiet times in a row, as the running benches settle."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times must be finite and rise")
+    if periods < 1 or quiet < 1 or not tolerance > 0:
+        raise MeasureError(f"periods {periods}, quiet {quiet} and tolerance {tolerance} must be positive")
+    bounds = edges[::periods]
+    f = periods / np.diff(bounds)
+    run = 0
+    for index in range(1, f.size):
+        run = run + 1 if abs(f[index] / f[index - 1] - 1) < tolerance else 0
+        if run == quiet:
+            return float(bounds[index + 1])
+    raise MeasureError(f"f did not settle within {tolerance:g} over {f.size} looks of {periods} periods")
+
+
 def duty(time, value, level, start=0.0, stop=None, min_periods=3, periods=None):
     """High time over period, as a fraction, averaged over whole periods from rising edge to rising edge."""
     rises = _rises(time, value, level, start, stop, min_periods, periods)

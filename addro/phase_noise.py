@@ -18,7 +18,8 @@ import numpy as np
 from addro import core_alone, decks, measure, session, spice
 
 STEP = 5e-12            # step and largest step of every transient here, the same in every run
-SETTLE = 3e-9           # the ring settles within two periods of its .ic start
+SETTLE_LIMIT = 120e-9   # longest run-in of the reference run: VREP's source settles through L / R of about 8 ns
+LOOK = 8                # periods a look while the reference run settles
 PHASES = 24             # injection phases over one period
 SPACING = 3             # periods from one injection to the next
 WAIT = 2.0              # periods after an injection before its edges are read
@@ -53,6 +54,8 @@ class Estimate:
     flicker_density: float      # cycle mean of the flicker noise current at the offset (A^2/Hz)
     vrep_density: float         # VREP at the offset (V^2/Hz)
     kvco_vrep: float
+    settled: float              # time from the .ic start at which f had settled in the reference run (s)
+    core_f: float               # core_trim's reading at the same code and VREP (Hz)
     ring_current: float         # mean current that the ring draws from VREP (A)
     linearity: float            # ISF rms at the larger charge over that at the smaller
     resistors: list = field(default_factory=list)
@@ -66,6 +69,8 @@ class Estimate:
                 f"pn_ring_flicker_dbc = {self.ring_flicker_dbc:.2f}",
                 f"pn_buffer_dbc = {self.buffer_dbc:.2f}",
                 f"pn_f0_ghz = {self.f0 / 1e9:.5f}",
+                f"pn_core_trim_f_ghz = {self.core_f / 1e9:.5f}",
+                f"pn_settled_ns = {self.settled * 1e9:.1f}",
                 f"pn_offset_mhz = {self.offset / 1e6:.4g}",
                 f"pn_gamma_rms = {self.gamma_rms:.4f}",
                 f"pn_gamma_mean = {self.gamma_mean:.4f}",
@@ -536,6 +541,7 @@ class Ring:
     resistors: list
     white_devices: dict         # device: A^2/Hz into P1 at each phase
     instances: dict
+    settled: float
 
 
 def ring_estimate(env, code, vrep, offset=1e6):
@@ -548,14 +554,17 @@ def ring_estimate(env, code, vrep, offset=1e6):
     level = vdd / 2
 
     # REFERENCE RUN
+    # The injections start once f has settled by the core-alone benches' own test, and the runs with them stop
+    # a few periods after the last.
     longest = 0.6e-9     # period at typical is near 0.55 ns at code 16
-    stop = SETTLE + (PHASES * SPACING + 3) * longest
+    stop = SETTLE_LIMIT + (PHASES * SPACING + 3) * longest
     runs = run_batch(env, {"pn_reference": transient_deck(env, code, vrep, "pn_reference", stop)})
     time, waves = read_run(runs["pn_reference"])
     rises = measure.crossings(time, waves["p1"], level, "rise")
-    rises = rises[rises >= SETTLE]
+    settled = measure.settle_time(rises, LOOK, core_alone.SETTLE_F)
+    rises = rises[rises >= settled]
     if rises.size < PHASES * SPACING + 2:
-        raise measure.MeasureError(f"only {rises.size} periods after the settling time")
+        raise measure.MeasureError(f"only {rises.size} periods after f settled at {settled * 1e9:.1f} ns")
     period = float(np.mean(np.diff(rises)))
     inside = (time >= rises[0]) & (time <= rises[-1])
     ring_current = -time_mean(time[inside], waves["i_vrep"][inside])
@@ -574,6 +583,7 @@ def ring_estimate(env, code, vrep, offset=1e6):
 
     # INJECTIONS
     charges = [share * q_max for share in CHARGES]
+    stop = centres[-1] + (SPACING + 1) * period
     runs = run_batch(env, {f"pn_inject{index}": transient_deck(env, code, vrep, f"pn_inject{index}", stop,
                                                                 injection_source(centres, alternating(charge, PHASES)))
                            for index, charge in enumerate(charges)})
@@ -594,7 +604,7 @@ def ring_estimate(env, code, vrep, offset=1e6):
 
     instances = {name: (model, nodes) for name, model, nodes in core_instances(netlist_text)}
     return Ring(phase, gamma, noise["node_white"], noise["flicker"], q_max, 1 / period, offset, ring_current,
-                linearity, sorted(set(sum(expected.values(), []))), noise["white"], instances)
+                linearity, sorted(set(sum(expected.values(), []))), noise["white"], instances, settled)
 
 
 def time_mean(time, value):
@@ -686,22 +696,6 @@ quit
     return output, {device: (float(white[0]), float(flicker[0])) for device, (white, flicker) in densities.items()}
 
 
-# KVCO
-def core_frequency(env, code, vrep, name, periods=8):
-    """f of the core alone at a VREP level, over periods after the settling time."""
-    stop = SETTLE + (periods + 2) * 0.6e-9
-    runs = run_batch(env, {name: transient_deck(env, code, vrep, name, stop)})
-    time, waves = read_run(runs[name])
-    return measure.frequency(time, waves["p1"], float(env["vdd"]) / 2, start=SETTLE, periods=periods)
-
-
-def kvco_vrep(env, code, vrep, step=0.01):
-    """df/dVREP from two core runs at vrep +- step."""
-    high = core_frequency(env, code, vrep + step, "pn_kvco_high")
-    low = core_frequency(env, code, vrep - step, "pn_kvco_low")
-    return (high - low) / (2 * step)
-
-
 # ESTIMATE
 def describe(device, instances):
     instance = instance_of(device)
@@ -716,6 +710,8 @@ def estimate(env, code, vrep, kvco_vrep, offset=1e6):
     start_cpu = session.CPU_SECONDS[0]
     ring = ring_estimate(env, code, vrep, offset)
     density, buffer_sources = vrep_density(env, ring.ring_current, vrep, offset)
+    with core_alone.Core(env, "pn_core", code=code, vrep=vrep) as core:
+        core_f = core.start()["f"]
 
     # The three main nodes carry equal loads (the dummy copies of the clock buffer's inverters), so the result
     # at P1 stands for each of them, and the ring's parts are three times P1's.
@@ -740,6 +736,7 @@ def estimate(env, code, vrep, kvco_vrep, offset=1e6):
         gamma_eff_mean=cycle_mean(ring.phase, ring.gamma * alpha),
         q_max=ring.q_max, white_density=cycle_mean(ring.phase, ring.white), white_density_max=float(np.max(ring.white)),
         flicker_density=cycle_mean(ring.phase, sum(ring.flicker.values())), vrep_density=density,
-        kvco_vrep=kvco_vrep, ring_current=ring.ring_current, linearity=ring.linearity, resistors=ring.resistors,
+        kvco_vrep=kvco_vrep, settled=ring.settled, core_f=core_f, ring_current=ring.ring_current,
+        linearity=ring.linearity, resistors=ring.resistors,
         contributors=contributors, isf_curve=list(zip(ring.phase.tolist(), ring.gamma.tolist())),
         cpu_s=session.CPU_SECONDS[0] - start_cpu)

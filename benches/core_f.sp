@@ -39,6 +39,7 @@ rb4 b4_src b4 {rbit}
 
 * CORE AND CLOCK BUFFER LOAD
 xcore en b0 b1 b2 b3 b4 p3 vdd vrep 0 core
+cstub p3 0 8.8f ; P3's route to the clock buffer, as clkbuf carries it
 xln1 l1 p3 0 0 sg13_lv_nmos w=0.6u l=0.13u
 xlp1 l1 p3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xln2 l2 l1 0 0 sg13_lv_nmos w=1.2u l=0.13u

@@ -42,7 +42,7 @@ def main():
     # LONG RUNS
     # Both runs draw the same sequence (the corner's fixed seed), so they differ by the scale alone.
     period = 1 / ring.f0
-    stop = phase_noise.SETTLE + (PERIODS + 2) * period
+    stop = ring.settled + (PERIODS + 2) * period
     runs = phase_noise.run_batch(env, {
         f"pn_check_{scale}": phase_noise.transient_deck(env, CODE, VREP, f"pn_check_{scale}", stop,
                                                         "* NOISE\n" + noise_sources(density, scale))
@@ -51,7 +51,7 @@ def main():
     for scale in SCALES:
         time, waves = phase_noise.read_run(runs[f"pn_check_{scale}"])
         edges = measure.crossings(time, waves["p1"], float(env["vdd"]) / 2, "rise")
-        edges = edges[edges >= phase_noise.SETTLE]
+        edges = edges[edges >= ring.settled]
         raw.append(phase_noise.random_walk_sideband(edges, ring.f0, OFFSET))
         results.append(raw[-1] / scale ** 2)
         short.append(phase_noise.random_walk_sideband(edges, ring.f0, OFFSET, lags=range(1, 5)) / scale ** 2)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, working cases through it by hand (no simulation). A second reading added cases R1 to R5, the review of the revised plan after the first cut added R6 to R12, and a review of the built macro at commit f5ed08e, by reading and by runs of its own, added R13 to R31. The table keeps each finding that held, what we did about it, and the bench or run in this project that covers it. Benches named here are entries of ``signoff/addro.toml``.
+The plan was read by reviewers who had no part in it, working cases through it by hand (no simulation). A second reading added cases R1 to R5, the review of the revised plan after the first cut added R6 to R12, a review of the built macro at commit f5ed08e, by reading and by runs of its own, added R13 to R31, and a review of the merged-extraction CI at commit ab77341 added R32 to R37. The table keeps each finding that held, what we did about it, and the bench or run in this project that covers it. Benches named here are entries of ``signoff/addro.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +222,33 @@ The plan was read by reviewers who had no part in it, working cases through it b
      - high
      - ``make layout`` merges the parallel devices of signoff's extraction into m copies (layout/merge.py), with each node's junction area and perimeter summed, and parallel MIM units into one plate of the same area and perimeter. Both configurations name it with ``extracted``. ``make extraction-check`` runs core_trim on both extractions at typical and slow_cold and bounds the difference of f per code at 0.05 %.
      - ``make extraction-check``, tests/test_merge.py, CI time in the README
+   * - R32
+     - The planted faults held no circuit fault that moves a figure of the model: msb_half patches only the layout, so LVS stops it first.
+     - high
+     - A second circuit fault, msb_eight, puts each bank's MSB at 8 units in the bank's generator, its netlist and the layout alike. LVS passes, and model_agreement misses (11.4 % at slow_hot on a patched copy). msb_half stays as a layout fault. The README names each fault's kind.
+     - the fault msb_eight on ``model`` (model_agreement), the README's fault table
+   * - R33
+     - The binding power row read met at code 16, where the trimmed part never runs.
+     - high
+     - The locked power row reads the duty bench at VCTRL 0.9 V and the searched code, and the project's goal adds the logic's idle power. The project's power_searched row duplicated it and went. Both stand on the pending list with their figures.
+     - ``duty`` (power), the goal power_searched_with_logic_mw, ``flow``
+   * - R34
+     - Merged fingers share one draw of the kit's width and length offsets, so the mismatch rows run on more mismatch than the layout has.
+     - medium
+     - The README's claim was corrected. ``make mismatch-check`` runs trim_step_mismatch and duty_mismatch on signoff's own extraction, finger by finger, and the README gives both runs' figures side by side.
+     - ``make mismatch-check``, the README's mismatch figures
+   * - R35
+     - The phase-noise and model decks read f before VREP had settled through its source (L / R about 8 ns).
+     - medium
+     - Every core-alone reading settles by a criterion on f: the model's VREP sweep and core_trim's codes by looks until f moves less than 2e-4 twice in a row, and the phase-noise runs inject only after the reference run has settled by the same test (measure.settle_time). The estimate prints its settling time and its f0 beside core_trim's f at the same code and VREP. The unused Kvco helper of the estimate, which read f between 3 and 9 ns, went.
+     - ``model`` at typical, ``core_trim``, tests/test_measure.py
+   * - R36
+     - The out_of_reach records were given as text, while signoff reads each entry as a record file.
+     - medium
+     - The lock names six files under doc/attempts/, one attempt each, written from doc/failures.md. The pending reasons of trimmed_error and tune_high no longer begin with 'tool:'.
+     - ``trim`` and ``tune`` (trimmed_error and tune_high judged as out of reach)
+   * - R37
+     - The core-alone decks lacked the P3 stub that the whole circuit carries.
+     - low
+     - The 8.8 fF stub of the clock buffer's input is on P3 in addro/core_alone.py, which the model fit, core_trim and the phase-noise estimate share, and in the core_f design deck.
+     - ``model_agreement``, ``core_trim``

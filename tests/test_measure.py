@@ -53,6 +53,46 @@ def test_frequency_periods_counts_exactly():
         measure.frequency(time, value, 0.6, periods=0)
 
 
+# SETTLING
+def settling_edges(tau, count=200, period=0.5e-9, pull=0.03):
+    """Rising edges of a ring whose period starts pull short of its final value and settles with time constant tau."""
+    edges = [0.0]
+    for _ in range(count):
+        edges.append(edges[-1] + period * (1 - pull * np.exp(-edges[-1] / tau)))
+    return np.array(edges)
+
+
+def test_settle_time_follows_the_time_constant():
+    # Looks of 8 periods (4 ns) move by pull exp(-t / tau) (1 - exp(-4 ns / tau)): under 2e-4 from about 33 ns at
+    # tau 8 ns and 56 ns at tau 16 ns, and settled two looks later. Half or twice the tolerance moves it by 5.5 ns.
+    assert 40e-9 < measure.settle_time(settling_edges(8e-9), 8, 2e-4) < 47e-9
+    assert 64e-9 < measure.settle_time(settling_edges(16e-9, count=400), 8, 2e-4) < 71e-9
+
+
+def test_settle_time_of_a_steady_ring_is_the_third_look():
+    edges = np.arange(60) * 0.5e-9
+    assert measure.settle_time(edges, 8, 2e-4) == pytest.approx(24 * 0.5e-9)
+
+
+def test_settle_time_needs_quiet_looks_in_a_row():
+    # Looks of 0.50, 0.49, 0.49, 0.48, 0.48 and 0.48 ns periods: one quiet pair, then a step, then two quiet pairs.
+    periods = [0.5e-9] * 8 + [0.49e-9] * 16 + [0.48e-9] * 40
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    assert measure.settle_time(edges, 8, 2e-4) == pytest.approx(edges[48])
+    assert measure.settle_time(edges, 8, 2e-4, quiet=1) == pytest.approx(edges[24])
+
+
+def test_settle_time_fails_when_unsettled_or_garbled():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(settling_edges(100e-9, count=100), 8, 2e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(np.arange(60)[::-1] * 0.5e-9, 8, 2e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time([0.0, np.nan, 1e-9], 1, 2e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(np.arange(60) * 0.5e-9, 0, 2e-4)
+
+
 def test_crossing_edges_differ():
     time, value = square(1.0e9, 0.3, periods=3)
     rises = measure.crossings(time, value, 0.6, "rise")

@@ -138,9 +138,21 @@ In the CI run the core passes the kit's DRC deck and LVS (288 devices, 10 ports)
 
 ### Merged extraction
 
-signoff's extraction of the core writes every finger and every m copy as its own device: 258 MOS, 188 rhigh and 214 MIM instances against 66 MOS in the schematic. `make layout` therefore merges it before any bench runs. signoff's pex check writes the flat netlist with the schematic's net names, and layout/merge.py merges the devices that are in parallel with equal sizes into m copies. Each node's junction area and perimeter are summed over the merged MOS and shared among the copies, because PSP multiplies the per-copy values by m. Parallel MIM units become one plate of the same area and perimeter, because an m copy would share one mismatch draw while the kit scales each MIM's mismatch by its own area. The kit's MOS mismatch scales sigma by 1 / sqrt(m w l), so an m copy keeps the mismatch of its total area. The result has 136 devices and every wiring capacitor of signoff's extraction, and both configurations name it as the core's `extracted` netlist, which signoff checks against the schematic before it simulates it.
+signoff's extraction of the core writes every finger and every m copy as its own device: 258 MOS, 188 rhigh and 214 MIM instances against 66 MOS in the schematic. `make layout` therefore merges it before any bench runs. signoff's pex check writes the flat netlist with the schematic's net names, and layout/merge.py merges the devices that are in parallel with equal sizes into m copies. Each node's junction area and perimeter are summed over the merged MOS and shared among the copies, because PSP multiplies the per-copy values by m. Parallel MIM units become one plate of the same area and perimeter, because an m copy would share one mismatch draw while the kit scales each MIM's mismatch by its own area. The kit's MOS mismatch scales the threshold and mobility terms by 1 / sqrt(m w l), but it draws the width and length offsets (dw 4 nm, dl 2 nm) once for each instance and does not scale them with m. Merged fingers therefore share one such draw, and the mismatch rows run on more mismatch than the drawn fingers have: an auxiliary PMOS of 8 x 4.4 / 0.13 um at typical showed a current sigma of 0.96 % as 8 fingers and 2.35 % as one m = 8 device over 60 seeds (design review, fourth part, R34). `make mismatch-check` runs the two mismatch rows that matter on signoff's own extraction, finger by finger (Mismatch on the drawn fingers, below). The result has 136 devices and every wiring capacitor of signoff's extraction, and both configurations name it as the core's `extracted` netlist, which signoff checks against the schematic before it simulates it.
 
 Magic's own `ext2spice merge` was not used, because it gives every copy the first device's junction areas (f read 0.38 % high at typical in an earlier trial) and names the nets by Magic's labels. `make extraction-check` runs core_trim on both extractions. In its run on 2026-12-26 the merged netlist gave f within 0.0062 % of signoff's own at every code at typical and within 0.0098 % at slow_cold (step 1.5699 against 1.5697 %, span 20.8670 against 20.8668 % at typical), in 61.9 s of ngspice CPU against 172.0 s at typical and 76.0 s against 216.7 s at slow_cold.
+
+### Mismatch on the drawn fingers
+
+The mismatch rows run on the merged extraction in CI, whose m copies share one draw of dw and dl. `make mismatch-check` runs the trim and duty benches at typical with their 10 fixed-seed samples on signoff's own extraction (258 MOS, 188 rhigh and 214 MIM instances, each finger drawn apart), outside CI. It took 304 to 315 s of ngspice CPU for each trim sample against about 153 s on the merged netlist.
+
+| Row | Limit | Merged extraction (CI run of 64412c3) | signoff's own extraction (make mismatch-check, 2026-12-26) |
+|---|---|---|---|
+| trim_monotonic_mismatch | at least 1 | 1 | 1 in every sample |
+| trim_step_mismatch | at most 2 % | 1.568 % | 1.568 % (1.541 to 1.568) |
+| duty_mismatch | 45 to 55 % | 47.92 % | 48.12 % (48.12 to 51.04) |
+
+The largest trim step is set by the MIM units, whose mismatch the merge keeps per unit area, so it reads the same on both netlists. The duty cycle's worst sample moves by 0.2 points toward the centre on the drawn fingers. The pessimism of the merged netlist therefore costs no row, and CI keeps it.
 
 ### Wire loads of the schematic blocks
 
@@ -161,6 +173,8 @@ The longest routes are EN to the divider (310 um, 68 fF), VREP (160 um, 35 fF), 
 ## Benches
 
 The benches are entries of signoff/addro.toml and signoff/core.toml. The command benches drive one ngspice session for each run through its pipe mode (addro/session.py). The analog top sits on a rig (addro/decks.py) with every pin behind its source resistance, 30 fF on CLK and 5 fF on DIV8. Each transient starts from an operating point with EN high, runs until f and VREP settle, and reads every frequency over exactly 8 or 16 periods of CLK, one whole DIV8 cycle or two, because the divider's load modulates the period by about 0.1 % over its cycle. A code change is followed by 3 ns before f is read, because the drawn bank's inner nodes settle through their bias resistors.
+
+The core-alone benches (core_trim, the model's core sweeps and the phase-noise estimate) share one deck, addro/core_alone.py. VREP comes from a source behind the buffer's measured output impedance (159 ohm in parallel with 1.31 uH, and 5.2 pF), and P3 carries the clock buffer's first two inverters and its 8.8 fF input stub. The loop's inductance carries the old current after every step, so VREP returns with L / R of about 8 ns. Each reading of the core alone is therefore settled by a criterion on f: looks until f moves less than 2e-4 between looks twice in a row, after the start, after each VREP step and after the 3 ns that follow each code change. The rig's code sweeps still read f 3 ns after a code change, which a settled trim run at typical showed to be within 0.01 points on the largest step and 0.12 % on f at the searched code, at 2.7 times the CPU (doc/failures.md).
 
 | Bench | Runs | What it does | Time a run, s: mean (range) |
 |---|---|---|---|
@@ -227,7 +241,7 @@ The follower's sink was cut from 0.35 to 0.16 mA once the tune bench measured th
 
 ## Model, search logic and flow
 
-The model bench fits addro/model.py at each corner to the extracted core alone at codes 0, 15 and 31 over VREP and to the buffer's DC transfer, runs the search on the model's f per code, and compares the model with one whole-circuit run on transistors at code 16 and VCTRL 0.9 V. The same run then moves to the searched code and prints the transistors' f there. Code 16 is not a fit point, so the comparison tests the model's interpolation, and with the MSB at half its weight (the planted fault tests/faults/msb_half.patch) the model's f at code 16 missed the transistors' by 6.8 % at typical and 11.9 % at slow_cold in runs on a patched copy before the benches moved to the merged extraction. signoff simulates a project's extraction only where it matches the schematic, so CI now catches that fault by LVS, in the core's configuration. `make records` on the circuit of commit 64412c3 gave these figures (model bench, `signoff sim benches/design.toml model`, each corner once):
+The model bench fits addro/model.py at each corner to the extracted core alone at codes 0, 15 and 31 over VREP and to the buffer's DC transfer, runs the search on the model's f per code, and compares the model with one whole-circuit run on transistors at code 16 and VCTRL 0.9 V. The same run then moves to the searched code and prints the transistors' f there. Code 16 is not a fit point, so the comparison tests the model's interpolation. With each bank's MSB at 8 units in both the schematic and the layout (the planted fault msb_eight), LVS passes and the model's f at code 16 misses the transistors' by 10.9 % at typical (model bench on a patched copy). `make records` on the circuit of commit 64412c3 gave these figures (model bench, `signoff sim benches/design.toml model`, each corner once):
 
 | Corner | searched code | trimmed error | model / transistors at code 16 | agreement |
 |---|---|---|---|---|
@@ -247,6 +261,19 @@ The model's trimmed error is that of its own search on its own f per code, not t
 The phase-noise estimate at typical is -86.19 dBc/Hz at 1 MHz (ring white -97.95, ring flicker -86.79, buffer -98.21; CI run of 64412c3, at the searched code 8), against -86 and the stretch's -92. It read -86.35 in the CI run of 55f72ee, before the core-alone deck took the buffer's measured output impedance. Flicker noise of the main PMOS dominates, at 81.3 % of the total for the three alike devices (the ranking that the model bench prints, tabled in the datasheet's Phase noise section). The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run on 2026-12-25 with the code of commit 3874be6 on the drawn core, which took 20.1 CPU-minutes. The white part therefore agrees within 1.2 dB. The flicker part is not checked by a transient, since trrandom gives white noise only.
 
 The search logic waits 24 REFCLK periods after EN and TEST_FORCE are both high. The EN-to-VREP settling into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16) is 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs, so the 480 ns wait holds 1.9 times the slowest. search_tb runs the RTL in Icarus around every table of doc/records/f_code.csv and the own cases in tests/cases/search/, with TEST_FORCE raised before EN, EN raised before TEST_FORCE, TEST_FORCE falling mid-search, EN pulsed low for 19 ns while counting, TRIM passed through and the latched code held, a dead ring that must leave TRIM_DONE low and a retest after it, and checks the code against addro/search.py. It instantiates the RTL with the defaults that the flow builds and checks them against the model's constants, fails every sequence whose TRIM_DONE comes more than 6 us after the later of EN and TEST_FORCE, and checks in the source that the first flop of every synchroniser feeds only the second. A count window opens on a REFCLK edge, so a count reads the model's floor or one more, and the testbench accepts every code that such counts reach (at typical in the records, 8 or 9). It found 0 failures and 0 unknown outputs, and a longest trim time of 5.018 us over every sequence (CI run of 64412c3). The flow bench runs the stock ORFS flow for ihp-sg13g2 on the RTL (flow/config.mk, flow/constraint.sdc with both clocks in asynchronous groups and a 5 % derate) and times the result in OpenSTA at the slow and the fast corner, one at a time. The pins are kept off the left and right edges, where the core ring's via stacks on Metal2 to Metal5 cost the detailed router minutes of rework. In the CI run of 64412c3 it reported 0 routing violations, setup slack 0.277 / 1.519 ns and hold slack 0.217 / 0.061 ns (slow / fast), with 807 cells on 20,891 um², and an idle power of 0.615 mW at typical with DIV8 at 250 MHz and REFCLK at 50 MHz. The flow's own `make lvs` fails as installed, so no LVS of the search logic is run.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project before it rebuilds what the patch touches. Its first lines say that it is a deliberate test bug.
+
+| Fault | Kind | Slip | Caught by |
+|---|---|---|---|
+| no_sink | circuit | the follower's sink left out of cells/vbuf.spice | buffer_stability in one stab run at typical and VCTRL 0.6 V (15 to 38 degrees) |
+| msb_eight | circuit | each bank's MSB at 8 units in tools/trim_bank.py, its netlist and the layout's bank order alike | model_agreement in one model run at typical, since LVS passes (10.9 %) |
+| msb_half | layout | the MSB drawn with 8 units while the schematic keeps 16 | LVS, in signoff/core.toml |
+| no_bias_tie | layout | the substrate tie under the trim bias row left out | LU.b in `make rules`, in signoff/core.toml |
+| farther_code | logic | the search keeps the farther of its last two codes | search_bench |
+| return_timeout | logic | a count that does not return within 8 REFCLK periods is taken as zero, so a dead ring ends on code 0 with TRIM_DONE high | search_bench |
 
 ## Crossings
 

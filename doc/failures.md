@@ -144,7 +144,7 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 
 - **Failed:** the model bench's first version settled the core alone at every VREP point by reading f until two looks of 8 periods agreed, and took 467 s of ngspice CPU at slow_cold.
 - **Cause:** each point needed three or more looks, while VREP comes from a source behind 20 ohm and settles in about 0.1 ns.
-- **Fix:** 2 ns after each VREP step and one look of 4 periods, since the core alone has no divider on P3 to modulate its period. f at every point moved by less than 0.01 %, and the bench took 130 to 195 s at the eight record corners.
+- **Fix:** 2 ns after each VREP step and one look of 4 periods, since the core alone has no divider on P3 to modulate its period. f at every point moved by less than 0.01 %, and the bench took 130 to 195 s at the eight record corners. This fixed wait held only while VREP came through 20 ohm (see "Core-alone decks read f before VREP had settled" below).
 
 ## Whole-circuit deck outlived its time-out at fast_cold
 
@@ -169,6 +169,13 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 - **Failed:** core_trim and the model's core sweeps read f 0.3 to 0.7 % low at typical.
 - **Cause:** the decks fed VREP through 20 ohm from an ideal source, so the core's own 0.3 mA dropped about 6 mV, while the buffer's loop holds VREP at DC. The 20 ohm was also not the follower's output impedance. A first measurement of that impedance (design bench vrep_zout) loaded VREP with the 50 uA that the ring returns at VCTRL 0.6 V, whereas at 0.9 V the core draws 0.3 mA, and read 319 ohm.
 - **Fix:** vrep_zout with the core's 0.3 mA reads 159 ohm at 2 GHz, a loop inductance of 1.31 uH and 5.2 pF, and the decks use that network. A VREP step is made through a stiff source for 0.3 ns, because the loop's own settling takes tens of nanoseconds and is not what the model sweep measures.
+
+## Core-alone decks read f before VREP had settled
+
+- **Failed:** once VREP came through the buffer's measured impedance, the model's VREP sweep still read f 2 ns after each 50 mV step, and the phase-noise runs read the ring from 3 ns after their start. At code 8 and typical, f rose from 1.990 GHz over the first 6 ns to 2.055 GHz after about 40 ns (design review R35).
+- **Cause:** the loop's 1.31 uH still carries the old current after a step or at the start, and the ring's current from VREP moves by about 75 uA for each 50 mV (297 to 372 uA from 0.90 to 0.95 V at code 0, model bench at typical). VREP is then about 10 mV off and returns through L / R, about 8 ns. The same holds, smaller, after each code change in core_trim.
+- **Fix:** every reading of the core alone settles by a criterion on f, looks until f moves less than 2e-4 between looks twice in a row, after each VREP step and each code change. The phase-noise runs place their injections only after the reference run has settled by the same test (measure.settle_time), 52 ns after the start at typical. The core-alone decks also carry the clock buffer's 8.8 fF input stub on P3. In the model bench at typical the model's f at the searched code 8 went from 2.0233 to 2.0159 GHz against the transistors' 2.0168 GHz (0.05 % against 0.32 %), and the phase-noise estimate from -86.19 to -86.44 dBc/Hz. The bench's ngspice CPU at typical rose from about 180 to 441 s, and core_trim's from 67 to 168 s.
+- **Not changed:** the rig's code sweeps on the whole circuit (trim, and the searches of tune, lin and duty) still read f 3 ns after a code change. A trim run at typical with every code settled by the criterion read the largest step at 1.538 % against 1.548 %, the span at 20.73 % against 20.69 %, and f at the searched code 8 at 2.0171 against 2.0196 GHz, at 411 s of ngspice CPU against 153 s (signoff sim on a copy, 2026-12-26). The CI budget does not hold that cost on every trim run.
 
 ## Power at the searched code over its limit
 
