@@ -20,6 +20,7 @@ STEP = 10e-12
 PERIODS = 8
 CODE_SETTLE = 3.0e-9    # as the search waits; 1 ns read steps up to 0.6 % off on the drawn bank
 SETTLE_LOOKS = 40       # a start from the operating point takes about 40 ns at typical
+RUN_LIMIT = 4e-6        # core_trim's 32 settled codes took 1 us at slow_hot
 SETTLE_F = 2e-4
 PROBES = ["p1", "p2", "p3"]
 
@@ -116,7 +117,7 @@ class Core:
         self.vrep = vrep
 
     def start(self):
-        self.session.start(self.vectors())
+        self.session.start(self.vectors(), RUN_LIMIT)
         return self.settle()
 
     def look(self, extra=8):

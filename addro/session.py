@@ -32,6 +32,7 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.time = 0.0
+        self.stop = 0.0
         self.running = False
         self.runs = 0
         self.command("set num_threads=1")
@@ -69,6 +70,7 @@ class Session:
         self.command(f"stop when time > {self.step:.6g}")
         self.command(f"tran {self.step:.6g} {stop_big:.6g} 0 {self.step:.6g}")
         self.time = self.step
+        self.stop = stop_big
         self.running = True
         self.runs += 1
 
@@ -77,6 +79,9 @@ class Session:
         if not self.running:
             raise spice.SimulationError(f"{self.name}: no transient started")
         target = self.time + length
+        # Past its stop time the transient ends quietly and the waveform stops growing.
+        if target > self.stop:
+            raise spice.SimulationError(f"{self.name}: the transient ends at {self.stop:.4g} s, before {target:.4g} s")
         self.command("delete all")
         self.command(f"stop when time > {target:.6g}")
         self.command("resume")

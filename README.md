@@ -241,24 +241,26 @@ The follower's sink was cut from 0.35 to 0.16 mA once the tune bench measured th
 
 ## Model, search logic and flow
 
-The model bench fits addro/model.py at each corner to the extracted core alone at codes 0, 15 and 31 over VREP and to the buffer's DC transfer, runs the search on the model's f per code, and compares the model with one whole-circuit run on transistors at code 16 and VCTRL 0.9 V. The same run then moves to the searched code and prints the transistors' f there. Code 16 is not a fit point, so the comparison tests the model's interpolation. With each bank's MSB at 8 units in both the schematic and the layout (the planted fault msb_eight), LVS passes and the model's f at code 16 misses the transistors' by 10.9 % at typical (model bench on a patched copy). `make records` on the circuit of commit 64412c3 gave these figures (model bench, `signoff sim benches/design.toml model`, each corner once):
+The model bench fits addro/model.py at each corner to the extracted core alone at codes 0, 15 and 31 over VREP and to the buffer's DC transfer, runs the search on the model's f per code, and compares the model with one whole-circuit run on transistors at code 16 and VCTRL 0.9 V. The same run then moves to the searched code and prints the transistors' f there. Code 16 is not a fit point, so the comparison tests the model's interpolation. With each bank's MSB at 8 units in both the schematic and the layout (the planted fault msb_eight), LVS passes and the model's f at code 16 misses the transistors' by 10.9 % at typical (model bench on a patched copy). `make records` on the circuit and decks of commit 65175e9 gave these figures (model bench, `signoff sim benches/design.toml model`, each corner once):
 
 | Corner | searched code | trimmed error | model / transistors at code 16 | agreement |
 |---|---|---|---|---|
-| typical | 8 | 1.16 % | 1.8146 / 1.8100 GHz | 0.26 % |
-| slow_hot | 0 | 15.05 % | 1.3280 / 1.3244 GHz | 0.27 % |
-| slow_cold | 0 | 21.85 % | 1.2154 / 1.2040 GHz | 0.95 % |
-| fast_cold | 31 | 6.27 % | 2.5075 / 2.5061 GHz | 0.05 % |
-| fast_hot_low | 30 | 0.58 % | 2.3743 / 2.3956 GHz | 0.89 % |
-| slow_cold_high | 0 | 3.84 % | 1.5207 / 1.5103 GHz | 0.69 % |
-| slow_bcs | 0 | 21.49 % | 1.2589 / 1.2440 GHz | 1.20 % |
-| fast_wcs | 31 | 0.34 % | 2.4168 / 2.4280 GHz | 0.46 % |
-| slow_cold_crossed | 0 | 21.83 % | 1.2157 / 1.2043 GHz | 0.95 % |
-| fast_hot_crossed | 31 | 10.77 % | 2.6278 / 2.6514 GHz | 0.89 % |
+| typical | 8 | 0.79 % | 1.8054 / 1.8100 GHz | 0.26 % |
+| slow_hot | 0 | 15.49 % | 1.3192 / 1.3244 GHz | 0.40 % |
+| slow_cold | 0 | 22.55 % | 1.2022 / 1.2040 GHz | 0.15 % |
+| fast_cold | 31 | 5.64 % | 2.4999 / 2.5061 GHz | 0.25 % |
+| fast_hot_low | 30 | 0.88 % | 2.3884 / 2.3956 GHz | 0.30 % |
+| slow_cold_high | 0 | 4.54 % | 1.5068 / 1.5103 GHz | 0.23 % |
+| slow_bcs | 0 | 22.43 % | 1.2424 / 1.2440 GHz | 0.12 % |
+| fast_wcs | 31 | 0.10 % | 2.4202 / 2.4280 GHz | 0.32 % |
+| slow_cold_crossed | 0 | 22.53 % | 1.2025 / 1.2043 GHz | 0.15 % |
+| fast_hot_crossed | 31 | 11.01 % | 2.6420 / 2.6514 GHz | 0.35 % |
+
+With every core-alone reading settled by f, the model reads 0.12 to 0.40 % under the transistors at code 16 at every corner, where the fixed 2 ns after each VREP step had given 0.05 to 1.20 % either way (records of commit 64412c3).
 
 The model's trimmed error is that of its own search on its own f per code, not the error of a part on transistors. In the CI run of 64412c3 the model's search at typical picks code 8, where the model gives 2.0233 GHz and the whole circuit 2.0168 GHz, 0.84 % over 2.0 GHz, and the trim bench, which searches on transistors, found code 8 too (2.0196 GHz, a trimmed error of 0.98 %). In the CI run of 55f72ee, before the wire loads and the measured VREP source, the model picked code 9 and the trim bench code 10, one code apart. The model's linearity at the searched code is 11.6 % at slow_cold_high and 10.3 % at fast_wcs, over the 10 % limit at two crossings (listed in signoff/pending). doc/records/ holds every code and corner, and doc/datasheet.md tables them.
 
-The phase-noise estimate at typical is -86.19 dBc/Hz at 1 MHz (ring white -97.95, ring flicker -86.79, buffer -98.21; CI run of 64412c3, at the searched code 8), against -86 and the stretch's -92. It read -86.35 in the CI run of 55f72ee, before the core-alone deck took the buffer's measured output impedance. Flicker noise of the main PMOS dominates, at 81.3 % of the total for the three alike devices (the ranking that the model bench prints, tabled in the datasheet's Phase noise section). The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run on 2026-12-25 with the code of commit 3874be6 on the drawn core, which took 20.1 CPU-minutes. The white part therefore agrees within 1.2 dB. The flicker part is not checked by a transient, since trrandom gives white noise only.
+The phase-noise estimate at typical is -86.44 dBc/Hz at 1 MHz (ring white -97.96, ring flicker -87.10, buffer -97.88; model bench at typical in `make records` on commit 65175e9, at the searched code 8), against -86 and the stretch's -92. Its reference run settled 52 ns after the start, and the estimate's f0 is 2.0194 GHz beside core_trim's 2.0175 GHz at the same code and VREP (the estimate's runs take a 5 ps step, core_trim 10 ps). The decks of commit 64412c3, which read the ring 3 ns after the start and lacked the P3 stub, gave -86.19 dBc/Hz. Flicker noise of the main PMOS dominates, at 79.4 % of the total for the three alike devices (the ranking that the model bench prints, tabled in the datasheet's Phase noise section). The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run on 2026-12-25 with the code of commit 3874be6 on the drawn core, which took 20.1 CPU-minutes. The white part therefore agreed within 1.2 dB. It has not been run again since the estimate settles its runs. The flicker part is not checked by a transient, since trrandom gives white noise only.
 
 The search logic waits 24 REFCLK periods after EN and TEST_FORCE are both high. The EN-to-VREP settling into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16) is 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs, so the 480 ns wait holds 1.9 times the slowest. search_tb runs the RTL in Icarus around every table of doc/records/f_code.csv and the own cases in tests/cases/search/, with TEST_FORCE raised before EN, EN raised before TEST_FORCE, TEST_FORCE falling mid-search, EN pulsed low for 19 ns while counting, TRIM passed through and the latched code held, a dead ring that must leave TRIM_DONE low and a retest after it, and checks the code against addro/search.py. It instantiates the RTL with the defaults that the flow builds and checks them against the model's constants, fails every sequence whose TRIM_DONE comes more than 6 us after the later of EN and TEST_FORCE, and checks in the source that the first flop of every synchroniser feeds only the second. A count window opens on a REFCLK edge, so a count reads the model's floor or one more, and the testbench accepts every code that such counts reach (at typical in the records, 8 or 9). It found 0 failures and 0 unknown outputs, and a longest trim time of 5.018 us over every sequence (CI run of 64412c3). The flow bench runs the stock ORFS flow for ihp-sg13g2 on the RTL (flow/config.mk, flow/constraint.sdc with both clocks in asynchronous groups and a 5 % derate) and times the result in OpenSTA at the slow and the fast corner, one at a time. The pins are kept off the left and right edges, where the core ring's via stacks on Metal2 to Metal5 cost the detailed router minutes of rework. In the CI run of 64412c3 it reported 0 routing violations, setup slack 0.277 / 1.519 ns and hold slack 0.217 / 0.061 ns (slow / fast), with 807 cells on 20,891 um², and an idle power of 0.615 mW at typical with DIV8 at 250 MHz and REFCLK at 50 MHz. The flow's own `make lvs` fails as installed, so no LVS of the search logic is run.
 

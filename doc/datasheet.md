@@ -82,26 +82,26 @@ The tune rows run once a process (typical, slow and fast), since their bench swe
 
 ## Model
 
-The model (addro/model.py) is fitted at each corner to block runs: the extracted core alone at codes 0, 15 and 31 over VREP from 0.55 to 1.15 V in 50 mV steps, and the buffer's DC transfer from VCTRL to VREP. The period is a parabola in the code through those three codes, and each code's period is a fourth-order polynomial in VREP. The model bench compares it with one run of the whole circuit on transistors at code 16 and VCTRL 0.9 V, a code that is not a fit point, and the same run then reads f at the code that the model's search picks. The table gives its figures at VCTRL 0.9 V at that code, from `make records` on the circuit of commit 64412c3. doc/records/model.csv holds f, Kvco and linearity at every code and corner.
+The model (addro/model.py) is fitted at each corner to block runs: the extracted core alone at codes 0, 15 and 31 over VREP from 0.55 to 1.15 V in 50 mV steps, and the buffer's DC transfer from VCTRL to VREP. The period is a parabola in the code through those three codes, and each code's period is a fourth-order polynomial in VREP. The model bench compares it with one run of the whole circuit on transistors at code 16 and VCTRL 0.9 V, a code that is not a fit point, and the same run then reads f at the code that the model's search picks. Each reading of the core alone is taken once f has settled by a criterion (f moving less than 2e-4 between looks twice in a row). The table gives its figures at VCTRL 0.9 V at that code, from `make records` on the circuit and decks of commit 65175e9. doc/records/model.csv holds f, Kvco and linearity at every code and corner.
 
 | Corner | searched code | f at the code, GHz | trimmed error, % | f(0) / f(31), GHz | Kvco at 0.9 V, GHz/V | f at 0.6 / 1.1 V, GHz | linearity, % | code 16, model / transistors, GHz |
 |---|---|---|---|---|---|---|---|---|
-| typical | 8 | 2.0233 | 1.16 | 2.269 / 1.500 | 1.886 | 1.638 / 2.421 | 8.62 | 1.8146 / 1.8100 |
-| slow_hot | 0 | 1.6989 | 15.05 | 1.699 / 1.067 | 1.774 | 1.285 / 1.998 | 5.48 | 1.3280 / 1.3244 |
-| slow_cold | 0 | 1.5630 | 21.85 | 1.563 / 0.996 | 1.489 | 1.260 / 1.851 | 8.96 | 1.2154 / 1.2040 |
-| fast_cold | 31 | 2.1254 | 6.27 | 3.044 / 2.125 | 1.389 | 1.842 / 2.466 | 9.18 | 2.5075 / 2.5061 |
-| fast_hot_low | 30 | 2.0115 | 0.58 | 2.860 / 1.988 | 2.237 | 1.551 / 2.424 | 7.51 | 2.3743 / 2.3956 |
-| slow_cold_high | 0 | 1.9232 | 3.84 | 1.923 / 1.260 | 1.619 | 1.635 / 2.288 | 11.62 | 1.5207 / 1.5103 |
-| slow_bcs | 0 | 1.5702 | 21.49 | 1.570 / 1.064 | 1.351 | 1.275 / 1.821 | 7.53 | 1.2589 / 1.2440 |
-| fast_wcs | 31 | 2.0069 | 0.34 | 3.001 / 2.007 | 1.584 | 1.704 / 2.402 | 10.33 | 2.4168 / 2.4280 |
-| slow_cold_crossed | 0 | 1.5635 | 21.83 | 1.563 / 0.996 | 1.490 | 1.261 / 1.852 | 8.93 | 1.2157 / 1.2043 |
-| fast_hot_crossed | 31 | 2.2153 | 10.77 | 3.154 / 2.215 | 2.151 | 1.791 / 2.715 | 9.23 | 2.6278 / 2.6514 |
+| typical | 8 | 2.0159 | 0.79 | 2.264 / 1.488 | 1.960 | 1.614 / 2.419 | 8.46 | 1.8054 / 1.8100 |
+| slow_hot | 0 | 1.6903 | 15.49 | 1.690 / 1.058 | 1.784 | 1.264 / 1.975 | 4.87 | 1.3192 / 1.3244 |
+| slow_cold | 0 | 1.5489 | 22.55 | 1.549 / 0.985 | 1.502 | 1.240 / 1.832 | 8.67 | 1.2022 / 1.2040 |
+| fast_cold | 31 | 2.1128 | 5.64 | 3.046 / 2.113 | 1.448 | 1.819 / 2.470 | 9.40 | 2.4999 / 2.5061 |
+| fast_hot_low | 30 | 2.0176 | 0.88 | 2.879 / 1.993 | 2.386 | 1.533 / 2.404 | 7.17 | 2.3884 / 2.3956 |
+| slow_cold_high | 0 | 1.9092 | 4.54 | 1.909 / 1.248 | 1.685 | 1.608 / 2.282 | 11.54 | 1.5068 / 1.5103 |
+| slow_bcs | 0 | 1.5514 | 22.43 | 1.551 / 1.051 | 1.346 | 1.254 / 1.796 | 7.23 | 1.2424 / 1.2440 |
+| fast_wcs | 31 | 2.0020 | 0.10 | 3.016 / 2.002 | 1.685 | 1.684 / 2.425 | 10.63 | 2.4202 / 2.4280 |
+| slow_cold_crossed | 0 | 1.5494 | 22.53 | 1.549 / 0.986 | 1.502 | 1.240 / 1.832 | 8.64 | 1.2025 / 1.2043 |
+| fast_hot_crossed | 31 | 2.2202 | 11.01 | 3.176 / 2.220 | 2.336 | 1.769 / 2.750 | 9.46 | 2.6420 / 2.6514 |
 
 The last six rows are crossings beyond the sign-off corners (README, Crossings), the last two with the supplies crossed. At slow_cold_high and fast_wcs the model's linearity at the searched code is over the 10 % of the specification, which signoff/pending lists.
 
-The parabola is needed because the period is not straight in the code. In these records the period at code 15 lies 3.0 to 15.4 ps under the straight line from code 0 to code 31 at every corner but slow_bcs, against a mean step of 4.3 to 11.7 ps, so the steps grow with the code. At slow_bcs it lies 1.0 ps over the line.
+The parabola is needed because the period is not straight in the code. In these records the period at code 15 lies 3.1 to 16.1 ps under the straight line from code 0 to code 31 at every corner but slow_bcs, against a mean step of 4.4 to 11.9 ps, so the steps grow with the code. At slow_bcs it lies 1.7 ps over the line.
 
-The model agrees with the transistors at code 16 within 0.26 % at typical and within 0.05 to 1.20 % at the other corners and crossings, so the search on a part can end one code away from the model's. At typical the model's search picks code 8, where it gives 2.0233 GHz and the whole circuit 2.0168 GHz, 0.84 % over 2.0 GHz, and the trim bench, which searches on transistors, picks code 8 too (2.0196 GHz).
+The model reads under the transistors at code 16 by 0.26 % at typical and by 0.12 to 0.40 % at the other corners and crossings, so the search on a part can end one code away from the model's. At typical the model's search picks code 8, where it gives 2.0159 GHz and the whole circuit 2.0168 GHz, 0.84 % over 2.0 GHz, and the trim bench, which searches on transistors, picks code 8 too (2.0196 GHz).
 
 ![f against VCTRL](plot_tuning.png)
 
@@ -109,31 +109,31 @@ The model agrees with the transistors at code 16 within 0.26 % at typical and wi
 
 ## Phase noise
 
-The phase noise at 1 MHz offset is an estimate from .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient. At typical, at the searched code 8 and VCTRL 0.9 V, it is -86.19 dBc/Hz against the specification's -86, and it misses the -92 stretch (model bench at typical in the CI run of 64412c3, and the same in `make records`). The circuit of commit 3874be6, before the wire loads and the measured VREP source, gave -86.34 at code 9.
+The phase noise at 1 MHz offset is an estimate from .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient. At typical, at the searched code 8 and VCTRL 0.9 V, it is -86.44 dBc/Hz against the specification's -86, and it misses the -92 stretch (model bench at typical in `make records` on commit 65175e9). The ring is read once f has settled through VREP's source, 52 ns after the start, at 2.0194 GHz, where core_trim's reading at the same code and VREP is 2.0175 GHz (the estimate's runs take a 5 ps step, core_trim 10 ps). The decks of commit 64412c3, which read the ring 3 ns after the start and lacked the P3 stub, gave -86.19 dBc/Hz.
 
 | Part | L(1 MHz), dBc/Hz |
 |---|---|
-| ring, white noise | -97.95 |
-| ring, flicker noise | -86.79 |
-| buffer, VREP noise through Kvco | -98.21 |
-| total | -86.19 |
+| ring, white noise | -97.96 |
+| ring, flicker noise | -87.10 |
+| buffer, VREP noise through Kvco | -97.88 |
+| total | -86.44 |
 
-- The ring's impulse-sensitivity function comes from charge steps of 1 % and 2 % of q_max injected into P1 at 24 phases of the period (rms 1.81, mean -0.04, q_max 261 fC). The noise current into P1 comes from .noise at the ring's levels at each of those phases, with the three main nodes held, and the result counts three times for the three alike nodes.
-- The buffer's part uses VREP's 9.2 nV/rtHz at 1 MHz and df/dVREP of 1.89 GHz/V.
+- The ring's impulse-sensitivity function comes from charge steps of 1 % and 2 % of q_max injected into P1 at 24 phases of the period (rms 1.80, mean -0.05, q_max 258 fC). The noise current into P1 comes from .noise at the ring's levels at each of those phases, with the three main nodes held, and the result counts three times for the three alike nodes.
+- The buffer's part uses VREP's 9.2 nV/rtHz at 1 MHz and df/dVREP of 1.96 GHz/V.
 - The rhigh bias resistors of the three banks each make noise at their main node in .noise, which the estimate checks (30 instances on the main nodes in the extraction with parallel devices merged).
-- A long transient with seeded white noise sources sized from the same densities (make pn-check, code 16) gave -96.8 dBc/Hz against the estimate's matching white part of -97.9 dBc/Hz.
+- A long transient with seeded white noise sources sized from the same densities (make pn-check, code 16) gave -96.8 dBc/Hz against the estimate's matching white part of -97.9 dBc/Hz, in a run on commit 3874be6 before the estimate settled its runs; it was not run again on the settled deck.
 
-The estimate ranks every device by its part of the total. The model bench prints the largest eight, and `make records` writes every device to doc/records/pn_devices.csv. The table gives the ranking that the model bench printed at typical in the CI run of 64412c3 (code 8, total -86.19 dBc/Hz). The ring's devices are ranked by their noise into P1, and their parts count three times, so each ring row stands for that device in all three stages.
+The estimate ranks every device by its part of the total. The model bench prints the largest eight, and `make records` writes every device to doc/records/pn_devices.csv. The table gives the ranking that the model bench printed at typical in `make records` on commit 65175e9 (code 8, total -86.44 dBc/Hz). The ring's devices are ranked by their noise into P1, and their parts count three times, so each ring row stands for that device in all three stages.
 
 | Device (instance in the extraction) | Share of the total | Own part, dBc/Hz | Flicker share of its part |
 |---|---|---|---|
-| main PMOS, VDD to P1 with its gate on P3 (x55) | 81.3 % | -87.09 | 96 % |
-| main NMOS, enable foot to P1 with its gate on P3 (x200) | 10.8 % | -95.87 | 85 % |
-| OTA input pair of the buffer (xpin1, xpin2) | 1.4 % each | -104.8 each | 7 % |
-| the multiplexer's NMOS switch (xmcn) | 1.2 % | -105.40 | 0 % |
-| OTA current sinks of the buffer (xnsink1, xnsink2) | 0.8 % each | -107.0 each | 25 % |
+| main PMOS, VDD to P1 with its gate on P3 (x55) | 79.4 % | -87.44 | 95 % |
+| main NMOS, enable foot to P1 with its gate on P3 (x200) | 11.6 % | -95.78 | 85 % |
+| OTA input pair of the buffer (xpin1, xpin2) | 1.6 % each | -104.5 each | 7 % |
+| the multiplexer's NMOS switch (xmcn) | 1.4 % | -105.07 | 0 % |
+| OTA current sinks of the buffer (xnsink1, xnsink2) | 1.0 % each | -106.7 each | 25 % |
 | enable foot under the main NMOS (x127) | 0.6 % | -108.68 | 12 % |
-| the other 405 devices | 1.8 % together | | |
+| the other 405 devices | 1.9 % together | | |
 
 Flicker noise of the main PMOS dominates, through the small mean of the ISF weighted by that device's noise envelope. A longer or larger main PMOS would be needed for the stretch.
 
