@@ -8,12 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from addro import core_alone, measure, session, spice  # noqa: E402
 
 VREP = 0.9
-PERIODS = 4             # the core alone has no divider on P3 to modulate its period
 
 
 def main():
     env = spice.environment()
-    with core_alone.Core(env, "core_trim", code=0, vrep=VREP, periods=PERIODS) as core:
+    with core_alone.Core(env, "core_trim", code=0, vrep=VREP) as core:
         freq = [core.start()["f"]]
         freq += [core.at_code(code)["f"] for code in range(1, 32)]
 

@@ -13,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from addro import core_alone, decks, model, session, spice  # noqa: E402
 
 BUFFER_SWEEP = (0.55, 1.15, 0.01)
-PERIODS = 4             # the core alone has no divider on P3 to modulate its period
 NOISE_CORNER = "typical"
 
 
@@ -21,8 +20,7 @@ NOISE_CORNER = "typical"
 def core_sweep(env, code):
     """f and the core's mean VREP current at one code over VREP_GRID, in one running transient."""
     points = []
-    with core_alone.Core(env, f"model_core{code}", code=code, vrep=float(model.VREP_GRID[0]), current=True,
-                         periods=PERIODS) as core:
+    with core_alone.Core(env, f"model_core{code}", code=code, vrep=float(model.VREP_GRID[0]), current=True) as core:
         points.append(core.start())
         points += [core.at_vrep(float(vrep)) for vrep in model.VREP_GRID[1:]]
     return points

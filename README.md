@@ -146,13 +146,13 @@ Magic's own `ext2spice merge` was not used, because it gives every copy the firs
 
 The mismatch rows run on the merged extraction in CI, whose m copies share one draw of dw and dl. `make mismatch-check` runs the trim and duty benches at typical with their 10 fixed-seed samples on signoff's own extraction (258 MOS, 188 rhigh and 214 MIM instances, each finger drawn apart), outside CI. It took 304 to 315 s of ngspice CPU for each trim sample against about 153 s on the merged netlist.
 
-| Row | Limit | Merged extraction (CI run of 64412c3) | signoff's own extraction (make mismatch-check, 2026-12-26) |
+| Row | Limit | Merged extraction (CI run of CIRUN) | signoff's own extraction (make mismatch-check, 2026-12-26) |
 |---|---|---|---|
-| trim_monotonic_mismatch | at least 1 | 1 | 1 in every sample |
-| trim_step_mismatch | at most 2 % | 1.568 % | 1.568 % (1.541 to 1.568) |
-| duty_mismatch | 45 to 55 % | 47.92 % | 48.12 % (48.12 to 51.04) |
+| trim_monotonic_mismatch | at least 1 | 1 in every sample | 1 in every sample |
+| trim_step_mismatch | at most 2 % | 1.568 % (1.529 to 1.568, sigma 0.014) | 1.568 % (1.541 to 1.568, sigma 0.010) |
+| duty_mismatch | 45 to 55 % | 47.92 % (47.92 to 51.58, sigma 1.08) | 48.12 % (48.12 to 51.04, sigma 0.90) |
 
-The largest trim step is set by the MIM units, whose mismatch the merge keeps per unit area, so it reads the same on both netlists. The duty cycle's worst sample moves by 0.2 points toward the centre on the drawn fingers. The pessimism of the merged netlist therefore costs no row, and CI keeps it.
+Each figure is the worst sample, with the range and the standard deviation over the 10 samples. On the drawn fingers the spread is 17 % (duty) to 29 % (largest step) smaller, and the worst samples read the same or 0.2 points nearer the centre. The pessimism of the merged netlist therefore costs no row, and CI keeps it.
 
 ### Wire loads of the schematic blocks
 
@@ -174,7 +174,7 @@ The longest routes are EN to the divider (310 um, 68 fF), VREP (160 um, 35 fF), 
 
 The benches are entries of signoff/addro.toml and signoff/core.toml. The command benches drive one ngspice session for each run through its pipe mode (addro/session.py). The analog top sits on a rig (addro/decks.py) with every pin behind its source resistance, 30 fF on CLK and 5 fF on DIV8. Each transient starts from an operating point with EN high, runs until f and VREP settle, and reads every frequency over exactly 8 or 16 periods of CLK, one whole DIV8 cycle or two, because the divider's load modulates the period by about 0.1 % over its cycle. A code change is followed by 3 ns before f is read, because the drawn bank's inner nodes settle through their bias resistors.
 
-The core-alone benches (core_trim, the model's core sweeps and the phase-noise estimate) share one deck, addro/core_alone.py. VREP comes from a source behind the buffer's measured output impedance (159 ohm in parallel with 1.31 uH, and 5.2 pF), and P3 carries the clock buffer's first two inverters and its 8.8 fF input stub. The loop's inductance carries the old current after every step, so VREP returns with L / R of about 8 ns. Each reading of the core alone is therefore settled by a criterion on f: looks until f moves less than 2e-4 between looks twice in a row, after the start, after each VREP step and after the 3 ns that follow each code change. The rig's code sweeps still read f 3 ns after a code change, which a settled trim run at typical showed to be within 0.01 points on the largest step and 0.12 % on f at the searched code, at 2.7 times the CPU (doc/failures.md).
+The core-alone benches (core_trim, the model's core sweeps and the phase-noise estimate) share one deck, addro/core_alone.py. VREP comes from a source behind the buffer's measured output impedance (159 ohm in parallel with 1.31 uH, and 5.2 pF), and P3 carries the clock buffer's first two inverters and its 8.8 fF input stub. The loop's inductance carries the old current after every step, so VREP returns with L / R of about 8 ns. Each reading of the core alone is therefore settled by a criterion on f: looks of 4 periods of P3 (the core alone has no divider to modulate its period) until f moves less than 2e-4 between looks twice in a row, after the start, after each VREP step and after the 3 ns that follow each code change. The rig's code sweeps still read f 3 ns after a code change, which a settled trim run at typical showed to be within 0.01 points on the largest step and 0.12 % on f at the searched code, at 2.7 times the CPU (doc/failures.md).
 
 | Bench | Runs | What it does | Time a run, s: mean (range) |
 |---|---|---|---|
