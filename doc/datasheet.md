@@ -121,7 +121,7 @@ The phase noise at 1 MHz offset is an estimate from .noise densities, because ng
 - The ring's impulse-sensitivity function comes from charge steps of 1 % and 2 % of q_max injected into P1 at 24 phases of the period (rms 1.80, mean -0.05, q_max 258 fC). The noise current into P1 comes from .noise at the ring's levels at each of those phases, with the three main nodes held, and the result counts three times for the three alike nodes.
 - The buffer's part uses VREP's 9.2 nV/rtHz at 1 MHz and df/dVREP of 1.96 GHz/V.
 - The rhigh bias resistors of the three banks each make noise at their main node in .noise, which the estimate checks (30 instances on the main nodes in the extraction with parallel devices merged).
-- A long transient with seeded white noise sources sized from the same densities (make pn-check, code 16) gave -96.8 dBc/Hz against the estimate's matching white part of -97.9 dBc/Hz, in a run on commit 3874be6 before the estimate settled its runs; it was not run again on the settled deck.
+- A long transient with seeded white noise sources sized from the same densities (make pn-check, code 16) gave -96.8 dBc/Hz against the estimate's matching white part of -97.9 dBc/Hz, in a run on commit 3874be6 before the estimate settled its runs. On the settled deck (commit 38f0bbb) it read -96.3 against -98.2 dBc/Hz and failed its own test that the timing error scales with the noise, so that check is open.
 
 The estimate ranks every device by its part of the total. The model bench prints the largest eight, and `make records` writes every device to doc/records/pn_devices.csv. The table gives the ranking that the model bench printed at typical in `make records` on commit 65175e9 (code 8, total -86.44 dBc/Hz). The ring's devices are ranked by their noise into P1, and their parts count three times, so each ring row stands for that device in all three stages.
 

@@ -183,6 +183,12 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 - **Cause:** every session's transient was started with a stop time of 1 us, and the settled codes at the slow corners needed more (8 periods a look, up to 30 ns a code). Past its stop time ngspice ends the transient quietly, and the session went on asking for more time.
 - **Fix:** a session fails as soon as it is asked to run past its stop time, the core-alone runs stop at 4 us, and core_trim looks over 4 periods, as the model's sweeps do, since the core alone has no divider to modulate its period. At typical this read the largest step at 1.528 % against 1.535 % over 8 periods and took 109 s of ngspice CPU against 162 s, and slow_hot finished in 134 s.
 
+## Long-transient phase-noise check not linear in k on the settled deck
+
+- **Failed:** `make pn-check` on commit 38f0bbb, with its noise runs read from the time at which the reference run settled (51 ns) rather than from 3 ns, stopped at its own linearity test. Both runs draw the same seeded sequence, yet the timing error against a straight fit grew 2.23 times from k = 5 to k = 10, against 2 within 2 % (ratio 1.117). Its figures were -96.28 dBc/Hz (k = 10) and -96.45 (k = 5) against the estimate's matching white part of -98.20 dBc/Hz, 1.92 dB apart, and the short-lag figure -97.85.
+- **Cause:** not found. The two runs' errors correlate at 0.987, and the excess over 2 is spread over the whole run (2.0, 2.5 and 2.3 times in its thirds). The check of 2026-12-25 passed this test while its window began 3 ns after the start, where the ring's f was still rising by about 3 % through VREP's source; that drift is common to both runs and may have hidden the excess.
+- **Status:** open, on signoff/pending as pn_check. The check is outside CI and the phase-noise row does not rest on it.
+
 ## Power at the searched code over its limit
 
 - **Failed:** with the estimated wire loads in the schematic blocks, the power at the searched code (duty bench, typical, VCTRL 0.9 V) is 4.549 mW against 4.5 mW, and the routed search logic adds 0.615 mW of idle power (OpenSTA at typical, both clocks running).
