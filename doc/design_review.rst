@@ -225,7 +225,7 @@ The plan was read by reviewers who had no part in it, working cases through it b
    * - R32
      - The planted faults held no circuit fault that moves a figure of the model: msb_half patches only the layout, so LVS stops it first.
      - high
-     - A second circuit fault, msb_eight, puts each bank's MSB at 8 units in the bank's generator, its netlist and the layout alike. LVS passes, and model_agreement misses (11.4 % at slow_hot on a patched copy). msb_half stays as a layout fault. The README names each fault's kind.
+     - A second circuit fault, msb_eight, puts each bank's MSB at 8 units in the bank's generator, its netlist and the layout alike. LVS passes, and model_agreement misses (10.9 % at typical on a patched copy, and caught in the CI run of 7ad19ef). msb_half stays as a layout fault. The README names each fault's kind.
      - the fault msb_eight on ``model`` (model_agreement), the README's fault table
    * - R33
      - The binding power row read met at code 16, where the trimmed part never runs.

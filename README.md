@@ -20,7 +20,7 @@ The core is drawn, and every bench runs on its extraction. The other blocks have
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 64412c3 on a clean clone (`.ci/run` with an empty HOME, spec/values.csv of `signoff run signoff/addro.toml` and `signoff run signoff/core.toml`). The core's figures come from its extraction with parallel devices merged in every bench, and the other blocks are simulated from their schematics with estimated wire loads, since they have no layout yet. addro and core both ended SIGNOFF OPEN, and everything that missed is on the pending list.
+Every figure in this section comes from the CI run of commit 7ad19ef on a clean clone (`.ci/run` with an empty HOME, spec/values.csv of `signoff run signoff/addro.toml` and `signoff run signoff/core.toml`). The core's figures come from its extraction with parallel devices merged in every bench, and the other blocks are simulated from their schematics with estimated wire loads, since they have no layout yet. addro and core both ended SIGNOFF OPEN, and everything that missed is on the pending list.
 
 Each cell is the worst value at that corner over the bench's points (VCTRL for duty and buffer_stability, the two ramps for bias_startup). The tune rows run once a process, since the bench sweeps supply and temperature itself.
 
@@ -41,7 +41,7 @@ Each cell is the worst value at that corner over the bench's points (VCTRL for d
 | duty_mismatch | at least 45 and at most 55 % |  |  |  |  | 47.92 |
 | count_typical | at most 1 | 0.091 |  |  |  |  |
 | count | at most 1 | 0.091 | 0.234 | 0.031 | 0.071 |  |
-| power | at most 4.5 mW | 4.370 |  |  |  |  |
+| power | at most 4.5 mW | 4.549 |  |  |  |  |
 | buffer_stability | at least 60 deg | 69.20 | 67.89 | 71.13 | 68.40 |  |
 | bias_startup | at least 0.9 and at most 1.1 | 1.000 | 1.000 | 1.000 | 1.000 |  |
 | vrep_headroom | at least 0 mV | 36.45 | 37.17 |  | 35.52 |  |
@@ -52,11 +52,10 @@ Each cell is the worst value at that corner over the bench's points (VCTRL for d
 | buffer_step_follow | at least 0.8 | 0.970 | 0.904 | 0.956 | 0.994 |  |
 | bias_design_gm | at least 0.8 and at most 1.2 | 0.947 |  |  |  |  |
 | bias_design_th | at least 0.8 and at most 1.2 | 0.908 |  |  |  |  |
-| power_searched | at most 4.5 mW | 4.549 |  |  |  |  |
 | duty_loop_stability | at least 60 deg | 72.94 | 71.69 | 70.49 | 72.02 |  |
-| phase_noise | at most -86 dBc/Hz | -86.19 |  |  |  |  |
-| phase_noise_stretch | at most -92 dBc/Hz (stretch) | -86.19 |  |  |  |  |
-| model_agreement | at most 2 % | 0.256 | 0.271 | 0.946 | 0.053 |  |
+| phase_noise | at most -86 dBc/Hz | -86.44 |  |  |  |  |
+| phase_noise_stretch | at most -92 dBc/Hz (stretch) | -86.44 |  |  |  |  |
+| model_agreement | at most 2 % | 0.257 | 0.397 | 0.149 | 0.246 |  |
 | search_bench | 0 failures | 0 |  |  |  |  |
 | search_reset | 0 unknown outputs | 0 |  |  |  |  |
 | flow_violations | 0 | 0 |  |  |  |  |
@@ -64,17 +63,19 @@ Each cell is the worst value at that corner over the bench's points (VCTRL for d
 | hold_slow, hold_fast | at least 0 ns | 0.217, 0.061 |  |  |  |  |
 | logic_idle_power | reported (stretch) | 615 uW |  |  |  |  |
 
-The goal power_searched_with_logic_mw, power_searched plus the logic's idle power, reads 5.164 mW against 4.5 mW.
+The power row reads the duty bench at VCTRL 0.9 V and the code that the search picks on the whole circuit (code 8 at typical). The goal power_searched_with_logic_mw, that power plus the logic's idle power, reads 5.164 mW against 4.5 mW.
 
-The rows of signoff/core.toml run the core alone on its extraction (core_trim bench, VREP held at 0.9 V behind the buffer's measured output impedance, R19 in doc/design_review.rst):
+The rows of signoff/core.toml run the core alone on its extraction (core_trim bench, VREP held at 0.9 V behind the buffer's measured output impedance, R19 in doc/design_review.rst, with the P3 stub and each code settled by f):
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | core_trim_monotonic | at least 1 | 1 | 1 | 1 | 1 |
-| core_trim_step | at most 2 % | 1.570 | 1.743 | 1.886 | 1.351 |
-| core_trim_span | at least 20 % | 20.87 | 23.18 | 22.54 | 18.23 |
+| core_trim_step | at most 2 % | 1.528 | 1.653 | 1.790 | 1.327 |
+| core_trim_span | at least 20 % | 20.70 | 23.07 | 22.28 | 18.07 |
 
-Missed, and pending with their records: trimmed_error at slow_hot, slow_cold and fast_cold, trim_span and core_trim_span at fast_cold, tune_high at slow_hot, whose search stops at code 0 (see the corner data below), power_searched and the goal that adds the logic. signoff ends trimmed_error and tune_high in an error before judging them, because it reads the locked file's out_of_reach entries as paths of record files while the lock gives the records as text (a 'tool:' reason in signoff/pending). The project's own rows (vrep_headroom to duty_loop_stability in the table, and the two core_trim rows) are all met but power_searched and core_trim_span. The stretch rows linearity_stretch (at typical, slow_cold and fast_cold) and phase_noise_stretch are missed. The model, search_tb and flow rows are all met. Compared with the CI run of f5ed08e, the wire loads slowed the ring by 1.5 to 1.9 % over the codes at typical (trim bench with and without them, runs of 2026-12-26), so the search at typical moved from code 10 to 8, and the VREP source of the core-alone decks raised core_trim's f by 0.3 to 0.7 %.
+Missed, and pending with their records: trimmed_error at slow_hot, slow_cold and fast_cold, trim_span and core_trim_span at fast_cold, tune_high at slow_hot, whose search stops at code 0 (see the corner data below), power and the goal that adds the logic. signoff judges trimmed_error and tune_high as unmet and recorded as out of reach, each with three record files in doc/attempts/. The project's own rows (vrep_headroom to duty_loop_stability in the table, and the two core_trim rows of signoff/core.toml) are all met but core_trim_span. The stretch rows linearity_stretch (at typical, slow_cold and fast_cold) and phase_noise_stretch are missed. The model, search_tb and flow rows are all met, and signoff's faults check caught all four faults of signoff/addro.toml and both of signoff/core.toml (Planted faults, below).
+
+Against the CI run of 64412c3, the rows on the whole circuit read the same, since none of its decks changed. The core-alone decks (model, core_trim) now carry the P3 stub and settle each reading by f. core_trim's largest step fell by 0.02 to 0.10 points and its span by 0.11 to 0.26 points, the model's agreement at code 16 went from 0.05 to 0.95 % to 0.15 to 0.40 %, and the phase-noise estimate from -86.19 to -86.44 dBc/Hz.
 
 ## Getting started
 
@@ -85,7 +86,7 @@ make run test
 
 `make setup` installs the Python packages and builds the counter for d_cosim with Verilator. `make run` draws and extracts the core if it is not built yet, then runs the macro as a user meets it at the typical corner: the search picks the code on the whole circuit with VFORCE selected, and the macro then runs from VCTRL 0.9 V at that code. It shows the simulated time and the code as it goes and ends by printing the code, f, VREP, the duty cycle and the power, and its rows as met or missed (the duty bench, 49 s with the layout built first, on a fresh clone of 334c84a after a 19 s `make setup`). `make test` runs the unit tests, draws the core (`make layout`), checks the own layout rules on it (`make rules`) and then runs `signoff run` on every configuration in signoff/. CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending.
 
-While designing, `make sim BENCH=trim CORNER=slow_hot` runs one bench at one corner, and `make design BENCH=core_f` runs the core alone with an ideal VREP (benches/design.toml). Each of them, and `make crossings`, builds the core's layout and extraction first when they are missing or older than their sources. `make crossings` runs each block's shortest bench at the six crossings, outside CI. `make extraction-check` compares f per code on the merged extraction with signoff's own (below). `make layout LAYOUT_PNG=1` also renders doc/core_layout.png. `make records` runs the model bench at the four sign-off corners and the four crossings and writes doc/records/, and `make plots` then draws the datasheet's curves from it.
+While designing, `make sim BENCH=trim CORNER=slow_hot` runs one bench at one corner, and `make design BENCH=core_f` runs the core alone with an ideal VREP (benches/design.toml). Each of them, and `make crossings`, builds the core's layout and extraction first when they are missing or older than their sources. `make crossings` runs each block's shortest bench at the six crossings, outside CI. `make extraction-check` compares f per code on the merged extraction with signoff's own (below). `make mismatch-check` runs the trim and duty samples on signoff's own extraction, finger by finger (below). `make layout LAYOUT_PNG=1` also renders doc/core_layout.png. `make records` runs the model bench at the four sign-off corners and the four crossings and writes doc/records/, and `make plots` then draws the datasheet's curves from it.
 
 The project needs `signoff`, the sign-off command of the chip machine image (`signoff help`), together with ngspice 45 with OSDI, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under FLOW_HOME, Magic, the klayout Python module and the IHP SG13G2 kit under PDK_ROOT. The datasheet's plots need matplotlib, which requirements.txt installs. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which gives the reason for each item.
 
@@ -134,7 +135,7 @@ The core is drawn by layout/core.tcl, a Magic script run in batch by `make layou
 
 ![core layout](doc/core_layout.png)
 
-In the CI run the core passes the kit's DRC deck and LVS (288 devices, 10 ports), covers 38,243 um² and carries 2,893 fF of extracted wiring. Each ring node carries 38 to 44 fF of it, each auxiliary node 16.4 to 17.0 fF, and the inner node na of bit 4 22.8 fF over its 16 units (tallied from the extracted netlist). This wiring leaves the drawn ring 17 % slower than its own schematic at code 16 and typical (1.832 against 2.204 GHz on core_trim), with a span of 20.7 % against 24.8 %. tools/layout_rules.py measures two rules of the kit on the GDS in CI (`make rules`): LU.b as coverage (N+ outside NWell less the substrate ties grown by 20 um must be empty) and the space beside wide Metal1, Metal2 to Metal5 and TopMetal2 lines. On the core it finds 7 ties, no uncovered N+ and no space error.
+In the CI run the core passes the kit's DRC deck and LVS (288 devices, 10 ports), covers 38,243 um² and carries 2,893 fF of extracted wiring. Each ring node carries 38 to 44 fF of it, each auxiliary node 16.4 to 17.0 fF, and the inner node na of bit 4 22.8 fF over its 16 units (tallied from the extracted netlist). This wiring leaves the drawn ring 17 % slower than its own schematic at code 16 and typical (1.832 against 2.204 GHz on core_trim, in runs before the core-alone decks took the P3 stub), with a span of 20.7 % against 24.8 %. tools/layout_rules.py measures two rules of the kit on the GDS in CI (`make rules`): LU.b as coverage (N+ outside NWell less the substrate ties grown by 20 um must be empty) and the space beside wide Metal1, Metal2 to Metal5 and TopMetal2 lines. On the core it finds 7 ties, no uncovered N+ and no space error.
 
 ### Merged extraction
 
@@ -146,7 +147,7 @@ Magic's own `ext2spice merge` was not used, because it gives every copy the firs
 
 The mismatch rows run on the merged extraction in CI, whose m copies share one draw of dw and dl. `make mismatch-check` runs the trim and duty benches at typical with their 10 fixed-seed samples on signoff's own extraction (258 MOS, 188 rhigh and 214 MIM instances, each finger drawn apart), outside CI. It took 304 to 315 s of ngspice CPU for each trim sample against about 153 s on the merged netlist.
 
-| Row | Limit | Merged extraction (CI run of CIRUN) | signoff's own extraction (make mismatch-check, 2026-12-26) |
+| Row | Limit | Merged extraction (CI run of 7ad19ef) | signoff's own extraction (make mismatch-check, 2026-12-26) |
 |---|---|---|---|
 | trim_monotonic_mismatch | at least 1 | 1 in every sample | 1 in every sample |
 | trim_step_mismatch | at most 2 % | 1.568 % (1.529 to 1.568, sigma 0.014) | 1.568 % (1.541 to 1.568, sigma 0.010) |
@@ -178,27 +179,27 @@ The core-alone benches (core_trim, the model's core sweeps and the phase-noise e
 
 | Bench | Runs | What it does | Time a run, s: mean (range) |
 |---|---|---|---|
-| trim | 4 corners and 10 samples | f at every code with VFORCE selected, codes 0 to 31 in turn, then the search fed those frequencies | 153 (137 to 180) CPU |
-| tune | one corner a process | the search at 27 C and 1.2 V, then f at VCTRL 0.6 and 1.1 V at VDD 1.14 and 1.26 V and -40, 27 and 125 C, with the follower and sink currents | 204 (187 to 222) CPU |
-| lin | 4 corners | the search, then VCTRL from 0.6 to 1.1 V in 50 mV steps | 172 (151 to 198) CPU |
-| duty | 4 corners by 3 VCTRL, 10 samples | the search at the corner, then CLK and the power at VCTRL | 39 (33 to 51) CPU |
-| charge | typical | f at code 16 from inner nodes started at VSS and at VDD | 31 CPU |
-| core_trim | 4 corners (signoff/core.toml) | the core alone, every code in turn with VREP held at 0.9 V | 67 (56 to 77) CPU |
-| top | 4 corners | the whole circuit with the counter in d_cosim: EN rises, 12 REFCLK periods of wait, 4 counted, EN falls | 184 (115 to 296) wall |
-| stab | 4 corners by 2 VCTRL | loop gain with the core stopped (AC), and the VREP step response with the ring running | 53 (43 to 96) wall |
-| startup | 4 corners by 2 ramps | supplies ramped from zero, then EN cycled with the supplies up | 9 (4 to 19) wall |
-| duty_loop | 4 corners | the duty loop's gain from the clock path and the sense path, and its settling after a current step | 44 (41 to 53) wall |
-| model | 4 corners | the core alone at codes 0, 15 and 31 over VREP, the buffer's DC transfer, the model's search, one whole-circuit run at code 16 and then at the searched code, and at typical the phase-noise estimate | 126 (99 to 168) CPU, with 55 at typical for the estimate |
+| trim | 4 corners and 10 samples | f at every code with VFORCE selected, codes 0 to 31 in turn, then the search fed those frequencies | 162 (137 to 180) CPU |
+| tune | one corner a process | the search at 27 C and 1.2 V, then f at VCTRL 0.6 and 1.1 V at VDD 1.14 and 1.26 V and -40, 27 and 125 C, with the follower and sink currents | 230 (193 to 257) CPU |
+| lin | 4 corners | the search, then VCTRL from 0.6 to 1.1 V in 50 mV steps | 184 (163 to 214) CPU |
+| duty | 4 corners by 3 VCTRL, 10 samples | the search at the corner, then CLK and the power at VCTRL | 42 (34 to 51) CPU |
+| charge | typical | f at code 16 from inner nodes started at VSS and at VDD | 32 CPU |
+| core_trim | 4 corners (signoff/core.toml) | the core alone, every code in turn with VREP held at 0.9 V, each settled by f | 121 (85 to 149) CPU |
+| top | 4 corners | the whole circuit with the counter in d_cosim: EN rises, 12 REFCLK periods of wait, 4 counted, EN falls | 221 (122 to 395) wall |
+| stab | 4 corners by 2 VCTRL | loop gain with the core stopped (AC), and the VREP step response with the ring running | 55 (47 to 97) wall |
+| startup | 4 corners by 2 ramps | supplies ramped from zero, then EN cycled with the supplies up | 9 (4 to 16) wall |
+| duty_loop | 4 corners | the duty loop's gain from the clock path and the sense path, and its settling after a current step | 65 (43 to 81) wall |
+| model | 4 corners | the core alone at codes 0, 15 and 31 over VREP, the buffer's DC transfer, the model's search, one whole-circuit run at code 16 and then at the searched code, and at typical the phase-noise estimate | 342 (284 to 458) CPU, with 161 at typical for the estimate |
 | search_tb | once, no corners | the search RTL in Icarus around the model's records and the own cases, then the reset test | 2 wall |
-| flow | once, no corners | the stock OpenROAD flow on the search RTL, then OpenSTA at the slow and fast corners and its idle power at typical | 192 CPU on one core |
+| flow | once, no corners | the stock OpenROAD flow on the search RTL, then OpenSTA at the slow and fast corners and its idle power at typical | 193 CPU on one core |
 
-The command benches' times are their own ngspice CPU time (the flow's, for flow) in the CI run of 64412c3, and the decks' are the wall time from deck to log in that run, with eight runs sharing the machine. That CI run took 18.2 minutes of wall time on 8 cores and 114.2 CPU-minutes (user and system time of ngspice, Python, Magic, OpenROAD and signoff together), against 77 minutes and 499 CPU-minutes for the run of f5ed08e that the README cited before and 39.9 minutes and 243 CPU-minutes for a run of f5ed08e on this machine. Three changes made the difference:
+The command benches' times are their own ngspice CPU time (the flow's, for flow) in the CI run of 7ad19ef, and the decks' are the wall time from deck to log in that run, with eight runs sharing the machine. That CI run took 29.4 minutes of wall time on 8 cores and 154.1 CPU-minutes (user and system time of ngspice, Python, Magic, OpenROAD and signoff together). The CI run of 64412c3 had taken 18.2 minutes and 114.2 CPU-minutes, after 77 minutes and 499 CPU-minutes for the run of f5ed08e. Three changes of this revision added the 40 CPU-minutes:
 
-- The benches run on the merged extraction (Merged extraction, above), which took trim from 272 to 153 s of ngspice CPU a run and core_trim from 157 to 67 s.
-- The flow's pins are kept off the left and right edges, which took its detailed routing from 283 to 106 s of CPU.
-- The planted layout fault msb_half is caught by LVS in seconds in place of four model runs, and no_sink by one stab run in place of eight.
+- The model's core sweeps settle every VREP step by f (about 25 ns a step in place of 2 ns), which took the model bench from 126 to 342 s of ngspice CPU a run on average, and the phase-noise estimate from 55 to 161 s.
+- core_trim settles every code by f, from 67 to 121 s a run.
+- The circuit fault msb_eight runs the model bench once at typical on a patched copy, which is the longest of the faults check's runs (509 s of wall time for the check in all).
 
-With every bench's codes, periods, corners, samples and time step kept, a run on a 2-core machine would take about an hour, over our aim of 100 CPU-minutes. Of what is left, trim's 14 runs take 36 minutes of CPU. About a fifth of each trim run is the rig's start, where VREP dips by 40 mV as the ring starts and the buffer's loop takes about 40 ns to bring it back, which is the loop's own settling. ngspice's own accounting (`rusage all`, written at the end of every session's log) shows where the rest goes. In trim at typical it took 31,223 time points for 312 ns, none rejected, so the 10 ps step holds throughout, and 110,532 iterations, 3.5 a point. Of its 166 s, 124 s went into loading the device models and 24 s into factoring the matrix, so the time is the devices' evaluation at the fixed step.
+A whole run is therefore well over our aim of 100 CPU-minutes, and on a 2-core machine it would take at least 77 minutes, within CI's 120 but not by a wide margin. Of the rest, trim's 14 runs take 38 minutes of CPU. About a fifth of each trim run is the rig's start, where VREP dips by 40 mV as the ring starts and the buffer's loop takes about 40 ns to bring it back, which is the loop's own settling. ngspice's own accounting (`rusage all`, written at the end of every session's log) shows where the rest goes. In trim at typical (CI run of 64412c3) it took 31,223 time points for 312 ns, none rejected, so the 10 ps step holds throughout, and 110,532 iterations, 3.5 a point. Of its 166 s, 124 s went into loading the device models and 24 s into factoring the matrix, so the time is the devices' evaluation at the fixed step. The settling of the model's VREP steps is the loop's L / R of about 8 ns, and the ring's current moves by about 75 uA for each 50 mV, so each step needs three to fourteen looks.
 
 The searches in tune, lin and duty run on the rig one count at a time, as the search logic asks for them, with 3 ns after each code change. lin, duty, tune's 12 points, top and stab use a 20 ps step, which reads f 0.4 to 0.6 % lower than 10 ps. trim, charge, core_trim and every search use 10 ps, which reads f 0.11 % lower than a converged 2 ps run.
 
@@ -258,11 +259,11 @@ The model bench fits addro/model.py at each corner to the extracted core alone a
 
 With every core-alone reading settled by f, the model reads 0.12 to 0.40 % under the transistors at code 16 at every corner, where the fixed 2 ns after each VREP step had given 0.05 to 1.20 % either way (records of commit 64412c3).
 
-The model's trimmed error is that of its own search on its own f per code, not the error of a part on transistors. In the CI run of 64412c3 the model's search at typical picks code 8, where the model gives 2.0233 GHz and the whole circuit 2.0168 GHz, 0.84 % over 2.0 GHz, and the trim bench, which searches on transistors, found code 8 too (2.0196 GHz, a trimmed error of 0.98 %). In the CI run of 55f72ee, before the wire loads and the measured VREP source, the model picked code 9 and the trim bench code 10, one code apart. The model's linearity at the searched code is 11.6 % at slow_cold_high and 10.3 % at fast_wcs, over the 10 % limit at two crossings (listed in signoff/pending). doc/records/ holds every code and corner, and doc/datasheet.md tables them.
+The model's trimmed error is that of its own search on its own f per code, not the error of a part on transistors. In the CI run of 7ad19ef the model's search at typical picks code 8, where the model gives 2.0159 GHz and the whole circuit 2.0168 GHz, 0.84 % over 2.0 GHz, and the trim bench, which searches on transistors, found code 8 too (2.0196 GHz, a trimmed error of 0.98 %). In the CI run of 55f72ee, before the wire loads and the measured VREP source, the model picked code 9 and the trim bench code 10, one code apart. The model's linearity at the searched code is 11.5 % at slow_cold_high and 10.6 % at fast_wcs, over the 10 % limit at two crossings (listed in signoff/pending). doc/records/ holds every code and corner, and doc/datasheet.md tables them.
 
-The phase-noise estimate at typical is -86.44 dBc/Hz at 1 MHz (ring white -97.96, ring flicker -87.10, buffer -97.88; model bench at typical in `make records` on commit 65175e9, at the searched code 8), against -86 and the stretch's -92. Its reference run settled 52 ns after the start, and the estimate's f0 is 2.0194 GHz beside core_trim's 2.0175 GHz at the same code and VREP (the estimate's runs take a 5 ps step, core_trim 10 ps). The decks of commit 64412c3, which read the ring 3 ns after the start and lacked the P3 stub, gave -86.19 dBc/Hz. Flicker noise of the main PMOS dominates, at 79.4 % of the total for the three alike devices (the ranking that the model bench prints, tabled in the datasheet's Phase noise section). The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run on 2026-12-25 with the code of commit 3874be6 on the drawn core, which took 20.1 CPU-minutes. The white part therefore agreed within 1.2 dB. Run again on commit 38f0bbb, with the noise runs read from the time at which the reference run settled, it read -96.28 dBc/Hz against the estimate's -98.20 (1.92 dB) and stopped at its own test that the timing error scales with k, which it missed by 11.7 % against 2 % (doc/failures.md, and pn_check on signoff/pending). The flicker part is not checked by a transient, since trrandom gives white noise only.
+The phase-noise estimate at typical is -86.44 dBc/Hz at 1 MHz (ring white -97.96, ring flicker -87.10, buffer -97.88; model bench at typical in `make records` on commit 65175e9, at the searched code 8), against -86 and the stretch's -92. The CI run of 7ad19ef gave the same figures, its reference run settled 52 ns after the start, and the estimate's f0 is 2.0194 GHz beside core_trim's reading of 2.0170 GHz at the same code and VREP (the estimate's runs take a 5 ps step, core_trim 10 ps). The decks of commit 64412c3, which read the ring 3 ns after the start and lacked the P3 stub, gave -86.19 dBc/Hz. Flicker noise of the main PMOS dominates, at 79.4 % of the total for the three alike devices (the ranking that the model bench prints, tabled in the datasheet's Phase noise section). The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run on 2026-12-25 with the code of commit 3874be6 on the drawn core, which took 20.1 CPU-minutes. The white part therefore agreed within 1.2 dB. Run again on commit 38f0bbb, with the noise runs read from the time at which the reference run settled, it read -96.28 dBc/Hz against the estimate's -98.20 (1.92 dB) and stopped at its own test that the timing error scales with k, which it missed by 11.7 % against 2 % (doc/failures.md, and pn_check on signoff/pending). The flicker part is not checked by a transient, since trrandom gives white noise only.
 
-The search logic waits 24 REFCLK periods after EN and TEST_FORCE are both high. The EN-to-VREP settling into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16) is 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs, so the 480 ns wait holds 1.9 times the slowest. search_tb runs the RTL in Icarus around every table of doc/records/f_code.csv and the own cases in tests/cases/search/, with TEST_FORCE raised before EN, EN raised before TEST_FORCE, TEST_FORCE falling mid-search, EN pulsed low for 19 ns while counting, TRIM passed through and the latched code held, a dead ring that must leave TRIM_DONE low and a retest after it, and checks the code against addro/search.py. It instantiates the RTL with the defaults that the flow builds and checks them against the model's constants, fails every sequence whose TRIM_DONE comes more than 6 us after the later of EN and TEST_FORCE, and checks in the source that the first flop of every synchroniser feeds only the second. A count window opens on a REFCLK edge, so a count reads the model's floor or one more, and the testbench accepts every code that such counts reach (at typical in the records, 8 or 9). It found 0 failures and 0 unknown outputs, and a longest trim time of 5.018 us over every sequence (CI run of 64412c3). The flow bench runs the stock ORFS flow for ihp-sg13g2 on the RTL (flow/config.mk, flow/constraint.sdc with both clocks in asynchronous groups and a 5 % derate) and times the result in OpenSTA at the slow and the fast corner, one at a time. The pins are kept off the left and right edges, where the core ring's via stacks on Metal2 to Metal5 cost the detailed router minutes of rework. In the CI run of 64412c3 it reported 0 routing violations, setup slack 0.277 / 1.519 ns and hold slack 0.217 / 0.061 ns (slow / fast), with 807 cells on 20,891 um², and an idle power of 0.615 mW at typical with DIV8 at 250 MHz and REFCLK at 50 MHz. The flow's own `make lvs` fails as installed, so no LVS of the search logic is run.
+The search logic waits 24 REFCLK periods after EN and TEST_FORCE are both high. The EN-to-VREP settling into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16) is 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs, so the 480 ns wait holds 1.9 times the slowest. search_tb runs the RTL in Icarus around every table of doc/records/f_code.csv and the own cases in tests/cases/search/, with TEST_FORCE raised before EN, EN raised before TEST_FORCE, TEST_FORCE falling mid-search, EN pulsed low for 19 ns while counting, TRIM passed through and the latched code held, a dead ring that must leave TRIM_DONE low and a retest after it, and checks the code against addro/search.py. It instantiates the RTL with the defaults that the flow builds and checks them against the model's constants, fails every sequence whose TRIM_DONE comes more than 6 us after the later of EN and TEST_FORCE, and checks in the source that the first flop of every synchroniser feeds only the second. A count window opens on a REFCLK edge, so a count reads the model's floor or one more, and the testbench accepts every code that such counts reach (at typical in the records, 8 or 9). It found 0 failures and 0 unknown outputs, and a longest trim time of 5.018 us over every sequence (CI run of 7ad19ef). The flow bench runs the stock ORFS flow for ihp-sg13g2 on the RTL (flow/config.mk, flow/constraint.sdc with both clocks in asynchronous groups and a 5 % derate) and times the result in OpenSTA at the slow and the fast corner, one at a time. The pins are kept off the left and right edges, where the core ring's via stacks on Metal2 to Metal5 cost the detailed router minutes of rework. In the CI run of 7ad19ef it reported 0 routing violations, setup slack 0.277 / 1.519 ns and hold slack 0.217 / 0.061 ns (slow / fast), with 807 cells on 20,891 um², and an idle power of 0.615 mW at typical with DIV8 at 250 MHz and REFCLK at 50 MHz. The flow's own `make lvs` fails as installed, so no LVS of the search logic is run.
 
 ## Planted faults
 

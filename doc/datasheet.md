@@ -52,33 +52,33 @@ With EN and TEST_FORCE both high, the search first waits 24 REFCLK periods (480 
 
 ## Results
 
-Transistor, model and logic figures in these two tables come from the CI run of commit 55f72ee on a clean clone (`signoff run signoff/addro.toml` and `signoff run signoff/core.toml`), with the core extracted from its layout and the other blocks from their schematics. Its transistor figures are equal to those of the CI run of 769fca2, and the circuit has not changed since. The model's table below comes from the model bench in `make records`. Logic figures come from the search_tb and flow benches.
+Transistor, model and logic figures in these two tables come from the CI run of commit 7ad19ef on a clean clone (`signoff run signoff/addro.toml` and `signoff run signoff/core.toml`), with the core extracted from its layout and the other blocks from their schematics with estimated wire loads. The model's table below comes from the model bench in `make records`. Logic figures come from the search_tb and flow benches.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| trimmed error | at most 2 % | 0.106 | 13.85 | 21.00 | 7.305 | extracted core |
-| pre-trim error | reported | -7.805 | -32.54 | -38.67 | 27.60 | extracted core |
+| trimmed error | at most 2 % | 0.982 | 15.40 | 22.51 | 5.695 | extracted core |
+| pre-trim error | reported | -9.379 | -33.69 | -39.65 | 25.44 | extracted core |
 | trim monotonic | yes | yes | yes | yes | yes | extracted core |
-| trim step | at most 2 % | 1.570 | 1.711 | 1.867 | 1.377 | extracted core |
-| trim span | at least 20 % | 20.86 | 23.15 | 22.53 | 18.25 | extracted core |
-| f at 0.6 V, worst over supply and temperature | at most 1.94 GHz | 1.802 | 1.634 | | 1.838 | extracted core |
-| f at 1.1 V, worst over supply and temperature | at least 2.06 GHz | 2.087 | 1.863 | | 2.089 | extracted core |
-| linearity | at most 10 % | 8.354 | 4.894 | 8.916 | 9.454 | extracted core |
-| duty cycle | 45 to 55 % | 49.56 | 50.45 | 50.60 | 49.13 | extracted core |
-| power, search idle | at most 4.5 mW | 4.345 | | | | extracted core |
-| buffer phase margin | at least 60 deg | 69.62 | 68.27 | 71.21 | 68.87 | extracted core |
-| phase noise at 1 MHz | at most -86 dBc/Hz | -86.35 | | | | model |
-| model against transistors, f at 0.9 V and code 16 | at most 2 % | 0.642 | 0.832 | 0.345 | 0.622 | model and extracted core |
+| trim step | at most 2 % | 1.548 | 1.698 | 1.877 | 1.365 | extracted core |
+| trim span | at least 20 % | 20.69 | 23.03 | 22.27 | 18.09 | extracted core |
+| f at 0.6 V, worst over supply and temperature | at most 1.94 GHz | 1.797 | 1.607 | | 1.830 | extracted core |
+| f at 1.1 V, worst over supply and temperature | at least 2.06 GHz | 2.079 | 1.826 | | 2.078 | extracted core |
+| linearity | at most 10 % | 8.341 | 5.026 | 8.934 | 9.388 | extracted core |
+| duty cycle | 45 to 55 % | 49.75 | 50.53 | 50.69 | 49.20 | extracted core |
+| power at the searched code and VCTRL 0.9 V | at most 4.5 mW | 4.549 | | | | extracted core |
+| buffer phase margin | at least 60 deg | 69.20 | 67.89 | 71.13 | 68.40 | extracted core |
+| phase noise at 1 MHz | at most -86 dBc/Hz | -86.44 | | | | model |
+| model against transistors, f at 0.9 V and code 16 | at most 2 % | 0.257 | 0.397 | 0.149 | 0.246 | model and extracted core |
 
-The tune rows run once a process (typical, slow and fast), since their bench sweeps supply and temperature itself. Missed rows stand in signoff/pending with their records: the trimmed error at slow_hot, slow_cold and fast_cold, the trim span at fast_cold and f at 1.1 V at slow_hot. The corner spread of the ring's frequency at a fixed code is 2.07, wider than a 5-bit bank with a 2 % step can cover (README, Corner data).
+The tune rows run once a process (typical, slow and fast), since their bench sweeps supply and temperature itself. Missed rows stand in signoff/pending: the trimmed error at slow_hot, slow_cold and fast_cold, the trim span at fast_cold, f at 1.1 V at slow_hot and the power. The trimmed error and f at 1.1 V are recorded as out of reach, each with three attempts in doc/attempts/. The corner spread of the ring's frequency at a fixed code is 2.07, wider than a 5-bit bank with a 2 % step can cover (README, Corner data).
 
 | Logic | Limit | Figure |
 |---|---|---|
 | search testbench failures | 0 | 0 |
 | unknown outputs after reset | 0 | 0 |
 | routed violations | 0 | 0 |
-| setup slack, slow / fast (5 % derate) | at least 0 ns | 0.334 / 1.556 |
-| hold slack, slow / fast (5 % derate) | at least 0 ns | 0.239 / 0.073 |
+| setup slack, slow / fast (5 % derate) | at least 0 ns | 0.277 / 1.519 |
+| hold slack, slow / fast (5 % derate) | at least 0 ns | 0.217 / 0.061 |
 
 ## Model
 
@@ -109,7 +109,7 @@ The model reads under the transistors at code 16 by 0.26 % at typical and by 0.1
 
 ## Phase noise
 
-The phase noise at 1 MHz offset is an estimate from .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient. At typical, at the searched code 8 and VCTRL 0.9 V, it is -86.44 dBc/Hz against the specification's -86, and it misses the -92 stretch (model bench at typical in `make records` on commit 65175e9). The ring is read once f has settled through VREP's source, 52 ns after the start, at 2.0194 GHz, where core_trim's reading at the same code and VREP is 2.0175 GHz (the estimate's runs take a 5 ps step, core_trim 10 ps). The decks of commit 64412c3, which read the ring 3 ns after the start and lacked the P3 stub, gave -86.19 dBc/Hz.
+The phase noise at 1 MHz offset is an estimate from .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient. At typical, at the searched code 8 and VCTRL 0.9 V, it is -86.44 dBc/Hz against the specification's -86, and it misses the -92 stretch (model bench at typical in `make records` on commit 65175e9). The ring is read once f has settled through VREP's source, 52 ns after the start, at 2.0194 GHz, where core_trim's reading at the same code and VREP is 2.0170 GHz (CI run of 7ad19ef, whose estimate is the same; the estimate's runs take a 5 ps step, core_trim 10 ps). The decks of commit 64412c3, which read the ring 3 ns after the start and lacked the P3 stub, gave -86.19 dBc/Hz.
 
 | Part | L(1 MHz), dBc/Hz |
 |---|---|
@@ -141,7 +141,7 @@ Flicker noise of the main PMOS dominates, through the small mean of the ISF weig
 
 ## Power
 
-At typical, with CLK at 1.81 GHz at code 16 into 30 fF and the search idle, the macro takes 4.370 mW (top bench, CI run of 64412c3: 1.668 mA from VDD and 0.718 mA from VDDH). At the code that the search picks (code 8, 2.01 GHz) and VCTRL 0.9 V it takes 4.549 mW (duty bench, same run), over the specification's 4.5 mW, and the routed search logic adds 0.615 mW while idle (flow bench, OpenSTA at typical with both clocks running). Both figures are pending.
+At typical, at the code that the search picks (code 8, 2.01 GHz) and VCTRL 0.9 V, with CLK into 30 fF and the search idle, the macro takes 4.549 mW (duty bench, CI run of 7ad19ef), over the specification's 4.5 mW, and the routed search logic adds 0.615 mW while idle (flow bench, OpenSTA at typical with both clocks running). Both figures are pending. At code 16 (1.81 GHz), where a trimmed part does not run, the whole-circuit run of the top bench reads 4.370 mW (CI run of 64412c3: 1.668 mA from VDD and 0.718 mA from VDDH).
 
 The split below comes from the CI run of 55f72ee, before the schematic blocks carried wire loads, and from the core alone at code 16 and VREP 0.9 V (core_f design bench, typical).
 
