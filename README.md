@@ -145,7 +145,7 @@ Magic's own `ext2spice merge` was not used, because it gives every copy the firs
 
 ### Mismatch on the drawn fingers
 
-The mismatch rows run on the merged extraction in CI, whose m copies share one draw of dw and dl. `make mismatch-check` runs the trim and duty benches at typical with their 10 fixed-seed samples on signoff's own extraction (258 MOS, 188 rhigh and 214 MIM instances, each finger drawn apart), outside CI. It took 304 to 315 s of ngspice CPU for each trim sample against about 153 s on the merged netlist.
+The mismatch rows run on the merged extraction in CI, whose m copies share one draw of dw and dl. `make mismatch-check` runs the trim and duty benches at typical with their 10 fixed-seed samples on signoff's own extraction (258 MOS, 188 rhigh and 214 MIM instances, each finger drawn apart), outside CI. It took 304 to 315 s of ngspice CPU for each trim sample, against 137 to 180 s a trim run on the merged netlist in the CI run of 7ad19ef.
 
 | Row | Limit | Merged extraction (CI run of 7ad19ef) | signoff's own extraction (make mismatch-check, 2026-12-26) |
 |---|---|---|---|
