@@ -173,7 +173,7 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 ## Core-alone decks read f before VREP had settled
 
 - **Failed:** once VREP came through the buffer's measured impedance, the model's VREP sweep still read f 2 ns after each 50 mV step, and the phase-noise runs read the ring from 3 ns after their start. At code 8 and typical, f rose from 1.990 GHz over the first 6 ns to 2.055 GHz after about 40 ns (design review R35).
-- **Cause:** the loop's 1.31 uH still carries the old current after a step or at the start, and the ring's current from VREP moves by about 75 uA for each 50 mV (297 to 372 uA from 0.90 to 0.95 V at code 0, model bench at typical). VREP is then about 10 mV off and returns through L / R, about 8 ns. The same holds, smaller, after each code change in core_trim.
+- **Cause:** the loop's 1.31 uH still carries the old current after a step or at the start, and the ring's current from VREP moves by about 75 uA for each 50 mV (297 to 372 uA from 0.90 to 0.95 V at code 0, model bench at typical). VREP is then off by up to 75 uA through 159 ohm, about 12 mV, and returns through L / R, about 8 ns. The same holds, smaller, after each code change in core_trim.
 - **Fix:** every reading of the core alone settles by a criterion on f, looks until f moves less than 2e-4 between looks twice in a row, after each VREP step and each code change. The phase-noise runs place their injections only after the reference run has settled by the same test (measure.settle_time), 52 ns after the start at typical. The core-alone decks also carry the clock buffer's 8.8 fF input stub on P3. In the model bench at typical the model's f at the searched code 8 went from 2.0233 to 2.0159 GHz against the transistors' 2.0168 GHz (0.05 % against 0.32 %), and the phase-noise estimate from -86.19 to -86.44 dBc/Hz. The bench's ngspice CPU at typical rose to 441 s and core_trim's to 168 s (109 s once its looks were cut to 4 periods, below), against 99 to 168 s and 56 to 77 s a corner in the CI run of 64412c3.
 - **Not changed:** the rig's code sweeps on the whole circuit (trim, and the searches of tune, lin and duty) still read f 3 ns after a code change. A trim run at typical with every code settled by the criterion read the largest step at 1.538 % against 1.548 %, the span at 20.73 % against 20.69 %, and f at the searched code 8 at 2.0171 against 2.0196 GHz, at 411 s of ngspice CPU against 153 s (signoff sim on a copy, 2026-12-26). The CI budget does not hold that cost on every trim run.
 
