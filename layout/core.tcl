@@ -10,9 +10,9 @@ set aux_n    {w 3.52 l 0.13 ng 1}
 set cc_side  8.85
 set unit_mim 1.88
 set switch_n {w 0.24 l 0.13 ng 1}
-set ra_len   20
-set rb_len   40
 set bias_w   0.5
+set seg_len  10         ;# ra is two segments in series and rb four, folded under their own unit
+set seg_pitch 0.68      ;# rhigh width and the least poly space
 set inv_n    {w 0.15 l 0.13 ng 1}
 set inv_p    {w 0.3  l 0.13 ng 1}
 set gate_w   0.3
@@ -22,11 +22,11 @@ set load_a   {0.6 1.2}
 set load_b   {1.2 2.4}
 
 # BANK ORDER
-# Two rows of 16 units between dummy columns. Each bit is a block or a mirrored pair of blocks about the
-# centre, so every bit is common-centroid in x. Blocks keep each inner node on plate-to-plate bridges instead
-# of long lines: a unit's wiring is then nearly the same in every bit. The slot under bit 0 is left empty.
-set order_a {4 4 4 4 3 3 1 2 2 0 3 3 4 4 4 4}
-set order_b {4 4 4 4 3 3 1 2 2 e 3 3 4 4 4 4}
+# Two rows of 16 units between dummy columns. Bits 2 to 4 are mirrored pairs of blocks about the centre. Bit 1
+# takes one diagonal of the centre four slots, bit 0 and a dummy (d) the other, so every bit's centroid is within
+# half a column of the bank's centre. A unit's own wiring is the same in every bit.
+set order_a {4 4 4 4 3 3 2 1 0 2 3 3 4 4 4 4}
+set order_b {4 4 4 4 3 3 2 d 1 2 3 3 4 4 4 4}
 
 catch {random seed 7}
 file mkdir build/layout
@@ -36,7 +36,10 @@ snap internal
 
 # GEOMETRY HELPERS
 proc um {v} {return [format %.3fum [expr {round($v * 200.0) / 200.0}]]}
+set oy 0.0
 proc rect {layer x1 y1 x2 y2} {
+    set y1 [expr {$y1 + $::oy}]
+    set y2 [expr {$y2 + $::oy}]
     box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
@@ -47,7 +50,7 @@ proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} {cut via$level $x $y 0.4}
 }
 proc ptap {x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box [um $x1] [um [expr {$y1 + $::oy}]] [um $x2] [um [expr {$y2 + $::oy}]]
     sg13g2::subconn_draw
 }
 proc ntap {x1 y1 x2 y2} {
@@ -83,6 +86,7 @@ proc device {type params} {
 }
 proc place {key x y} {
     global pins serial
+    set y [expr {$y + $::oy}]
     box [um $x] [um $y] [um $x] [um $y]
     getcell $pins($key) child 0 0
     identify i[incr serial]
@@ -226,69 +230,92 @@ proc island {x y {via_x ""} {via_y ""}} {
 # DEVICES USED
 set unit [device cap_cmim [list w $unit_mim l $unit_mim wmin 1.14 lmin 1.14 cap_surround 0]]
 set cc [device cap_cmim [list w $cc_side l $cc_side]]
-set ra [device rhigh [list w $bias_w l $ra_len bar 0 guard 0]]
-set rb [device rhigh [list w $bias_w l $rb_len bar 0 guard 0]]
+set seg [device rhigh [list w $bias_w l $seg_len bar 0 guard 0 vias 0]]
 set switch [lindex [mos nmos $switch_n] 0]
 proc size {w} {return [list w $w l 0.13 ng 1]}
+proc fingers {count} {
+    if {$count == 1} {return [size $::gate_w]}
+    return [list w [expr {$::gate_w * $count}] l 0.13 ng 1 nf $count]
+}
 
 # UNIT GEOMETRY
-# y is measured from the bank's centre line, upward for row A and downward (mirrored) for row B.
-# The top capacitors (TOP to na) of both rows sit at the least MIM space about the centre line, under one
-# TOP strip in TopMetal1, the bottom capacitor (nb to VSS) further out, with the switch between them and
-# nb's landing beyond. TopMetal1 needs 1.64 um of space, which sets the column pitch. One strip for both
-# rows has half the edges of two, and the edges carry most of its capacitance.
-set pitch 3.85             ;# the bottom capacitors' TopMetal1 squares 1.64 um apart, the spines clear of the bias row's stubs
-set yc [expr {$unit_mim / 2 + 0.3}]     ;# top capacitor
-set yb 6.55             ;# bottom capacitor
+# y is measured from the bank's centre line, upward for row A and downward (mirrored) for row B. The top
+# capacitors (TOP to na) sit under one TopMetal1 strip about the centre line, their plates 0.24 um apart so that
+# the diagonal slots can hold different bits. The bottom capacitor (nb to VSS) lies further out, with the switch
+# between them and nb's landing beyond. The resistor segments stand under the bottom capacitor, six to a column
+# at the least poly pitch, which sets the column pitch.
+set pitch [expr {6 * $seg_pitch}]
+set yc [expr {$unit_mim / 2 + 0.72}]    ;# top capacitor
+set yb 7.8              ;# bottom capacitor
 set ysw 3.3             ;# switch
-set yi [expr {max(8.45, 6.55 + $unit_mim / 2 + 1.2)}]   ;# nb landing, clear of the bottom plate
-set yh 4.3              ;# resistor heads
-set lane 0.95           ;# resistor lanes, na left and nb right of the column centre
+set yi [expr {$yb + $unit_mim / 2 + 1.2}]   ;# nb landing, clear of the bottom plate
+set yh 4.3              ;# inner heads of the resistor segments
+set yo [expr {$yh + $seg_len + 0.56}]   ;# outer heads
+set ydt 3.2             ;# a dummy's top plate onto TOP, 1.64 um of TopMetal1 space from the bottom capacitor
+set lane 0.95           ;# na via stack left and nb line right of the column centre
 set half [expr {$unit_mim / 2 + 0.6}]
 set strip [expr {$unit_mim / 2 + 0.095}]   ;# half width of TopMetal1, as wide as the units' squares
 set columns [expr {[llength $order_a] + 2}]
 set bank_w [expr {$columns * $pitch}]
-set s_ra [expr {$yh + $ra_len + 1.2}]
-set s_rb [expr {$yh + $rb_len + 1.2}]
+set s_track [expr {$yo + 1.05}]         ;# first S track beyond the outer heads
+set bank_h [expr {2 * ($s_track + 0.5 * 4 + 0.15)}]
+# segment x from the column centre: ra from na out and back to S, rb from nb out, in, out and back to S
+set segs {-1.7 -1.02 -0.34 0.34 1.02 1.7}
 
 proc my {s v} {return [expr {$s * $v}]}
+proc jumper {x1 x2 y {h 0.26}} {rect m1 [expr {min($x1, $x2) - 0.13}] [expr {$y - $h / 2}] [expr {max($x1, $x2) + 0.13}] [expr {$y + $h / 2}]}
 
-# One unit of bit (or dummy d, or empty e) in column centre xm, row sign s; cross joins nb to the other row
+# One unit of bit (or dummy d under the TOP strip, or end dummy v) in column centre xm, row sign s; cross joins
+# nb to the other row
 proc unit {xm s bit {cross 0}} {
-    global unit switch ra rb yc yb ysw yi yh lane half strip pins
-    if {$bit eq "e"} return
+    global unit switch seg segs yc yb ysw yi yh yo ydt lane half strip pins seg_len
     place $unit $xm [my $s $yc]
     place $unit $xm [my $s $yb]
     rect m6 [expr {$xm - $strip}] [my $s [expr {$yb - $strip}]] [expr {$xm + $strip}] [my $s [expr {$yi + 0.65}]]
-    if {$bit eq "d"} {
-        # Dummy: the bottom capacitor's plates are both VSS (its top plate lands on the VSS plate); the top
-        # capacitor's bottom plate joins TOP at the bank's end, so both drop out of the netlist.
+    if {$bit eq "v"} {
+        # End dummy: all four plates on VSS, clear of the TOP strip
         rect m5 [expr {$xm - 0.31}] [my $s [expr {$yb + $half - 0.01}]] [expr {$xm + 0.31}] [my $s [expr {$yi + 0.31}]]
         cut via5 $xm [my $s $yi] 0.62
+        rect m5 [expr {$xm - 0.31}] [my $s [expr {$yc + $half - 0.01}]] [expr {$xm + 0.31}] [my $s [expr {$yb - $half + 0.01}]]
+        rect m6 [expr {$xm - $strip}] [expr {$strip - $yb}] [expr {$xm + $strip}] [expr {$yb - $strip}]
+        return
+    }
+    if {$bit eq "d"} {
+        # Dummy: the bottom capacitor's plates are both VSS and the top capacitor's are both TOP, so both drop
+        # out of the netlist.
+        rect m5 [expr {$xm - 0.31}] [my $s [expr {$yb + $half - 0.01}]] [expr {$xm + 0.31}] [my $s [expr {$yi + 0.31}]]
+        cut via5 $xm [my $s $yi] 0.62
+        rect m5 [expr {$xm - 0.31}] [my $s [expr {$yc + $half - 0.01}]] [expr {$xm + 0.31}] [my $s [expr {$ydt + 0.31}]]
+        cut via5 $xm [my $s $ydt] 0.62
+        rect m6 [expr {$xm - $strip}] [my $s [expr {$yc + $strip - 0.01}]] [expr {$xm + $strip}] [my $s [expr {$ydt + 0.65}]]
         return
     }
 
-    # switch and its pins
+    # switch and its pins, flipped in row B so that its gate faces the centre line in both rows
     place $switch $xm [my $s $ysw]
+    if {$s < 0} {upsidedown}
     lassign [pin $switch D] dx dy
     lassign [pin $switch S] sx sy
     lassign [pin $switch G] gx gy
     lassign $pins($switch,box) bx1 by1 bx2 by2
-    set yd [expr {[my $s $ysw] + $dy}]
-    set yg [expr {[my $s $ysw] + $gy}]
+    set yd [my $s [expr {$ysw + $dy}]]
+    set yg [my $s [expr {$ysw + $gy}]]
+    set yin [my $s $yh]
+    set yout [my $s $yo]
 
-    # na: drain to the ra head, and up to a tab of the top capacitor's plate
+    # na: drain to the first ra segment, and up to a tab of the top capacitor's plate
     set xa [expr {$xm - $lane}]
-    hwire m1 $yd [expr {$xm + $dx}] $xa 0.2
-    vwire m1 $xa $yd [my $s $yh] 0.2
-    vwire m2 $xa $yd [my $s $yh] 0.2
+    set xr [expr {$xm + [lindex $segs 0]}]
+    hwire m1 $yd [expr {$xm + $dx}] $xr 0.2
+    vwire m1 $xr $yd $yin 0.2
     stack $xa $yd 1 5
     rect m5 [expr {$xa - 0.2}] [my $s [expr {$yc + $half - 0.01}]] [expr {$xa + 0.2}] [expr {$yd + $s * 0.2}]
 
-    # nb: source to the rb head and up to the landing of the bottom capacitor's top plate
+    # nb: source to the first rb segment, and up to the landing of the bottom capacitor's top plate
     set xb [expr {$xm + $lane}]
-    hwire m1 $yd [expr {$xm + $sx}] $xb 0.2
-    vwire m1 $xb $yd [my $s $yh] 0.2
+    set xr [expr {$xm + [lindex $segs 5]}]
+    hwire m1 $yd [expr {$xm + $sx}] $xr 0.2
+    vwire m1 $xr $yd $yin 0.2
     cut via1 $xb $yd
     vwire m2 $xb [expr {$cross ? 0 : $yd}] [my $s $yi] 0.2
     stack $xb [my $s $yi] 2 5
@@ -296,37 +323,53 @@ proc unit {xm s bit {cross 0}} {
     cut via5 $xm [my $s $yi] 0.62
 
     # gate, with its via beyond the device on the side the gate contact faces
-    set yv [expr {$gy < 0 ? [my $s $ysw] + $by1 - 0.4 : [my $s $ysw] + $by2 + 0.4}]
+    set yv [my $s [expr {$gy < 0 ? $ysw + $by1 - 0.4 : $ysw + $by2 + 0.4}]]
     rect m1 [expr {$xm + $gx - 0.145}] $yg [expr {$xm + $gx + 0.145}] [expr {$yv + ($yv < $yg ? -0.145 : 0.145)}]
     cut via1 [expr {$xm + $gx}] $yv
     stub [expr {$s > 0 ? "bA" : "bB"}] B$bit [expr {$xm + $gx}] $yv
 
-    # resistors from the inner nodes outward, far ends on the S channels
-    foreach {key x length side} [list $ra $xa $::ra_len sa $rb $xb $::rb_len sb] {
-        set head [expr {$s > 0 ? "R2" : "R1"}]
-        set far [expr {$s > 0 ? "R1" : "R2"}]
-        set ry [expr {[my $s $yh] - [lindex [pin $key $head] 1]}]
-        place $key $x $ry
-        stub $side[expr {$s > 0 ? "A" : "B"}] S$bit $x [expr {$ry + [lindex [pin $key $far] 1]}]
-    }
+    # resistor segments, joined at alternate ends; both S ends meet on one bar at the inner heads
+    foreach dx $segs {place $seg [expr {$xm + $dx}] [my $s [expr {$yh + $seg_len / 2 + 0.28}]]}
+    lassign [lmap dx $segs {expr {$xm + $dx}}] r0 r1 r2 r3 r4 r5
+    jumper $r0 $r1 $yout
+    jumper $r5 $r4 $yout
+    jumper $r4 $r3 $yin
+    jumper $r3 $r2 $yout
+    jumper $r1 $r2 $yin 0.4
+    set xs [expr {($r1 + $r2) / 2}]
+    cut via1 $xs $yin
+    stub [expr {$s > 0 ? "sA" : "sB"}] S$bit $xs $yin
 }
 
+# Inner column pair of a mirrored bit: the two blocks' facing ends
+proc inner_pair {slots bit} {
+    set cols {}
+    for {set col 0} {$col < [llength $slots]} {incr col} {
+        if {[lindex $slots $col] eq $bit} {lappend cols $col}
+    }
+    set count [llength $cols]
+    return [list [lindex $cols [expr {$count / 2 - 1}]] [lindex $cols [expr {$count / 2}]]]
+}
+proc xcol {x0 col} {return [expr {$x0 + ($col + 0.5) * $::pitch}]}
+
 # BANK
-# Columns 0 and the last are dummies. x0 is the left edge and exit the end where TOP leaves (left or right);
-# returns the x of the TOP landing, which has a Via4 on the centre line.
+# Columns 0 and the last are end dummies, with every plate on VSS and no TOP metal over them, because a dummy
+# column under the TOP strip added about 2 fF of wiring to its ring node. x0 is the left edge and exit the end
+# where TOP leaves (left or right); returns the x of the TopMetal2 exit, on the centre line.
 proc bank {x0 exit} {
-    global order_a order_b pitch yc yb yi half strip columns bank_w s_ra s_rb
+    global order_a order_b pitch yc yb yi half strip columns bank_w s_track lane
     set bits {0 1 2 3 4}
     set ss {}
-    foreach bit $bits {lappend ss S$bit}
     set bs {}
-    foreach bit $bits {lappend bs B$bit}
-    channels bA 5.5 0.5 $bs bB -5.5 -0.5 $bs \
-        saA $s_ra 0.6 $ss sbA $s_rb 0.6 $ss saB -$s_ra -0.6 $ss sbB -$s_rb -0.6 $ss
-    set slots_a [concat d $order_a d]
-    set slots_b [concat d $order_b d]
+    foreach bit $bits {
+        lappend ss S$bit
+        lappend bs B$bit
+    }
+    channels bA 5.5 0.5 $bs bB -5.5 -0.5 $bs sA $s_track 0.5 $ss sB -$s_track -0.5 $ss
+    set slots_a [concat v $order_a v]
+    set slots_b [concat v $order_b v]
     for {set col 0} {$col < $columns} {incr col} {
-        set xm [expr {$x0 + ($col + 0.5) * $pitch}]
+        set xm [xcol $x0 $col]
         set a [lindex $slots_a $col]
         set b [lindex $slots_b $col]
         set cross [expr {$a eq $b && $a ne [lindex $slots_a $col-1]}]
@@ -335,132 +378,130 @@ proc bank {x0 exit} {
 
         # bridges to the right neighbour of the same bit, and between the rows
         foreach s {1 -1} bit [list $a $b] next [list [lindex $slots_a $col+1] [lindex $slots_b $col+1]] {
-            if {$bit ne $next || $bit eq "d"} continue
+            if {$bit ne $next || $bit in {d v}} continue
             rect m5 [expr {$xm + $half - 0.01}] [my $s [expr {$yc - 0.5}]] [expr {$xm + $pitch - $half + 0.01}] [my $s [expr {$yc + 0.5}]]
             rect m6 $xm [my $s [expr {$yb - $strip}]] [expr {$xm + $pitch}] [my $s [expr {$yb + $strip}]]
         }
-        if {$a eq $b && $a ne "d"} {
-            rect m5 [expr {$xm - 1.25}] [expr {-$yc + $half - 0.01}] [expr {$xm + 0.5}] [expr {$yc - $half + 0.01}]
+        if {$a eq $b && $a ni {d v}} {
+            rect m5 [expr {$xm - $half}] [expr {-$yc + $half - 0.01}] [expr {$xm + $half}] [expr {$yc - $half + 0.01}]
         }
     }
 
-    # long joins of the mirrored blocks: na under the plates' inner edges, nb on Metal4 beyond the landings
-    # The two na joins take different metals, because side by side on one they coupled by 3 fF.
-    foreach bit {4 3} y {0.55 -0.55} metal {m3 m4} {
-        set cols {}
-        for {set col 1} {$col < $columns - 1} {incr col} {
-            if {[lindex $slots_a $col] eq $bit} {lappend cols $col}
-        }
-        set first [lindex $cols [expr {[llength $cols] / 2 - 1}]]
-        set last [lindex $cols [expr {[llength $cols] / 2}]]
-        set s [expr {$y > 0 ? 1 : -1}]
-        set xa1 [expr {$x0 + ($first + 0.5) * $pitch - 0.95}]
-        set xa2 [expr {$x0 + ($last + 0.5) * $pitch - 0.95}]
-        hwire $metal $y $xa1 $xa2 0.2
-        foreach x [list $xa1 $xa2] {
-            if {$metal eq "m3"} {cut via3 $x $y 0.4}
+    # na joins of the mirrored blocks, under the top plates on Metal3, one bit on each side of the centre
+    # line or a row apart, because side by side they couple the bits' inner nodes
+    foreach {bit y} {4 1.4 3 -1.4 2 -2.6} {
+        lassign [inner_pair $slots_a $bit] first last
+        set x1 [expr {[xcol $x0 $first] - $lane}]
+        set x2 [expr {[xcol $x0 $last] - $lane}]
+        hwire m3 $y $x1 $x2 0.2
+        foreach x [list $x1 $x2] {
+            cut via3 $x $y 0.4
             cut via4 $x $y 0.4
         }
-        set yj [my $s [expr {$yi + 0.75}]]
-        set xb1 [expr {$xa1 + 1.9}]
-        set xb2 [expr {$xa2 + 1.9}]
-        hwire m4 $yj $xb1 $xb2 0.2
-        vwire m4 $xb1 [my $s $yi] $yj 0.2
-        vwire m4 $xb2 [my $s $yi] $yj 0.2
     }
 
-    # TOP strips, VSS plates and the centre substrate tie
-    # TOP leaves at the exit end. The far end's dummy column is tied to VSS, so the strips stop at the
-    # last real column and no TOP metal lies over the dummy there.
+    # nb joins beyond the landings
+    set yj [expr {$yi + 0.75}]
+    foreach {bit metal y} [list 4 m4 $yj 3 m4 [expr {-$yj}] 2 m3 [expr {$yj + 0.6}]] {
+        lassign [inner_pair $slots_a $bit] first last
+        set s [expr {$y > 0 ? 1 : -1}]
+        set x1 [expr {[xcol $x0 $first] + $lane}]
+        set x2 [expr {[xcol $x0 $last] + $lane}]
+        hwire $metal $y $x1 $x2 0.2
+        vwire $metal $x1 [my $s $yi] $y 0.2
+        vwire $metal $x2 [my $s $yi] $y 0.2
+    }
+
+    # bit 1 on the diagonal: na on Metal4 down and Metal3 across the centre line, nb on Metal4 down the column
+    set upper [lsearch -exact $slots_a 1]
+    set lower [lsearch -exact $slots_b 1]
+    set xu [expr {[xcol $x0 $upper] + 0.3}]
+    set xl [expr {[xcol $x0 $lower] - 0.5}]
+    cut via4 $xu 1.0 0.4
+    vwire m4 $xu 1.0 -0.6 0.2
+    cut via3 $xu -0.6 0.4
+    hwire m3 -0.6 $xu $xl 0.2
+    cut via3 $xl -0.6 0.4
+    cut via4 $xl -0.6 0.4
+    set xn1 [expr {[xcol $x0 $upper] + $lane}]
+    set xn2 [expr {[xcol $x0 $lower] + $lane}]
+    vwire m4 $xn1 $yi [expr {-$yi}] 0.2
+    hwire m4 [expr {-$yi}] $xn1 $xn2 0.2
+
+    # TOP strip over the units, VSS plates and the centre substrate tie
     set dir [expr {$exit eq "right" ? 1 : -1}]
     set xc [expr {$x0 + $bank_w / 2}]
-    set xd [expr {$xc + $dir * ($bank_w - $pitch) / 2}]
-    set xe [expr {$xd + $dir * ($pitch / 2 + 1.2)}]
-    set xf [expr {$xc - $dir * (($bank_w - $pitch) / 2 - $pitch + $strip)}]
-    set xv [expr {$xc - $dir * ($bank_w / 2 - $pitch / 2 + 0.95)}]
-    rect m6 $xe [expr {-$yc - $strip}] $xf [expr {$yc + $strip}]
+    set xg [expr {$xc - $dir * ($bank_w - $pitch) / 2}]
+    set first [expr {$xc - $dir * ($bank_w / 2 - 1.5 * $pitch)}]
+    set last [expr {$xc + $dir * ($bank_w / 2 - 1.5 * $pitch)}]
+    rect m6 [expr {$first - $dir * $strip}] [expr {-$yc - $strip}] [expr {$last + $dir * $strip}] [expr {$yc + $strip}]
     foreach s {1 -1} {
         rect m5 [expr {$x0 + $pitch / 2 - $half}] [my $s [expr {$yb - $half}]] [expr {$x0 + $bank_w - $pitch / 2 + $half}] [my $s [expr {$yb + $half}]]
     }
     ptap [expr {$x0 + 0.3}] -0.15 [expr {$x0 + $bank_w - 0.3}] 0.15
-    foreach s {1 -1} {cut via4 $xv [my $s $yb] 0.4}
-    vwire m4 $xv [expr {-$yb}] $yb 0.3
-    stack $xv 0 1 4
 
-    # far end: the dummy's top capacitor joins its bottom one on VSS
-    set xg [expr {$xc - $dir * ($bank_w - $pitch) / 2}]
-    rect m6 [expr {$xg - $strip}] [expr {$strip - $yb}] [expr {$xg + $strip}] [expr {$yb - $strip}]
+    # the VSS plates reach the spine's VSS line beyond the far end, so no VSS line runs under the TOP strip
+    set xs [expr {$xg - $dir * ($pitch / 2 + 3.0)}]
     foreach s {1 -1} {
-        rect m5 [expr {$xg - 0.31}] [my $s [expr {$yc + $half - 0.01}]] [expr {$xg + 0.31}] [my $s [expr {$yb - $half + 0.01}]]
+        hwire m5 [my $s $yb] $xg $xs 1.0
+        cut via4 $xs [my $s $yb] 0.4
     }
 
-    # exit end: the dummies' plates join TOP, and the TOP strips join each other over a landing for Metal4
-    foreach s {1 -1} {
-        rect m5 $xd [my $s [expr {$yc - 0.5}]] [expr {$xe + $dir * 0.4}] [my $s [expr {$yc + 0.5}]]
-        cut via5 $xe [my $s $yc] 0.62
-    }
-    rect m5 [expr {$xe - 0.31}] [expr {-$yc - 0.31}] [expr {$xe + 0.31}] [expr {$yc + 0.31}]
-    rect m6 [expr {$xe - $strip}] [expr {-$yc - $strip}] [expr {$xe + $strip}] [expr {$yc + $strip}]
-    cut via4 $xe 0 0.4
-    return $xe
+    # TOP leaves on TopMetal2 from over the last unit column, above the exit dummy
+    cut via6 $last 0 1.9
+    return $last
 }
 
-# Spine of a bank: vertical Metal4 lines of VSS, B and S at x, from the lowest S track up to the trim bias
+# Spine of a bank: vertical Metal4 lines of VSS, B and S at x, dropped onto the bank's channels
 proc spine {x dir} {
     global spine_x reach
     set nets {VSS B0 B1 B2 B3 B4 S0 S1 S2 S3 S4}
     set i 0
     foreach net $nets {
         set xs [expr {$x + $dir * 0.6 * $i}]
-        lappend spine_x($net) $xs
-        foreach side {bA bB saA sbA saB sbB} {
+        if {![info exists spine_x($net)] || $xs ni $spine_x($net)} {lappend spine_x($net) $xs}
+        foreach side {bA bB sA sB} {
             if {[info exists reach($side,$net)]} {drop $side $net $xs}
         }
         incr i
     }
-    set xv $x
-    stack $xv 0 1 4
-    hwire m1 0 $xv [expr {$xv - $dir * 3.6}] 0.3
+    stack $x 0 1 4
+    hwire m1 0 $x [expr {$x - $dir * 3.6}] 0.3
 }
 
 # FLOORPLAN
-# The three Miller cells are stacked in one cluster, bank 1 to its left and banks 2 and 3 to its right, so the
-# ring nodes stay short. P3 reaches bank 3 over bank 2 on Metal5. The ring lines run next to the cells, the
-# supplies further out.
+# The three banks are stacked left of the Miller cells, bank 2 at the top, bank 3 in the middle and bank 1 at
+# the bottom, and every TOP leaves at its bank's right end. With the stages stacked 1, 2 and 3 from the bottom,
+# each ring line then runs about 35 um from its bank to the two rows that it joins, so P3 is drawn like P1 and
+# P2. The ring lines run left of the cells and the supplies right of them.
 set cell_pitch 15.1
 set cell_w 29.0
-set bank1_x 0.0
-set cluster_x [expr {$bank1_x + $bank_w + 5.0}]
-set left_lines {EN VDD VSS P1}
-set right_lines {P2 P3 VREP}
-proc left_x {net} {
-    set i [lsearch -exact $::left_lines $net]
-    return [expr {$::cluster_x + 1.0 + 2.0 * $i}]
-}
-proc right_x {net} {
-    set i [lsearch -exact $::right_lines $net]
-    return [expr {$::cluster_x + 9.0 + $::cell_w + 2.0 * $i}]
-}
+set bank_x 0.0
+set bank_pitch [expr {ceil($bank_h + 0.5)}]
+array set bank_y [list 1 [expr {-$bank_pitch}] 2 $bank_pitch 3 0.0]
+set left_lines {P3 P1 P2}
+set right_lines {VREP VDD VSS EN}
+set lines_x [expr {$bank_x + $bank_w + $pitch / 2 + 3.0}]
+proc left_x {net} {return [expr {$::lines_x + 2.0 * [lsearch -exact $::left_lines $net]}]}
+set cells_x [expr {[left_x [lindex $left_lines end]] + 2.0}]
+proc right_x {net} {return [expr {$::cells_x + $::cell_w + 2.0 * [lsearch -exact $::right_lines $net]}]}
 proc line_x {net} {
     if {[lsearch -exact $::left_lines $net] >= 0} {return [left_x $net]}
     return [right_x $net]
 }
-set cells_x [expr {[left_x P1] + 2.0}]
-set bank2_x [expr {[right_x VREP] + 5.0}]
-set bank3_x [expr {$bank2_x + $bank_w + 12.0}]
 
 # MILLER CELLS
-# A stage's row: the enable foot and main NMOS, the auxiliary NMOS, the dummy-load inverters on stages 1 and 2
+# A stage's row: the auxiliary NMOS, the main NMOS and the enable foot, the dummy-load inverters on stages 1 and 2
 # (stage 3 keeps their place empty), then the main PMOS well and the auxiliary PMOS well on VREP. OUT, aux and
 # IN take the tracks nearest the row with a free track beside each, so their stubs are the shortest and no other
-# track runs at the least space beside them.
+# track runs at the least space beside them. Every OUT and IN leaves to the left for its ring line.
 for {set stage 1} {$stage <= 3} {incr stage} {
     set yr [expr {($stage - 2) * $cell_pitch}]
     set out P$stage
     set in P[expr {$stage == 1 ? 3 : $stage - 1}]
     set load [expr {$stage < 3 ? {da db} : {}}]
-    ptap [expr {[left_x EN] + 1.0}] [expr {$yr - 7.45}] [expr {[right_x P2] - 1.0}] [expr {$yr - 7.15}]
-    stack [left_x VSS] [expr {$yr - 7.3}] 1 4
+    ptap [expr {$cells_x - 1.0}] [expr {$yr - 7.45}] [expr {[line_x VSS] + 0.6}] [expr {$yr - 7.15}]
+    stack [line_x VSS] [expr {$yr - 7.3}] 1 4
     line_touch VSS [expr {$yr - 7.3}]
 
     channels up [expr {$yr + 2.7}] 0.6 {OUT - aux - foot VSS VDD VREP da db} down [expr {$yr - 2.7}] -0.6 {IN - EN - OUT - da}
@@ -515,32 +556,24 @@ for {set stage 1} {$stage <= 3} {incr stage} {
 line_touch EN [expr {-$cell_pitch - 6.0}]
 
 # BANKS
-set x1 [bank $bank1_x right]
-spine [expr {$bank1_x - 3.0}] -1
-draw_tracks
-set x2 [bank $bank2_x left]
-spine [expr {$bank2_x + $bank_w + 3.0}] 1
-draw_tracks
-set x3 [bank $bank3_x left]
-spine [expr {$bank3_x + $bank_w + 3.0}] 1
-draw_tracks
-
-# TOP CONNECTIONS
-# Banks 1 and 2 reach their lines on Metal5 along the centre line, across the other lines. P3 crosses bank 2
-# just beyond the nb landings, where only resistor bodies lie below it.
-foreach x [list $x1 $x2] net {P1 P2} {
-    hwire m5 0 $x [line_x $net]
-    cut via4 [line_x $net] 0 0.4
-    line_touch $net 0
+# Each bank is drawn about its own centre line; oy moves everything that rect, place and ptap draw.
+foreach k {1 2 3} {
+    set ::oy $bank_y($k)
+    set xe [bank $bank_x right]
+    spine [expr {$bank_x - 3.0}] -1
+    draw_tracks
+    hwire m7 0 $xe [left_x P$k] 2.0
+    cut via6 [left_x P$k] 0 1.9
+    cut via5 [left_x P$k] 0 0.62
+    cut via4 [left_x P$k] 0 0.4
+    set ::oy 0.0
+    line_touch P$k $bank_y($k)
 }
-set yp [expr {$yi + 3.5}]
-vwire m5 $x3 $yp 0 0.3
-hwire m5 $yp $x3 [right_x P3] 0.3
-cut via4 [right_x P3] $yp 0.4
-line_touch P3 $yp
+set banks_bottom [expr {$bank_y(1) - $s_track - 2.0}]
 
 # TRIM BIAS
-set row_y [expr {$s_rb + 3.0 + 6.0 + 2.4}]
+# One row above bank 2. Each bit's pull-down and transmission gate are 2^k fingers of the LSB's device.
+set row_y [expr {$bank_pitch + $bank_h / 2 + 9.0}]
 set bits {0 1 2 3 4}
 set up {VSS VDD mid}
 set down {}
@@ -548,18 +581,17 @@ foreach bit $bits {lappend up S$bit; lappend down B$bit}
 foreach bit $bits {lappend up bn$bit; lappend down bn$bit}
 channels up [expr {$row_y + 1.8}] 0.6 $up down [expr {$row_y - 1.8}] -0.6 $down
 set tie_y [expr {$row_y - 1.8 - 0.6 * 10 - 0.4}]
-ptap [expr {$bank1_x - 10.0}] [expr {$tie_y - 0.15}] [expr {$bank3_x + $bank_w}] [expr {$tie_y + 0.15}]
-stack [left_x VSS] $tie_y 1 4
+ptap [expr {$bank_x - 10.0}] [expr {$tie_y - 0.15}] [expr {[line_x VSS] + 0.6}] [expr {$tie_y + 0.15}]
+stack [line_x VSS] $tie_y 1 4
 line_touch VSS $tie_y
 
 set items {}
 foreach bit $bits {
-    lappend items [list nmos $inv_n [list bn$bit B$bit VSS]]
-    for {set copy 0} {$copy < (1 << $bit)} {incr copy} {
-        lappend items [list nmos [size $gate_w] [list S$bit B$bit VSS]] [list nmos [size $gate_w] [list mid bn$bit S$bit]]
-    }
+    set count [expr {1 << $bit}]
+    lappend items [list nmos $inv_n [list bn$bit B$bit VSS]] [list nmos [fingers $count] [list S$bit B$bit VSS]] \
+        [list nmos [fingers $count] [list mid bn$bit S$bit]]
 }
-set x [row [expr {$bank1_x + 5.0}] $row_y $items]
+set x [row [expr {$bank_x + 5.0}] $row_y $items]
 set divider [device rhigh [list w $bias_w l $div_len bar 0 guard 0]]
 proc pad_y {key name} {return [lindex [pin $key $name] 1]}
 foreach {top bottom} {VDD mid mid VSS} {
@@ -579,25 +611,23 @@ foreach bit [concat $bits end] {
     cut via1 [expr {$x + 0.15}] [expr {$row_y + 0.8}]
     stub up VDD [expr {$x + 0.15}] [expr {$row_y + 0.8}]
     if {$bit eq "end"} break
-    set items [list [list pmos $inv_p [list bn$bit B$bit VDD]]]
-    for {set copy 0} {$copy < (1 << $bit)} {incr copy} {
-        lappend items [list pmos [size $gate_w] [list mid B$bit S$bit]]
-    }
+    set items [list [list pmos $inv_p [list bn$bit B$bit VDD]] [list pmos [fingers [expr {1 << $bit}]] [list mid B$bit S$bit]]]
     set x [row [expr {$x + 0.8}] $row_y $items]
 }
 rect nwell $well [expr {$row_y - 1.6}] [expr {$x + 0.8}] [expr {$row_y + 1.6}]
 set row_end $x
+puts "BIAS ROW END $row_end"
 foreach bit $bits {
-    set x [expr {$bank1_x + 0.5 + 0.8 * $bit}]
+    set x [expr {$bank_x + 0.5 + 0.8 * $bit}]
     drop up bn$bit $x
     drop down bn$bit $x
     vwire m4 $x [track_y down bn$bit] [track_y up bn$bit]
 }
 
-# Mid-supply capacitor
+# Mid-supply capacitor, right of bank 2 and above the Miller cells
 set cmid [device cap_cmim [list w $cmid_side l $cmid_side]]
-set cx [expr {$row_end + $cmid_side / 2 + 4.0}]
-set cy [expr {[track_y up bn4] + 2.0 + $cmid_side / 2 + 0.6}]
+set cx [expr {$cells_x + $cmid_side / 2 + 4.0}]
+set cy [expr {$tie_y - 2.0 - $cmid_side / 2 - 1.0}]
 place $cmid $cx $cy
 set ix [expr {$cx + $cmid_side / 2 + 1.5}]
 island $ix $cy $ix [expr {$cy - 0.3}]
@@ -613,11 +643,11 @@ foreach net {VSS B0 B1 B2 B3 B4 S0 S1 S2 S3 S4} {
     foreach xs $spine_x($net) {
         set side [expr {[string match B* $net] ? "down" : "up"}]
         drop $side $net $xs
-        vwire m4 $xs [expr {-$s_rb - 2.6}] [track_y $side $net]
+        vwire m4 $xs $banks_bottom [track_y $side $net]
     }
 }
 foreach net {VSS VDD} {
-    drop up $net [left_x $net]
+    drop up $net [line_x $net]
     line_touch $net [track_y up $net]
 }
 draw_tracks

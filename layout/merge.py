@@ -138,9 +138,189 @@ def key_of(nodes, model, params):
     return None
 
 
+# SERIES RESISTORS
+# A resistor drawn as segments in series has an inner node that only the two segments and wiring capacitors
+# touch. Such a chain becomes one resistor of the summed length, as LVS reads it, so that the segments of equal
+# units merge again in parallel. A capacitor on an inner node is shared between the chain's two ends in
+# proportion to the resistance that separates it from the other end.
+def _ports(lines):
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            return set(words[2:])
+    raise NetlistError("no .subckt line")
+
+
+def merge_series(text):
+    """The netlist with each chain of equal-width resistors through inner nodes merged into one resistor, and the
+    number of inner nodes removed."""
+    lines = text.splitlines()
+    ports = _ports(lines)
+    resistors, uses = {}, {}
+    for index, raw in enumerate(lines):
+        if raw[:1].lower() != "x":
+            continue
+        name, nodes, model, params = parse(raw)
+        for position, node in enumerate(nodes):
+            kind = "end" if model in RESISTORS and position < 2 else "other"
+            uses.setdefault(node, set()).add((index, kind))
+        if model in RESISTORS:
+            resistors[index] = [name, list(nodes), model, params]
+
+    spread = {}
+    for node in sorted(uses):
+        found = uses[node]
+        if node in ports or len(found) != 2 or any(kind != "end" for _, kind in found):
+            continue
+        first, second = sorted(index for index, _ in found)
+        if first == second:
+            continue
+        a, b = resistors[first], resistors[second]
+        if not (a[2] == b[2] and a[1][2] == b[1][2] and _fixed(a[3], ("l",)) == _fixed(b[3], ("l",))
+                and value(a[3].get("m", "1")) == 1):
+            continue
+        outer_a = a[1][1] if a[1][0] == node else a[1][0]
+        outer_b = b[1][1] if b[1][0] == node else b[1][0]
+        length_a, length_b = value(a[3]["l"]), value(b[3]["l"])
+        spread[node] = {outer_a: length_b / (length_a + length_b), outer_b: length_a / (length_a + length_b)}
+        a[1][:2] = [outer_a, outer_b]
+        a[3] = OrderedDict(a[3])
+        a[3]["l"] = number(length_a + length_b)
+        del resistors[second]
+        uses[outer_b].discard((second, "end"))
+        uses[outer_b].add((first, "end"))
+
+    def shares(node):
+        if node not in spread:
+            return {node: 1.0}
+        total = {}
+        for end, weight in spread[node].items():
+            for far, part in shares(end).items():
+                total[far] = total.get(far, 0.0) + weight * part
+        return total
+
+    out = []
+    for index, raw in enumerate(lines):
+        if index in resistors:
+            name, nodes, model, params = resistors[index]
+            out.append(_line(name, nodes, model, params))
+            continue
+        words = raw.split()
+        if raw[:1].lower() == "x" and index not in resistors and parse(raw)[2] in RESISTORS:
+            continue
+        if raw[:1].lower() == "c" and len(words) >= 4 and (words[1] in spread or words[2] in spread):
+            capacitance = value(words[3])
+            tag = 0
+            for first, part_a in shares(words[1]).items():
+                for second, part_b in shares(words[2]).items():
+                    if first != second:
+                        out.append(" ".join([f"{words[0]}_{tag}", first, second,
+                                             number(capacitance * part_a * part_b)] + words[4:]))
+                        tag += 1
+            continue
+        out.append(raw)
+    return "\n".join(out) + "\n", len(spread)
+
+
+# FLOATING CONDUCTORS
+# The extraction writes each resistor body as a net of its own, held only by a 1e15 ohm resistor to ground and
+# capacitors, while the kit's resistor model carries the body's own capacitance. Such a net is removed by the
+# star-mesh transform: neighbours i and j of a node whose capacitors sum to C gain C_i C_j / C between them, which
+# is exact for a node that only capacitors reach.
+FLOAT = 1e12
+
+
+def drop_floating(text):
+    """The netlist without its floating conductors, and their count."""
+    lines = text.splitlines()
+    caps, held, other = {}, set(), set()
+    for raw in lines:
+        words = raw.split()
+        if not words or raw[:1] in "*.+":
+            continue
+        kind = raw[:1].lower()
+        if kind == "c" and len(words) >= 4:
+            for node in words[1:3]:
+                caps.setdefault(node, []).append(words)
+        elif kind == "r" and len(words) >= 4 and "0" in words[1:3] and value(words[3]) >= FLOAT:
+            held.update(node for node in words[1:3] if node != "0")
+        else:
+            split = next((i for i, word in enumerate(words) if "=" in word), len(words))
+            other.update(words[1:split])
+    floating = {node for node in held if node not in other}
+    if not floating:
+        return text, 0
+    # one node at a time, so that floating nets that touch each other are reduced in turn
+    links = {}
+    for node in floating:
+        for words in caps.get(node, []):
+            first, second = words[1:3]
+            if first != second:
+                links.setdefault(first, {})[second] = links.get(first, {}).get(second, 0.0) + value(words[3])
+                links.setdefault(second, {})[first] = links.get(second, {}).get(first, 0.0) + value(words[3])
+    for node in sorted(floating):
+        neighbours = links.pop(node, {})
+        for far in neighbours:
+            links[far].pop(node, None)
+        total = sum(neighbours.values())
+        if total <= 0:
+            continue
+        names = sorted(neighbours)
+        for i, first in enumerate(names):
+            for second in names[i + 1:]:
+                added = neighbours[first] * neighbours[second] / total
+                links[first][second] = links[first].get(second, 0.0) + added
+                links[second][first] = links[second].get(first, 0.0) + added
+    extra = {}
+    for first, row in links.items():
+        for second, capacitance in row.items():
+            if first < second and first not in floating and second not in floating:
+                extra[(first, second)] = capacitance
+    out = []
+    for raw in lines:
+        words = raw.split()
+        if words and raw[:1].lower() in "cr" and floating & set(words[1:3]):
+            continue
+        out.append(raw)
+    end = max(i for i, raw in enumerate(out) if raw.lower().startswith(".ends"))
+    added = [f"Cf{i} {a} {b} {number(c)}" for i, ((a, b), c) in enumerate(sorted(extra.items())) if c >= 1e-21]
+    return "\n".join(out[:end] + added + out[end:]) + "\n", len(floating)
+
+
+# Capacitors between the same two nodes, which the series merge multiplies, become one.
+def merge_capacitors(text):
+    lines, totals, first, count = [], {}, {}, {}
+    for raw in text.splitlines():
+        words = raw.split()
+        if raw[:1].lower() == "c" and len(words) == 4:
+            pair = frozenset(words[1:3])
+            if len(pair) == 1:
+                continue
+            if pair not in totals:
+                totals[pair], first[pair], count[pair] = 0.0, raw, 0
+                lines.append(pair)
+            totals[pair] += value(words[3])
+            count[pair] += 1
+            continue
+        lines.append(raw)
+    out = []
+    for line in lines:
+        if isinstance(line, str):
+            out.append(line)
+        elif count[line] == 1:
+            out.append(first[line])
+        else:
+            out.append(" ".join(first[line].split()[:3] + [number(totals[line])]))
+    return "\n".join(out) + "\n"
+
+
 def merge(text):
-    """The netlist with its parallel devices merged, and counts of devices before and after."""
-    lines, groups, before = [], {}, 0
+    """The netlist with its series resistors, parallel devices and parallel capacitors merged, and counts of
+    devices before and after."""
+    text, _ = drop_floating(text)
+    text, joined = merge_series(text)
+    text = merge_capacitors(text)
+    lines, groups, before = [], {}, joined
     for raw in text.splitlines():
         if raw.startswith("+"):
             raise NetlistError("continuation lines are not read")
@@ -166,7 +346,7 @@ def main(source, target):
     text, before, after = merge(Path(source).read_text())
     if ".subckt" not in text.lower():
         raise NetlistError(f"{source} holds no subcircuit")
-    Path(target).write_text("* Parallel devices merged by layout/merge.py from " + Path(source).name + "\n" + text)
+    Path(target).write_text("* Series resistors and parallel devices merged by layout/merge.py from " + Path(source).name + "\n" + text)
     print(f"{source}: {before} devices merged into {after}, written to {target}")
 
 

@@ -83,4 +83,86 @@ def test_cli_writes_header(tmp_path):
     target = tmp_path / "core.spice"
     subprocess.run([sys.executable, str(SCRIPT), str(CASES / "parallel.spice"), str(target)], check=True,
                    capture_output=True)
-    assert target.read_text().startswith("* Parallel devices merged by layout/merge.py from parallel.spice")
+    assert target.read_text().startswith("* Series resistors and parallel devices merged by layout/merge.py from "
+                                          "parallel.spice")
+
+
+# SERIES RESISTORS
+@pytest.fixture(scope="module")
+def series():
+    text, joined = merge.merge_series((CASES / "series.spice").read_text())
+    return text, devices(text), joined
+
+
+def test_series_chain_becomes_one_resistor(series):
+    text, found, joined = series
+    assert joined == 2
+    nodes, model, params = found["X0"]
+    assert sorted(nodes[:2]) == ["A", "B"] and params["l"] == pytest.approx(30e-6)
+    assert "X1" not in found and "X2" not in found
+
+
+def test_series_caps_split_between_the_ends(series):
+    text = series[0]
+    caps = [line.split() for line in text.splitlines() if line[:1] == "C"]
+    to_vss = sum(merge.value(words[3]) for words in caps if "VSS" in words[1:3])
+    assert to_vss == pytest.approx(2e-15)
+    # n2 sits a third of the chain from B: two thirds of its capacitor to A goes to B, the rest is A to A
+    assert [(words[1], words[2], merge.value(words[3])) for words in caps if words[0].startswith("C2")] == \
+        [("B", "A", pytest.approx(4e-15 * 2 / 3))]
+    # n1 sits a third of the chain from A
+    assert sum(merge.value(words[3]) for words in caps if words[0].startswith("C1") and "A" in words) == \
+        pytest.approx(2e-15 * 2 / 3)
+    assert not any("n1" in words or "n2" in words for words in caps)
+
+
+def test_series_stops_at_devices_widths_and_ports(series):
+    found = series[1]
+    assert found["X3"][2]["l"] == pytest.approx(10e-6)
+    assert found["X5"][2]["l"] == pytest.approx(10e-6)
+    assert found["X6"][2]["l"] == pytest.approx(20e-6)
+    assert found["X7"][2]["l"] == pytest.approx(5e-6) and found["X8"][2]["l"] == pytest.approx(5e-6)
+
+
+def test_series_needs_a_subcircuit():
+    with pytest.raises(merge.NetlistError):
+        merge.merge_series("X0 A n1 VSS rhigh l=10u w=0.5u\nX1 n1 B VSS rhigh l=10u w=0.5u\n")
+
+
+def test_parallel_capacitors_summed_in_either_order():
+    text = merge.merge_capacitors(".subckt top A B\nC1 A B 1f\nC2 B A 2f\nC3 A VSS 4f\nC4 A A 8f\n.ends top\n")
+    caps = [line.split() for line in text.splitlines() if line[:1] == "C"]
+    assert caps == [["C1", "A", "B", "3e-15"], ["C3", "A", "VSS", "4f"]]
+
+
+def test_capacitor_with_garbled_value_fails():
+    with pytest.raises(merge.NetlistError):
+        merge.merge_capacitors("C1 A B 1q\nC2 A B 2f\n")
+
+
+# FLOATING CONDUCTORS
+def derived(text):
+    return {frozenset(words[1:3]): merge.value(words[3]) for words in
+            (line.split() for line in text.splitlines() if line[:1] == "C")}
+
+
+def test_floating_net_becomes_series_couplings():
+    text, count = merge.drop_floating(".subckt top A B VSS\nRfloat0 F 0 1e15\nC1 F A 1f\nC2 B F 3f\n"
+                                      "C3 A VSS 5f\n.ends top\n")
+    caps = derived(text)
+    assert count == 1 and "F" not in text
+    assert caps[frozenset(("A", "B"))] == pytest.approx(0.75e-15)
+    assert caps[frozenset(("A", "VSS"))] == pytest.approx(5e-15)
+
+
+def test_touching_floating_nets_reduce_in_turn():
+    # 1 fF, 2 fF and 2 fF in series from A to B is 0.5 fF
+    text, count = merge.drop_floating(".subckt top A B\nRfloat0 F1 0 1e15\nRfloat1 F2 0 1e15\nC1 A F1 1f\n"
+                                      "C2 F1 F2 2f\nC3 F2 B 2f\n.ends top\n")
+    assert count == 2
+    assert derived(text) == {frozenset(("A", "B")): pytest.approx(0.5e-15)}
+
+
+def test_net_with_a_device_is_not_floating():
+    source = ".subckt top A B\nRfloat0 F 0 1e15\nX1 F A B sg13_lv_nmos w=1u l=0.13u\nC1 F A 1f\n.ends top\n"
+    assert merge.drop_floating(source) == (source, 0)
