@@ -19,6 +19,7 @@ CASES = ROOT / "tests" / "cases" / "search"
 DESIGN = ROOT / "rtl" / "addro_search.sv"
 SEARCH_TB = ROOT / "rtl" / "tb" / "addro_search_tb.sv"
 RESET_TB = ROOT / "rtl" / "tb" / "addro_search_reset_tb.sv"
+CELL_MODELS = ("sg13g2_udp.v", "sg13g2_stdcell.v")   # the kit's clock gate and its primitives
 CODES = 1 << search.BITS
 
 # A count of the RTL opens on a REFCLK edge, not on a DIV8 edge as in the model, so it can read one
@@ -150,14 +151,30 @@ def longest(times):
     return max(times)
 
 
+def cell_models():
+    """The kit's Verilog models of its standard cells, which hold the clock gate that the RTL instantiates."""
+    if not os.environ.get("PDK_ROOT"):
+        raise ValueError("PDK_ROOT is not set")
+    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    paths = [folder / name for name in CELL_MODELS]
+    for path in paths:
+        if not path.is_file():
+            raise ValueError(f"no cell model {path}")
+    return paths
+
+
 def compile_benches(folder, design=None):
     """Compile both testbenches into folder, and give the search testbench's and the reset test's images."""
     design = design or DESIGN
     images = []
     for bench in (SEARCH_TB, RESET_TB):
         image = Path(folder) / f"{bench.stem}.vvp"
-        subprocess.run(["iverilog", "-g2012", "-o", str(image), str(design), str(bench)], check=True,
-                       cwd=folder)
+        # Icarus warns about every conditional timing path of the cell models, so its output is shown only on
+        # a failure.
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(design), str(bench),
+                               *map(str, cell_models())], capture_output=True, text=True, cwd=folder)
+        if done.returncode != 0 or not image.is_file():
+            raise ValueError(f"iverilog failed on {bench.name}:\n{done.stdout}{done.stderr}")
         images.append(image)
     return images
 
@@ -203,7 +220,10 @@ def main():
     if not folder:
         sys.exit("SIGNOFF_DIR is not set")
 
-    search_image, reset_image = compile_benches(folder)
+    try:
+        search_image, reset_image = compile_benches(folder)
+    except ValueError as error:
+        sys.exit(f"search_tb could not run: {error}")
     table_set, problems = tables()
     failures = len(problems)
     for problem in problems:

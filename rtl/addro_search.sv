@@ -44,6 +44,12 @@ module addro_search #(
   logic [WIDTH-1:0] count;
   logic             finished;
 
+  logic             done_flop;
+  logic             refclk_enable;
+  logic             refclk_gated;
+  logic             div8_enable;
+  logic             div8_gated;
+
   // RESET AND INPUT SYNCHRONISERS
   always_ff @(posedge refclk or negedge en) begin
     if (!en) reset_sync <= 2'b00;
@@ -53,17 +59,29 @@ module addro_search #(
   assign ready = reset_sync[1];
 
   always_ff @(posedge refclk or negedge ready) begin
-    if (!ready) begin
-      force_sync    <= 2'b00;
-      returned_sync <= 2'b00;
-    end else begin
-      force_sync    <= {force_sync[0], test_force};
-      returned_sync <= {returned_sync[0], finished};
-    end
+    if (!ready) force_sync <= 2'b00;
+    else        force_sync <= {force_sync[0], test_force};
+  end
+
+  always_ff @(posedge refclk_gated or negedge ready) begin
+    if (!ready) returned_sync <= 2'b00;
+    else        returned_sync <= {returned_sync[0], finished};
   end
 
   assign force_on = force_sync[1];
   assign returned = returned_sync[1];
+
+  // CLOCK GATES
+  // The REFCLK side stops once the done flag is set, and in IDLE until TEST_FORCE is seen. returned_sync can
+  // then go stale, which is harmless because it is read only after the 24-period wait.
+  assign refclk_enable = (state != IDLE || force_on) && !(state == DONE && done_flop);
+
+  // The DIV8 side runs exactly while one of its gated flops can change.
+  assign div8_enable = gate_sync[1] || gate_seen;
+
+  // EN falling clears the enables at any point of the period, but the gated flops are then held in reset.
+  sg13g2_lgcp_1 refclk_gate (.CLK(refclk), .GATE(refclk_enable), .GCLK(refclk_gated));
+  sg13g2_lgcp_1 div8_gate (.CLK(div8), .GATE(div8_enable), .GCLK(div8_gated));
 
   // DECISION
   function automatic logic [WIDTH-1:0] distance(input logic [WIDTH-1:0] value);
@@ -84,7 +102,7 @@ module addro_search #(
   assign sar_count = keep ? result : kept_count;
 
   // REFERENCE DOMAIN
-  always_ff @(posedge refclk or negedge ready) begin
+  always_ff @(posedge refclk_gated or negedge ready) begin
     if (!ready) begin
       state      <= IDLE;
       timer      <= '0;
@@ -187,13 +205,16 @@ module addro_search #(
   // The reset is released asynchronously to DIV8. That is safe because no flop here changes
   // state while the gate is low, and the gate is held low until well after the release.
   always_ff @(posedge div8 or negedge ready) begin
+    if (!ready) gate_sync <= 2'b00;
+    else        gate_sync <= {gate_sync[0], gate};
+  end
+
+  always_ff @(posedge div8_gated or negedge ready) begin
     if (!ready) begin
-      gate_sync <= 2'b00;
       gate_seen <= 1'b0;
       count     <= '0;
       finished  <= 1'b0;
     end else begin
-      gate_sync <= {gate_sync[0], gate};
       gate_seen <= gate_sync[1];
 
       // The synchronised rise clears the count and counts its own edge. The first flop of the gate must feed
@@ -213,9 +234,8 @@ module addro_search #(
   // TRIM_DONE comes from a flop, because a decode of the state can glitch on the tester pin. EN gates the
   // outputs directly, so they are known from power-up before the first REFCLK edge.
   logic running;
-  logic done_flop;
 
-  always_ff @(posedge refclk or negedge ready) begin
+  always_ff @(posedge refclk_gated or negedge ready) begin
     if (!ready) done_flop <= 1'b0;
     else        done_flop <= state == DONE;
   end

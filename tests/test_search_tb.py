@@ -178,7 +178,7 @@ def test_icarus_upper_nearer(tmp_path):
     result, _ = run_upper_nearer(tmp_path)
     assert result["found"] == 17
     assert result["failures"] == 0
-    assert len(result["trim_times_ns"]) == 6
+    assert len(result["trim_times_ns"]) == 8
     assert 4000 < max(result["trim_times_ns"].values()) < 6000
 
 
@@ -188,6 +188,8 @@ def test_icarus_upper_nearer(tmp_path):
     ("wait_2", "FAIL setup: WAIT is 2, the model's is 24"),
     ("return_timeout", "FAIL dead ring: TRIM_DONE rose on a dead ring"),
     ("gap_wait", "past the tester's 6 us"),
+    ("and_gate", "FAIL enable then force: REFCLK gate edge without a REFCLK edge"),
+    ("awake_after_done", "FAIL hold after done: 200 gated clock edges while idle after TRIM_DONE"),
 ])
 def test_deliberate_bug_fails(tmp_path, name, message):
     result, output = run_upper_nearer(tmp_path, patched_copy(tmp_path, name))
@@ -204,6 +206,16 @@ def test_first_flop_clear_fails_the_bench(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert "crossing failed: the first flop of gate_sync is read outside the synchroniser" in printed
     assert "failures = 1\n" in printed
+
+
+@pytest.mark.parametrize("root", [None, "missing"])
+def test_missing_cell_models_fail(tmp_path, monkeypatch, root):
+    if root is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / root))
+    with pytest.raises(ValueError):
+        search_tb.compile_benches(tmp_path)
 
 
 def test_cases_say_they_are_deliberate():

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module addro_search_reset_tb;
 
-  localparam int LOW_PERIODS = 10;    // REFCLK periods with EN low from power-up
+  localparam int LOW_PERIODS = 10;    // REFCLK periods with EN low, from power-up and again later
   localparam int HIGH_PERIODS = 400;  // REFCLK periods with EN high, past the end of the search
 
   logic       refclk = 1'b0;
@@ -15,6 +15,7 @@ module addro_search_reset_tb;
 
   int unknown = 0;
   int edges = 0;
+  int finished = 0;
 
   addro_search dut (.*);
 
@@ -36,12 +37,17 @@ module addro_search_reset_tb;
   end
 
   // SEQUENCE
+  // EN falls a second time once the search has ended, while the clocks are gated.
   initial begin
-    repeat (LOW_PERIODS) @(posedge refclk);
-    #7 en = 1'b1;
-    repeat (HIGH_PERIODS) @(posedge refclk);
-    #2;
-    $display("search finished = %0d", trim_done === 1'b1);
+    repeat (2) begin
+      repeat (LOW_PERIODS) @(posedge refclk);
+      #7 en = 1'b1;
+      repeat (HIGH_PERIODS) @(posedge refclk);
+      #2;
+      finished += trim_done === 1'b1;
+      #5 en = 1'b0;
+    end
+    $display("searches finished = %0d", finished);
     $display("checked edges = %0d", edges);
     $display("unknown output bits = %0d", unknown);
     $finish;

@@ -4,7 +4,8 @@ module addro_search_tb;
 
   localparam real REFCLK_PERIOD = 20.0;   // ns
   localparam real TESTER_LIMIT = 6000.0;  // ns from the later of EN and TEST_FORCE to TRIM_DONE
-  localparam int  RUN_LIMIT = 20000;      // REFCLK periods allowed for the whole run
+  localparam int  RUN_LIMIT = 30000;      // REFCLK periods allowed for the whole run
+  localparam int  IDLE_PERIODS = 200;     // REFCLK periods watched in each idle state
 
   logic       refclk = 1'b0;
   logic       div8 = 1'b0;
@@ -165,6 +166,56 @@ module addro_search_tb;
     if (en === 1'b0) check(trim_done === 1'b0 && code === trim, "outputs with EN low");
   end
 
+  // GATED CLOCKS
+  // Each edge of a gated clock must come with the same edge of its source, so a gate that cuts a pulse short
+  // or starts one late fails. The source's edge is read a step later, since both come at the same instant.
+  // The check starts once the first REFCLK edge has reset the design, because until then the latches in the
+  // gates hold unknowns.
+  realtime refclk_edge = -1.0;
+  realtime div8_edge = -1.0;
+  int      gated_rises = 0;
+
+  always @(refclk) refclk_edge = $realtime;
+  always @(div8) div8_edge = $realtime;
+
+  always @(dut.refclk_gated) begin
+    realtime seen;
+    bit      armed;
+    seen = $realtime;
+    armed = !$isunknown(dut.ready);
+    if (dut.refclk_gated === 1'b1) gated_rises++;
+    #0.001;
+    if (armed)
+      check(dut.refclk_gated === refclk && refclk_edge == seen, "REFCLK gate edge without a REFCLK edge");
+  end
+
+  always @(dut.div8_gated) begin
+    realtime seen;
+    bit      armed;
+    seen = $realtime;
+    armed = !$isunknown(dut.ready);
+    if (dut.div8_gated === 1'b1) gated_rises++;
+    #0.001;
+    if (armed)
+      check(dut.div8_gated === div8 && div8_edge == seen, "DIV8 gate edge without a DIV8 edge");
+  end
+
+  // An idle state must hold both gated clocks and the outputs still while REFCLK and DIV8 run.
+  task automatic check_idle(input string what, input logic done, input logic [4:0] held);
+    int earlier;
+    int div8_edges;
+    earlier = gated_rises;
+    div8_edges = 0;
+    fork
+      periods(IDLE_PERIODS);
+      forever @(posedge div8) div8_edges++;
+    join_any
+    disable fork;
+    check(gated_rises == earlier, $sformatf("%0d gated clock edges while %s", gated_rises - earlier, what));
+    check(div8_edges > IDLE_PERIODS, $sformatf("DIV8 still while %s", what));
+    check(trim_done === done && code === held, $sformatf("outputs moved while %s", what));
+  endtask
+
   initial begin
     periods(RUN_LIMIT);
     check(1'b0, "run limit reached");
@@ -218,12 +269,14 @@ module addro_search_tb;
     check(windows >= 5 && windows <= 6, $sformatf("%0d count windows", windows));
     $display("found code = %0d", code);
 
-    // Enable before force
+    // Enable before force, the request coming after an idle wait
     start("enable then force");
     en = 1'b1;
     periods(model_wait + 10);
     offset();
     check_pass_through("pass-through with TEST_FORCE low");
+    check_idle("idle with TEST_FORCE low", 1'b0, trim);
+    offset();
     test_force = 1'b1;
     wait_done(ok);
     check_result("search");
@@ -298,6 +351,34 @@ module addro_search_tb;
       check(trim_done === 1'b1 && code === found, "latched code not held");
     end
     check(windows == 0, "count window opened after TRIM_DONE");
+    check_idle("idle after TRIM_DONE", 1'b1, found);
+
+    // EN falling while the clocks are gated, then a new search
+    sequence_name = "reset while gated";
+    offset();
+    en = 1'b0;
+    check_pass_through("pass-through with EN low");
+    periods(3);
+    offset();
+    check_pass_through("pass-through with EN low");
+    en = 1'b1;
+    windows = 0;
+    wait_done(ok);
+    check_result("search after the reset");
+    check(windows >= 5 && windows <= 6, $sformatf("%0d count windows", windows));
+
+    // A short EN pulse while gated
+    sequence_name = "enable pulse while gated";
+    check_idle("idle after TRIM_DONE", 1'b1, code);
+    offset();
+    en = 1'b0;
+    check_pass_through("pass-through with EN low");
+    #19;
+    en = 1'b1;
+    restart = $realtime;
+    wait_done(ok);
+    check_result("search after the pulse");
+    check($realtime - restart >= (model_wait + 5 * model_window) * REFCLK_PERIOD, "search did not restart");
 
     // Dead ring, watched for twice the tester's limit
     start("dead ring");
