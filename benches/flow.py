@@ -42,8 +42,11 @@ puts "core_area_um2 [format %.1f [expr {{[[ord::get_db_core] area] / double($mic
 """
 
 
-# Idle power of the logic after a search: DIV8 runs at 250 MHz (the ring trimmed to 2.0 GHz) and REFCLK at 50 MHz,
-# while every other input and every register holds still.
+# Idle power of the logic after a completed search, as a user meets it: DIV8 runs at 250 MHz (the ring trimmed to
+# 2.0 GHz) and REFCLK at 50 MHz, while EN, TEST_FORCE and TRIM hold still. The search then sits in DONE with its done
+# flag set and its DIV8 gate flops low, so the enable of every clock gate is low, which search_tb checks over 200
+# REFCLK periods after TRIM_DONE. OpenSTA cannot know what a register holds, so those enables are given that
+# state (always low, never switching) and every other activity is propagated from the clocks and the inputs.
 POWER_SCRIPT = """\
 read_db {odb}
 foreach lib {{{libs}}} {{ read_liberty $lib }}
@@ -53,11 +56,20 @@ set_clock_groups -asynchronous -group [get_clocks refclk] -group [get_clocks div
 set_propagated_clock [all_clocks]
 read_spef {spef}
 set_power_activity -input -activity 0
+
+set enables {{}}
+foreach gate [get_cells *] {{
+  if {{[get_property $gate ref_name] == "{gate_cell}"}} {{ lappend enables [get_pins [get_full_name $gate]/GATE] }}
+}}
+puts "clock_gates [llength $enables]"
+if {{[llength $enables] > 0}} {{ set_power_activity -pins $enables -activity 0 -duty 0 }}
+
 puts "power begin"
 report_power -digits 6
 puts "power end"
 """
 DIV8_IDLE_NS = 4.0
+GATE_CELL = "sg13g2_lgcp_1"
 
 
 class FlowError(Exception):
@@ -144,6 +156,16 @@ def total_power(log):
     return whole
 
 
+def clock_gates(log):
+    """Clock gates whose enables the power script held low; a design without one has nothing to idle."""
+    found = re.findall(r"^clock_gates (\d+)$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError("no clock gate count in the power log")
+    if int(found[0]) == 0:
+        raise FlowError(f"the routed design holds no {GATE_CELL}, so its clocks are never gated")
+    return int(found[0])
+
+
 def design_size(log):
     cells = re.search(r"^cell_count (\d+)$", log, re.MULTILINE)
     area = re.search(r"^core_area_um2 (\d+\.\d+)$", log, re.MULTILINE)
@@ -208,9 +230,10 @@ def main():
     libs = make_variable(work, "TYP_LIB_FILES")
     script = work / "power.tcl"
     script.write_text(POWER_SCRIPT.format(odb=results / "6_final.odb", spef=results / "6_final.spef", sdc=SDC,
-                                          libs=" ".join(libs), div8_ns=DIV8_IDLE_NS))
+                                          libs=" ".join(libs), div8_ns=DIV8_IDLE_NS, gate_cell=GATE_CELL))
     power_log = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
                     work, work / "power.log", STA_MINUTES)
+    print(f"clock_gates = {clock_gates(power_log)}")
     print(f"idle_power_uw = {1e6 * total_power(power_log):.3f}")
 
     cells, area = design_size(log)

@@ -36,6 +36,15 @@ export HOLD_SLACK_MARGIN = 0.05
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# Only the gated clocks get a tree. REFCLK and DIV8 reach the clock gates and the synchronisers that stay clocked
+# straight from their pins, because a buffer there would switch at every edge while the search is idle. CTS_ARGS
+# replaces the flow's own arguments, so those are repeated.
+# The gated REFCLK tree is shorter than the buffer distance, so its branching points get buffers of their own.
+# Without them its root drives all 16 leaf buffers.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+  -branching_point_buffers_distance 20 -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+  -clk_nets {refclk_gated div8_gated}
+
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_SOURCES)/fastroute.tcl
 

@@ -133,3 +133,18 @@ def test_idle_power_missing_or_garbled_fails():
         flow.total_power(case("power_idle.log").replace("Total              1.9", "Total              x.9"))
     with pytest.raises(flow.FlowError):
         flow.total_power("power begin\npower end\n")
+
+
+def test_clock_gates_read():
+    assert flow.clock_gates(case("power_idle.log")) == 2
+
+
+@pytest.mark.parametrize("old, new", [
+    ("clock_gates 2\n", ""),
+    ("clock_gates 2", "clock_gates 0"),
+    ("clock_gates 2", "clock_gates x"),
+    ("clock_gates 2\n", "clock_gates 2\nclock_gates 2\n"),
+])
+def test_clock_gates_missing_or_none_fails(old, new):
+    with pytest.raises(flow.FlowError):
+        flow.clock_gates(case("power_idle.log").replace(old, new))
