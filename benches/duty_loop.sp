@@ -36,7 +36,7 @@ Rb3 b3_src b3 50
 Rb4 b4_src b4 50
 Xdut vctrl vforce tf en b0 b1 b2 b3 b4 clk div8 vdd vddh 0 addro
 Cclk clk 0 30f
-Cdiv8 div8 0 5f
+Cdiv8 div8 0 28f ; the search logic's DIV8 net as routed (27.8 fF in the flow bench)
 
 * STEP
 * A current step into the sense node moves the duty target, so the averaged CLK follows the closed-loop

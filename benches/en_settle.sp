@@ -33,7 +33,7 @@ Rb4 b4_src b4 1k
 * MACRO
 Xdut vctrl vforce tf en b0 b1 b2 b3 b4 clk div8 vdd vddh 0 addro
 Cclk clk 0 30f
-Cdiv8 div8 0 5f
+Cdiv8 div8 0 28f ; the search logic's DIV8 net as routed (27.8 fF in the flow bench)
 
 * Measurement filter, 1 ns, so that the ring's ripple on VREP does not count as unsettled.
 Bprobe vsense 0 v=v(xdut.vrep)

@@ -38,7 +38,7 @@ Cref refclk 0 5f
 * MACRO
 Xdut vctrl vforce tf en b0 b1 b2 b3 b4 clk div8 vdd vddh 0 addro
 Cclk clk 0 30f
-Cdiv8 div8 0 5f
+Cdiv8 div8 0 28f ; the search logic's DIV8 net as routed (27.8 fF in the flow bench)
 
 * COUNTER
 * Bridge delays are set to 1 ps, because the XSPICE default of 1 ns would shift the window against DIV8.
