@@ -195,23 +195,23 @@ The plan was read by reviewers who had no part in it, working cases through it b
    * - R26
      - P3 is not drawn like P1 and P2.
      - medium
-     - Open. The compact redraw places each bank beside its own stage.
-     - to come: ``core_trim`` and the wiring per ring node in the README
+     - The three banks are stacked left of the Miller cells in the order 2, 3, 1 from the top, and every TOP leaves at its bank's right end on TopMetal2 into its ring line left of the cells. Each ring line then runs 34 to 36 um from its bank to the two rows that it joins, and no ring line crosses a bias line. P1, P2 and P3 carry 43.3, 43.0 and 40.6 fF of wiring, the lowest now on P3 because P1 and P2 also reach the dummy loads.
+     - ``core_trim``, the wiring per ring node in the README (extraction of the drawn core)
    * - R27
      - The core uses a fifth of its box.
      - medium
-     - Open. The compact redraw packs the rhigh resistors in one field.
-     - to come: core.area_um2 in the README
+     - Each unit's bias resistors are drawn as six 10 um rhigh segments in series (two for ra, four for rb) folded under its own bottom capacitor, so every unit keeps the same wiring and the bits stay binary. A field joined by one line per bit and side was not drawn: its line would add about as much wiring to bit 0's inner node (one 5.3 fF unit) as to bit 4's (sixteen), which by a hand estimate, not run, leaves bit 0 about a tenth light. The core covers 16,640 um² against 38,243.
+     - ``drc`` and ``lvs`` in signoff/core.toml, core.area_um2 in the README
    * - R28
      - The common-centroid claim is false for bits 0 and 1, and a slot has no dummy.
      - low
-     - Open. The compact redraw puts bits 0 and 1 on the diagonal with a real dummy in the empty slot.
-     - to come: the layout script and its PNG
+     - Bit 1 takes one diagonal of the centre four slots and bit 0 with a dummy the other, so every bit's centroid is within half a column of the centre. The dummy is a full unit whose plates are all tied to TOP, and both end columns are alike, with every plate on VSS. The two rows' top plates are 0.24 um apart so that the diagonal slots can hold different nets.
+     - layout/core.tcl and doc/core_layout.png
    * - R29
      - The three stages are not drawn alike.
      - low
-     - Open. The compact redraw draws every OUT on the same side, as far as its drains.
-     - to come: the wiring per ring node in the README
+     - The three stages are drawn by one loop with the ring lines left of the cells, so every OUT and IN leaves to the left and OUT runs only to its drains and the Miller capacitor. The ring lines' order (P3, P1, P2) leaves each TOP exit clear of the other lines. Stage 3 still has no dummy-load inverters, since P3's load is the clock buffer outside the core.
+     - the wiring per ring node in the README
    * - R30
      - The trim span at the fast corner is missed without a mechanism.
      - high

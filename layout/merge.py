@@ -139,10 +139,11 @@ def key_of(nodes, model, params):
 
 
 # SERIES RESISTORS
-# A resistor drawn as segments in series has an inner node that only the two segments and wiring capacitors
-# touch. Such a chain becomes one resistor of the summed length, as LVS reads it, so that the segments of equal
-# units merge again in parallel. A capacitor on an inner node is shared between the chain's two ends in
-# proportion to the resistance that separates it from the other end.
+# A resistor drawn as segments in series has inner nodes that only its segments and wiring capacitors touch.
+# The segments are kept, since the kit's model puts half of each segment's body capacitance at each of its ends
+# and one long resistor would put a body's capacitance on the unit's inner node. Chains of equal segments between
+# the same two nets (the units of one bit) have their inner nodes joined, position by position, so that their
+# segments merge in parallel as the units' other devices do. By symmetry those inner nodes move together.
 def _ports(lines):
     for line in lines:
         words = line.split()
@@ -151,9 +152,9 @@ def _ports(lines):
     raise NetlistError("no .subckt line")
 
 
-def merge_series(text):
-    """The netlist with each chain of equal-width resistors through inner nodes merged into one resistor, and the
-    number of inner nodes removed."""
+def join_chains(text):
+    """The netlist with the inner nodes of equal series chains between the same two nets joined, and the number
+    of inner nodes removed."""
     lines = text.splitlines()
     ports = _ports(lines)
     resistors, uses = {}, {}
@@ -163,63 +164,68 @@ def merge_series(text):
         name, nodes, model, params = parse(raw)
         for position, node in enumerate(nodes):
             kind = "end" if model in RESISTORS and position < 2 else "other"
-            uses.setdefault(node, set()).add((index, kind))
+            uses.setdefault(node, []).append((index, kind))
         if model in RESISTORS:
-            resistors[index] = [name, list(nodes), model, params]
+            resistors[index] = (nodes, model, params)
 
-    spread = {}
-    for node in sorted(uses):
-        found = uses[node]
+    def inner(node):
+        found = uses.get(node, [])
         if node in ports or len(found) != 2 or any(kind != "end" for _, kind in found):
-            continue
-        first, second = sorted(index for index, _ in found)
+            return False
+        (first, _), (second, _) = found
         if first == second:
-            continue
+            return False
         a, b = resistors[first], resistors[second]
-        if not (a[2] == b[2] and a[1][2] == b[1][2] and _fixed(a[3], ("l",)) == _fixed(b[3], ("l",))
-                and value(a[3].get("m", "1")) == 1):
+        return (a[1] == b[1] and a[0][2] == b[0][2] and _fixed(a[2], ("l",)) == _fixed(b[2], ("l",))
+                and value(a[2].get("m", "1")) == 1 and value(b[2].get("m", "1")) == 1)
+
+    def walk(start, node):
+        """Segments and inner nodes from the end node start through the segment index node."""
+        segments, nodes, here = [node], [], start
+        while True:
+            ends = resistors[segments[-1]][0][:2]
+            there = ends[1] if ends[0] == here else ends[0]
+            if not inner(there):
+                return segments, nodes, there
+            nodes.append(there)
+            segments.append(next(index for index, _ in uses[there] if index != segments[-1]))
+            here = there
+
+    seen, chains = set(), {}
+    for node in sorted(uses):
+        if not inner(node) or node in seen:
             continue
-        outer_a = a[1][1] if a[1][0] == node else a[1][0]
-        outer_b = b[1][1] if b[1][0] == node else b[1][0]
-        length_a, length_b = value(a[3]["l"]), value(b[3]["l"])
-        spread[node] = {outer_a: length_b / (length_a + length_b), outer_b: length_a / (length_a + length_b)}
-        a[1][:2] = [outer_a, outer_b]
-        a[3] = OrderedDict(a[3])
-        a[3]["l"] = number(length_a + length_b)
-        del resistors[second]
-        uses[outer_b].discard((second, "end"))
-        uses[outer_b].add((first, "end"))
+        # walk back to one end, then along the whole chain
+        here, segment = node, uses[node][0][0]
+        while True:
+            ends = resistors[segment][0][:2]
+            there = ends[1] if ends[0] == here else ends[0]
+            if not inner(there):
+                break
+            segment = next(index for index, _ in uses[there] if index != segment)
+            here = there
+        segments, nodes, last = walk(there, segment)
+        if there > last:
+            segments, nodes, there, last = segments[::-1], nodes[::-1], last, there
+        seen.update(nodes)
+        nodes_, model, params = resistors[segments[0]]
+        key = (there, last, model, nodes_[2], _fixed(params, ("l",)),
+               tuple(value(resistors[index][2]["l"]) for index in segments))
+        chains.setdefault(key, []).append(nodes)
 
-    def shares(node):
-        if node not in spread:
-            return {node: 1.0}
-        total = {}
-        for end, weight in spread[node].items():
-            for far, part in shares(end).items():
-                total[far] = total.get(far, 0.0) + weight * part
-        return total
-
+    rename = {}
+    for members in chains.values():
+        for nodes in members[1:]:
+            rename.update(zip(nodes, members[0]))
+    if not rename:
+        return text, 0
     out = []
-    for index, raw in enumerate(lines):
-        if index in resistors:
-            name, nodes, model, params = resistors[index]
-            out.append(_line(name, nodes, model, params))
-            continue
+    for raw in lines:
         words = raw.split()
-        if raw[:1].lower() == "x" and index not in resistors and parse(raw)[2] in RESISTORS:
-            continue
-        if raw[:1].lower() == "c" and len(words) >= 4 and (words[1] in spread or words[2] in spread):
-            capacitance = value(words[3])
-            tag = 0
-            for first, part_a in shares(words[1]).items():
-                for second, part_b in shares(words[2]).items():
-                    if first != second:
-                        out.append(" ".join([f"{words[0]}_{tag}", first, second,
-                                             number(capacitance * part_a * part_b)] + words[4:]))
-                        tag += 1
-            continue
+        if raw[:1].lower() in "xc" and any(word in rename for word in words[1:]):
+            raw = " ".join([words[0]] + [rename.get(word, word) for word in words[1:]])
         out.append(raw)
-    return "\n".join(out) + "\n", len(spread)
+    return "\n".join(out) + "\n", len(rename)
 
 
 # FLOATING CONDUCTORS
@@ -318,9 +324,9 @@ def merge(text):
     """The netlist with its series resistors, parallel devices and parallel capacitors merged, and counts of
     devices before and after."""
     text, _ = drop_floating(text)
-    text, joined = merge_series(text)
+    text, _ = join_chains(text)
     text = merge_capacitors(text)
-    lines, groups, before = [], {}, joined
+    lines, groups, before = [], {}, 0
     for raw in text.splitlines():
         if raw.startswith("+"):
             raise NetlistError("continuation lines are not read")
@@ -346,7 +352,7 @@ def main(source, target):
     text, before, after = merge(Path(source).read_text())
     if ".subckt" not in text.lower():
         raise NetlistError(f"{source} holds no subcircuit")
-    Path(target).write_text("* Series resistors and parallel devices merged by layout/merge.py from " + Path(source).name + "\n" + text)
+    Path(target).write_text("* Parallel devices and series chains merged by layout/merge.py from " + Path(source).name + "\n" + text)
     print(f"{source}: {before} devices merged into {after}, written to {target}")
 
 

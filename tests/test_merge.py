@@ -83,50 +83,40 @@ def test_cli_writes_header(tmp_path):
     target = tmp_path / "core.spice"
     subprocess.run([sys.executable, str(SCRIPT), str(CASES / "parallel.spice"), str(target)], check=True,
                    capture_output=True)
-    assert target.read_text().startswith("* Series resistors and parallel devices merged by layout/merge.py from "
+    assert target.read_text().startswith("* Parallel devices and series chains merged by layout/merge.py from "
                                           "parallel.spice")
 
 
 # SERIES RESISTORS
 @pytest.fixture(scope="module")
 def series():
-    text, joined = merge.merge_series((CASES / "series.spice").read_text())
+    text, joined = merge.join_chains((CASES / "series.spice").read_text())
     return text, devices(text), joined
 
 
-def test_series_chain_becomes_one_resistor(series):
+def test_equal_chains_share_their_inner_nodes_in_either_direction(series):
     text, found, joined = series
-    assert joined == 2
-    nodes, model, params = found["X0"]
-    assert sorted(nodes[:2]) == ["A", "B"] and params["l"] == pytest.approx(30e-6)
-    assert "X1" not in found and "X2" not in found
+    assert joined == 1
+    assert sorted(found["X3"][0][:2]) == ["A", "n1"] and sorted(found["X2"][0][:2]) == ["B", "n1"]
+    assert "C1 n1 VSS 2f" in text
 
 
-def test_series_caps_split_between_the_ends(series):
-    text = series[0]
-    caps = [line.split() for line in text.splitlines() if line[:1] == "C"]
-    to_vss = sum(merge.value(words[3]) for words in caps if "VSS" in words[1:3])
-    assert to_vss == pytest.approx(2e-15)
-    # n2 sits a third of the chain from B: two thirds of its capacitor to A goes to B, the rest is A to A
-    assert [(words[1], words[2], merge.value(words[3])) for words in caps if words[0].startswith("C2")] == \
-        [("B", "A", pytest.approx(4e-15 * 2 / 3))]
-    # n1 sits a third of the chain from A
-    assert sum(merge.value(words[3]) for words in caps if words[0].startswith("C1") and "A" in words) == \
-        pytest.approx(2e-15 * 2 / 3)
-    assert not any("n1" in words or "n2" in words for words in caps)
-
-
-def test_series_stops_at_devices_widths_and_ports(series):
+def test_chains_stop_at_other_lengths_devices_and_ports(series):
     found = series[1]
-    assert found["X3"][2]["l"] == pytest.approx(10e-6)
-    assert found["X5"][2]["l"] == pytest.approx(10e-6)
-    assert found["X6"][2]["l"] == pytest.approx(20e-6)
-    assert found["X7"][2]["l"] == pytest.approx(5e-6) and found["X8"][2]["l"] == pytest.approx(5e-6)
+    assert found["X4"][0][1] == "n3" and found["X6"][0][1] == "n4"
+    assert found["X9"][0][1] == "P" and found["X10"][0][0] == "P"
+
+
+def test_joined_chains_merge_in_parallel():
+    text, before, after = merge.merge((CASES / "series.spice").read_text())
+    found = devices(text)
+    assert found["X0"][2]["m"] == 2 and found["X1"][2]["m"] == 2
+    assert "X2" not in found and "X3" not in found
 
 
 def test_series_needs_a_subcircuit():
     with pytest.raises(merge.NetlistError):
-        merge.merge_series("X0 A n1 VSS rhigh l=10u w=0.5u\nX1 n1 B VSS rhigh l=10u w=0.5u\n")
+        merge.join_chains("X0 A n1 VSS rhigh l=10u w=0.5u\nX1 n1 B VSS rhigh l=10u w=0.5u\n")
 
 
 def test_parallel_capacitors_summed_in_either_order():

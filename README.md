@@ -131,7 +131,9 @@ addro/model.py is the behavioural model of the ring. It is fitted at each corner
 
 ## Layout
 
-The core is drawn by layout/core.tcl, a Magic script run in batch by `make layout`, which writes build/layout/core.gds and adds the rhigh layers that Magic leaves out (layout/resistor_layers.py). The three Miller cells are stacked in one cluster and drawn alike, bank 1 sits to its left and banks 2 and 3 to its right, and the trim_bias row runs above. Each bank holds two rows of 16 unit columns between dummy columns. Every bit is a block or a mirrored pair of blocks about the bank's centre, so each bit is common-centroid along the row, and bit 0 sits at the centre. One TopMetal1 strip covers the top MIMs of both rows. The ring lines run next to the cells and the supplies further out.
+The core is drawn by layout/core.tcl, a Magic script run in batch by `make layout`, which writes build/layout/core.gds and adds the rhigh layers that Magic leaves out (layout/resistor_layers.py). The three Miller cells are stacked in one cluster and drawn by one loop. The three banks are stacked to their left, bank 2 at the top, bank 3 in the middle and bank 1 at the bottom, and the trim_bias row runs above everything. Each bank holds two rows of 16 units between end dummy columns. Bits 2 to 4 are mirrored pairs of blocks about the bank's centre, bit 1 takes one diagonal of the centre four slots and bit 0 with a dummy the other, so every bit's centroid is within half a column of the centre. One TopMetal1 strip covers the top MIMs of both rows and leaves the bank on TopMetal2 at its right end, into the bank's ring line. The ring lines run left of the cells and the supplies right of them, and every OUT and IN leaves its row to the left.
+
+Each unit's bias resistors are drawn as rhigh segments of 10 um in series, two for ra and four for rb, folded under the unit's own bottom capacitor at the least poly pitch, which sets the column pitch of 4.08 um. Every unit therefore carries the same wiring. The end dummies have every plate on VSS and no TOP metal over them, and the dummy beside bit 0 has every plate on TOP.
 
 ![core layout](doc/core_layout.png)
 

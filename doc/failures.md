@@ -194,3 +194,27 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 - **Failed:** with the estimated wire loads in the schematic blocks, the power at the searched code (duty bench, typical, VCTRL 0.9 V) is 4.549 mW against 4.5 mW, and the routed search logic adds 0.615 mW of idle power (OpenSTA at typical, both clocks running).
 - **Cause:** the search picks code 8 or 9, about 2.01 GHz, where the ring and the clock path draw more than at code 16 (4.37 mW there), and the wire loads add about 53 uW. The logic's flops and clock trees keep switching at 250 and 50 MHz after the search.
 - **Status:** pending. The buffer's currents are to be budgeted again and the logic's clocks gated while it is idle.
+
+## First compact drawing carried more wiring on each ring node
+
+- **Failed:** the first compact drawing of the core put 47.6 fF of wiring on P1 against 38.1 fF on the old drawing, and core_trim read the span at 17.13 % at fast_cold and 19.69 % at typical, with f(0) 2.143 against 2.264 GHz at typical (extraction and core_trim on an uncommitted tree of 2026-12-26).
+- **Cause:** the TOP strip ran over both end dummies, whose top capacitors were tied to TOP, and over the VSS line of the far end. With that dummy off the strip P1's wiring fell by 2.3 fF. The two rows' top plates, 0.24 um apart so that the diagonal slots can hold different bits, widen the strip, which cost 1.5 fF of fixed wiring and 3.2 fF towards the bits' inner nodes (a copy with the rows as close as before).
+- **Fix:** the end dummies have every plate on VSS and no TOP metal over them, TOP leaves the bank on TopMetal2 above the exit dummy, the VSS plates reach the spine beyond the far end, and the bottom capacitors sit 1.25 um further out. P1's fixed wiring, other than towards the inner nodes, fell from 33.8 to 30.5 fF (28.5 fF on the old drawing).
+
+## rhigh segments shorted through their own Metal2
+
+- **Failed:** the first drawing of the folded resistors failed LVS, with every rb read at 20 um in place of 40 um, and DRC with about a thousand Metal2 area and spacing errors.
+- **Cause:** Magic's rhigh generator puts a Via1 and a Metal2 pad on each head by default. At the 0.68 um pitch the pads broke the Metal2 rules, and the pad of rb's second segment touched the Metal2 line of nb.
+- **Fix:** the segments are generated with `vias 0` and joined on Metal1.
+
+## Core benches twice as slow on the compact drawing
+
+- **Failed:** core_trim took 216 to 260 s of ngspice CPU a corner on the compact drawing against 77 to 105 s on the old one.
+- **Cause:** each series segment left an inner node, and Magic writes each rhigh body as a net of its own, held only by a 1e15 ohm resistor and capacitors: 560 such nets, against 188 before, tied the matrix together.
+- **Fix:** layout/merge.py joins each series chain into one resistor, as LVS does, with the chain's capacitors shared between its ends by resistance, removes every floating net by the star-mesh transform, which is exact for a node that only capacitors reach, and sums capacitors between the same two nets. core_trim at fast_cold then took 82.7 s and gave the same span to the fourth decimal (17.5222 against 17.5223 %).
+
+## Span at the fast corner smaller on the compact drawing
+
+- **Failed:** on the compact drawing core_trim read the span at 17.52 % at fast_cold (18.07 % on the old drawing), 20.11 % at typical (20.70), 21.60 % at slow_cold (22.28) and 22.53 % at slow_hot (23.07), with f at code 16 2.5 % lower at typical.
+- **Cause:** the bits' inner nodes carry more wiring: na of bit 4 28.7 fF against 22.9, of which 3.1 fF couples to its S line across the folded resistors, and nb of bit 4 53.0 against 40.7 fF. An inner node's capacitance to ground sets the unit's capacitance with its switch open, which raises f(0)'s load.
+- **Status:** the largest step at slow_cold fell too (1.74 against 1.79 %), so the ratio that decides whether a larger unit can meet both the span and the step rose from 0.76 to 0.79. The span is pending with the measurements that follow.
