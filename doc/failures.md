@@ -197,7 +197,7 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 
 ## First compact drawing carried more wiring on each ring node
 
-- **Failed:** the first compact drawing of the core put 47.6 fF of wiring on P1 against 38.1 fF on the old drawing, and core_trim read the span at 17.13 % at fast_cold and 19.69 % at typical, with f(0) 2.143 against 2.264 GHz at typical (extraction and core_trim on an uncommitted tree of 2026-12-26).
+- **Failed:** the first compact drawing of the core put 47.6 fF of wiring on P1 against 38.1 fF on the old drawing (extraction of an uncommitted tree of 2026-12-26).
 - **Cause:** the TOP strip ran over both end dummies, whose top capacitors were tied to TOP, and over the VSS line of the far end. With that dummy off the strip P1's wiring fell by 2.3 fF. The two rows' top plates, 0.24 um apart so that the diagonal slots can hold different bits, widen the strip, which cost 1.5 fF of fixed wiring and 3.2 fF towards the bits' inner nodes (a copy with the rows as close as before).
 - **Fix:** the end dummies have every plate on VSS and no TOP metal over them, TOP leaves the bank on TopMetal2 above the exit dummy, the VSS plates reach the spine beyond the far end, and the bottom capacitors sit 1.25 um further out. P1's fixed wiring, other than towards the inner nodes, fell from 33.8 to 30.5 fF (28.5 fF on the old drawing).
 
@@ -210,11 +210,11 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 ## Core benches twice as slow on the compact drawing
 
 - **Failed:** core_trim took 216 to 260 s of ngspice CPU a corner on the compact drawing against 77 to 105 s on the old one.
-- **Cause:** each series segment left an inner node, and Magic writes each rhigh body as a net of its own, held only by a 1e15 ohm resistor and capacitors: 560 such nets, against 188 before, tied the matrix together.
-- **Fix:** layout/merge.py joins each series chain into one resistor, as LVS does, with the chain's capacitors shared between its ends by resistance, removes every floating net by the star-mesh transform, which is exact for a node that only capacitors reach, and sums capacitors between the same two nets. core_trim at fast_cold then took 82.7 s and gave the same span to the fourth decimal (17.5222 against 17.5223 %).
+- **Cause:** Magic writes each rhigh body as a net of its own, held only by a 1e15 ohm resistor and capacitors. The 560 segments gave 560 such nets, against 188 before, and they tied the matrix together.
+- **Fix:** layout/merge.py removes every floating net by the star-mesh transform, which is exact for a node that only capacitors reach, and sums capacitors between the same two nets. core_trim then took 140 to 184 s a corner.
 
-## Span at the fast corner smaller on the compact drawing
+## Series segments merged into one resistor read the ring 4 % slow
 
-- **Failed:** on the compact drawing core_trim read the span at 17.52 % at fast_cold (18.07 % on the old drawing), 20.11 % at typical (20.70), 21.60 % at slow_cold (22.28) and 22.53 % at slow_hot (23.07), with f at code 16 2.5 % lower at typical.
-- **Cause:** the bits' inner nodes carry more wiring: na of bit 4 28.7 fF against 22.9, of which 3.1 fF couples to its S line across the folded resistors, and nb of bit 4 53.0 against 40.7 fF. An inner node's capacitance to ground sets the unit's capacitance with its switch open, which raises f(0)'s load.
-- **Status:** the largest step at slow_cold fell too (1.74 against 1.79 %), so the ratio that decides whether a larger unit can meet both the span and the step rose from 0.76 to 0.79. The span is pending with the measurements that follow.
+- **Failed:** with each chain of segments merged into one resistor, as LVS reads it, core_trim read f 4.3 % below signoff's own extraction at every code at typical (2.1909 against 2.2883 GHz at code 0, `make extraction-check`), and the span at 17.52 % at fast_cold and 20.11 % at typical.
+- **Cause:** the kit's rhigh model puts half of a resistor's body capacitance at each of its ends. One 40 um resistor put half of rb's body on the inner node nb, where four 10 um segments put an eighth of it there and the rest behind the segments' resistance.
+- **Fix:** the segments are kept. Chains of equal segments between the same two nets, the units of one bit, have their inner nodes joined position by position, which is exact by symmetry, so they merge in parallel. The merged netlist then read f within 0.01 % of signoff's own (2.2883 GHz at code 0, span 20.785 against 20.784 % at typical).
