@@ -27,6 +27,7 @@ CHARGES = (0.01, 0.02)  # injected charge as a share of q_max, the pair that sho
 LINEARITY = 0.05        # ISF rms may move this much between the two charges, any point twice this of the peak
 WIDTH = 6e-12           # of the Gaussian charge pulse, exp(-(t / WIDTH)^2)
 MAIN_NODES = ("p1", "p2", "p3")
+STAGES = (("p3", "p1"), ("p1", "p2"), ("p2", "p3"))     # input and output of each stage
 POLY_RESISTORS = ("rhigh", "rppd", "rsil")
 RAILS = {"vdd", "vss", "vrep", "en", "b0", "b1", "b2", "b3", "b4", "0"}
 FLICKER = re.compile(r"flicker|1/f|1overf", re.I)
@@ -309,21 +310,38 @@ def periodic_interp(phase, known_phase, known):
     return np.interp(np.asarray(phase, dtype=float) % 1.0, wrapped, values)
 
 
-def random_walk_sideband(edges, f0, offset, lags=range(4, 21)):
-    """L(offset) as a ratio from a run's edge times under white noise. The timing error against a straight fit is a
-    random walk whose variance grows as D_t per second of lag, so the phase variance grows as (2 pi f0)^2 D_t, and
-    far from the carrier L = f0^2 D_t / offset^2."""
+def timing_error(edges, quiet, start):
+    """Each edge of a noisy run after start less the same edge of the quiet run, the same deck without noise. The
+    two runs are alike up to start, so the first edges after it pair up, and no step between successive errors may
+    reach a quarter period, which a lost or extra edge would."""
     edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 4 * max(lags):
-        raise measure.MeasureError(f"{edges.size} edges are too few for lags up to {max(lags)}")
-    if np.any(np.diff(edges) <= 0):
-        raise measure.MeasureError("edge times do not rise")
-    count = np.arange(edges.size)
-    error = edges - np.polyval(np.polyfit(count, edges, 1), count)
-    period = float(np.mean(np.diff(edges)))
-    lag_time = np.array([lag * period for lag in lags])
+    quiet = np.asarray(quiet, dtype=float)
+    for name, times in (("noisy", edges), ("quiet", quiet)):
+        if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise measure.MeasureError(f"the {name} run's edge times must be finite and rise")
+    edges, quiet = edges[edges > start], quiet[quiet > start]
+    count = min(edges.size, quiet.size)
+    if count < 8:
+        raise measure.MeasureError(f"only {count} edges after {start:.4g} s")
+    error = edges[:count] - quiet[:count]
+    period = float(np.mean(np.diff(quiet[:count])))
+    if abs(error[0]) > period / 4 or np.any(np.abs(np.diff(error)) > period / 4):
+        raise measure.MeasureError("the noisy run's edges do not pair with the quiet run's")
+    return error
+
+
+def random_walk_sideband(error, f0, offset, lags=range(4, 21)):
+    """L(offset) as a ratio from the timing error of successive edges, one a period, under white noise. The error is
+    a random walk whose variance grows as D_t per second of lag, so the phase variance grows as (2 pi f0)^2 D_t,
+    and far from the carrier L = f0^2 D_t / offset^2. The variance at each lag is taken about its own mean, which
+    drops a steady offset of f, and the slope over the lags drops the error that does not accumulate."""
+    error = np.asarray(error, dtype=float)
+    if error.ndim != 1 or error.size < 4 * max(lags) or not np.all(np.isfinite(error)):
+        raise measure.MeasureError(f"{error.size} timing errors are too few for lags up to {max(lags)}, or one is "
+                                   "not finite")
+    lag_time = np.array([lag / f0 for lag in lags])
     variance = np.array([np.var(error[lag:] - error[:-lag]) for lag in lags])
-    slope = float(np.polyfit(lag_time, variance, 1)[0])    # the intercept takes the error that does not accumulate
+    slope = float(np.polyfit(lag_time, variance, 1)[0])
     if not (slope > 0 and variance[-1] > 1.5 * variance[0]):
         raise measure.MeasureError("the timing error does not grow with the lag as a random walk does")
     return f0 ** 2 * slope / offset ** 2
@@ -479,6 +497,65 @@ def injection_source(centres, charges):
     return f"Binject 0 xcore.p1 I = 0\n+ {terms}"
 
 
+# ENVELOPE SOURCES
+# A source that follows a device's noise through the cycle reads the device's own bias point, its gate and drain
+# voltages, and looks up the estimate's envelope by the angle of that point about the middle of the swing.
+def probe(name):
+    """The deck's name of a main node: P3 is a port of the core, P1 and P2 are inside it."""
+    return name if name == "p3" else f"xcore.{name}"
+
+
+def state_angle(gate, drain, middle):
+    return math.atan2(drain - middle, gate - middle)
+
+
+def angle_expression(gate, drain, middle):
+    """state_angle as a B-source expression, which has atan but no atan2."""
+    x = f"(v({probe(gate)}) - {middle:.6g})"
+    y = f"(v({probe(drain)}) - {middle:.6g})"
+    return (f"({x} > 0 ? atan({y} / {x}) : ({x} < 0 ? atan({y} / {x}) + ({y} >= 0 ? {math.pi:.12g} : "
+            f"{-math.pi:.12g}) : ({y} >= 0 ? {math.pi / 2:.12g} : {-math.pi / 2:.12g})))")
+
+
+def envelope_table(angles, values):
+    """pwl points (angle, value) of a periodic function given at successive points of one cycle, sorted by angle and
+    closed across the wrap. The angle must turn one way, exactly once, for the bias point to name the phase."""
+    angles = np.asarray(angles, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if angles.ndim != 1 or angles.shape != values.shape or angles.size < 4:
+        raise measure.MeasureError("an envelope needs at least four angles and values of equal length")
+    if not (np.all(np.isfinite(angles)) and np.all(np.isfinite(values))):
+        raise measure.MeasureError("an envelope holds a value that is not finite")
+    turns = np.angle(np.exp(1j * np.diff(np.append(angles, angles[0]))))
+    if not (np.all(turns > 0) or np.all(turns < 0)) or abs(abs(np.sum(turns)) - 2 * math.pi) > 1e-6:
+        raise measure.MeasureError("the bias point does not turn once, one way, through the cycle")
+    wrapped = np.angle(np.exp(1j * angles))
+    order = np.argsort(wrapped)
+    wrapped, values = wrapped[order], values[order]
+    points = [(wrapped[-1] - 2 * math.pi, values[-1])] + list(zip(wrapped, values)) + \
+        [(wrapped[0] + 2 * math.pi, values[0])]
+    return [(float(angle), float(value)) for angle, value in points]
+
+
+def envelope_expression(table, angle):
+    return f"pwl({angle}, " + ", ".join(f"{x:.9g}, {y:.6g}" for x, y in table) + ")"
+
+
+def bias_envelope(ring, values, gate, drain):
+    """values, given at the estimate's phases for stage 1 (input P3, output P1), as a B-source expression of the
+    bias point (gate, drain). Another stage's own input and output name its phase in the same way, since the stages
+    are alike and the ring carries each one's waveform a third of a period later."""
+    table = envelope_table([state_angle(state[STAGES[0][0]], state[STAGES[0][1]], ring.middle)
+                            for state in ring.states], values)
+    return envelope_expression(table, angle_expression(gate, drain, ring.middle))
+
+
+def envelope_source(name, node, scale, expression, start=0.0, stop=None):
+    """A current of scale times the expression into a main node, between start and stop."""
+    window = f"time > {start:.6g}" + (f" && time <= {stop:.6g}" if stop is not None else "")
+    return f"B{name} 0 {probe(node)} I = ({window}) ? {scale:.6g} * {expression} : 0"
+
+
 def alternating(charge, count):
     """Charges of alternating sign, so that the run's phase stays within one injection's shift of the reference."""
     return [charge * (-1) ** index for index in range(count)]
@@ -542,6 +619,10 @@ class Ring:
     white_devices: dict         # device: A^2/Hz into P1 at each phase
     instances: dict
     settled: float
+    states: list                # main-node voltages at each injection phase
+    middle: float               # of P1's swing in the reference run (V)
+    centres: np.ndarray         # times of those phases in the reference run (s)
+    reference: Path             # the reference run's waveforms
 
 
 def ring_estimate(env, code, vrep, offset=1e6):
@@ -559,7 +640,8 @@ def ring_estimate(env, code, vrep, offset=1e6):
     longest = 0.6e-9     # period at typical is near 0.55 ns at code 16
     stop = SETTLE_LIMIT + (PHASES * SPACING + 3) * longest
     runs = run_batch(env, {"pn_reference": transient_deck(env, code, vrep, "pn_reference", stop)})
-    time, waves = read_run(runs["pn_reference"])
+    runs_reference = runs["pn_reference"]
+    time, waves = read_run(runs_reference)
     rises = measure.crossings(time, waves["p1"], level, "rise")
     settled = measure.settle_time(rises, LOOK, core_alone.SETTLE_F)
     rises = rises[rises >= settled]
@@ -569,6 +651,7 @@ def ring_estimate(env, code, vrep, offset=1e6):
     inside = (time >= rises[0]) & (time <= rises[-1])
     ring_current = -time_mean(time[inside], waves["i_vrep"][inside])
     swing = float(np.max(waves["p1"][inside]) - np.min(waves["p1"][inside]))
+    middle = float(np.max(waves["p1"][inside]) + np.min(waves["p1"][inside])) / 2
 
     # INJECTION TIMES AND STATES
     phase = np.arange(PHASES) / PHASES
@@ -604,7 +687,8 @@ def ring_estimate(env, code, vrep, offset=1e6):
 
     instances = {name: (model, nodes) for name, model, nodes in core_instances(netlist_text)}
     return Ring(phase, gamma, noise["node_white"], noise["flicker"], q_max, 1 / period, offset, ring_current,
-                linearity, sorted(set(sum(expected.values(), []))), noise["white"], instances, settled)
+                linearity, sorted(set(sum(expected.values(), []))), noise["white"], instances, settled, states, middle,
+                centres, runs_reference)
 
 
 def time_mean(time, value):

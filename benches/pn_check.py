@@ -13,19 +13,28 @@ from addro import measure, phase_noise, session, spice  # noqa: E402
 CODE = 16
 VREP = 0.9
 OFFSET = 1e6
-PERIODS = 900           # per run after the settling time
+PERIODS = 900           # per run after the noise starts
 SAMPLE = 80e-12         # trrandom's hold time; each hold ends in a breakpoint that costs ngspice a few short steps
-SCALES = (5, 10)        # at 50 and more the phase wandered a sizeable part of a period over the run
+SCALES = (0, 5, 10)     # k = 0 is the same deck and noise sequence with the sources at zero
 LINEAR = 0.02           # the timing error must scale with k within this share
+BOUND = 2.0             # dB between the transient and the estimate
 
 
-def noise_sources(density, scale):
-    """Stationary white noise current of one-sided density scale^2 * density near DC into each main node. trrandom
-    holds a Gaussian value for SAMPLE, so its one-sided density is 2 sigma^2 SAMPLE sinc^2(f SAMPLE)."""
-    sigma = scale * math.sqrt(density / (2 * SAMPLE))
-    nodes = {"p1": "xcore.p1", "p2": "xcore.p2", "p3": "p3"}
-    return "\n".join(f"Inoise_{name} 0 {node} dc 0 trrandom(2 {SAMPLE:.6g} 0 {sigma:.6g} 0)"
-                     for name, node in nodes.items())
+def noise_sources(ring, scale, start):
+    """Each main node's white noise current from start: the estimate's density into P1 through the cycle, as the
+    envelope alpha of the stage's own bias point times a seeded noise voltage, held for SAMPLE. The envelope is
+    looked up from the node voltages, so it stays locked to the ring as its phase wanders. A held Gaussian of unit
+    sigma has a one-sided density of 2 SAMPLE near DC, so the current's is scale^2 * max(density) * alpha^2."""
+    peak = float(np.max(ring.white))
+    alpha = np.sqrt(ring.white / peak)
+    gain = scale * math.sqrt(peak / (2 * SAMPLE))
+    lines = []
+    for gate, drain in phase_noise.STAGES:
+        envelope = phase_noise.bias_envelope(ring, alpha, gate, drain)
+        lines.append(f"Vnoise_{drain} noise_{drain} 0 dc 0 trrandom(2 {SAMPLE:.6g} 0 1 0)")
+        lines.append(phase_noise.envelope_source(f"noise_{drain}", drain, gain, f"{envelope} * v(noise_{drain})",
+                                                 start))
+    return "\n".join(lines)
 
 
 def main():
@@ -33,58 +42,59 @@ def main():
 
     # ESTIMATE
     ring = phase_noise.ring_estimate(env, CODE, VREP, OFFSET)
-    density = phase_noise.cycle_mean(ring.phase, ring.white)
-    # Stationary noise of the cycle-mean density at each of the three main nodes, held as trrandom holds it.
-    estimate = 3 * phase_noise.sideband(phase_noise.held_rms(ring.gamma, SAMPLE, ring.f0), density, ring.q_max,
-                                        OFFSET)
+    peak = float(np.max(ring.white))
+    gamma_eff = ring.gamma * np.sqrt(ring.white / peak)
+    # The white part as the model bench gives it, and as trrandom's hold weights each harmonic of Gamma alpha.
+    white = 3 * phase_noise.sideband(phase_noise.cycle_rms(ring.phase, gamma_eff), peak, ring.q_max, OFFSET)
+    estimate = 3 * phase_noise.sideband(phase_noise.held_rms(gamma_eff, SAMPLE, ring.f0), peak, ring.q_max, OFFSET)
     estimate_cpu = session.CPU_SECONDS[0]
 
     # LONG RUNS
-    # Both runs draw the same sequence (the corner's fixed seed), so they differ by the scale alone.
-    period = 1 / ring.f0
-    stop = ring.settled + (PERIODS + 2) * period
+    # The noise starts where the reference run settled by f, and every run draws the same sequence (the corner's
+    # fixed seed). The timing error is read against the quiet run, since the ring's own drift after settling does
+    # not scale with k and would otherwise enter each run's error alike.
+    start = ring.settled
+    stop = start + (PERIODS + 2) / ring.f0
     runs = phase_noise.run_batch(env, {
         f"pn_check_{scale}": phase_noise.transient_deck(env, CODE, VREP, f"pn_check_{scale}", stop,
-                                                        "* NOISE\n" + noise_sources(density, scale))
+                                                        "* NOISE\n" + noise_sources(ring, scale, start))
         for scale in SCALES})
-    results, raw, errors, short = [], [], [], []
+    level = float(env["vdd"]) / 2
+    edges = {}
     for scale in SCALES:
         time, waves = phase_noise.read_run(runs[f"pn_check_{scale}"])
-        edges = measure.crossings(time, waves["p1"], float(env["vdd"]) / 2, "rise")
-        edges = edges[edges >= ring.settled]
-        raw.append(phase_noise.random_walk_sideband(edges, ring.f0, OFFSET))
-        results.append(raw[-1] / scale ** 2)
-        short.append(phase_noise.random_walk_sideband(edges, ring.f0, OFFSET, lags=range(1, 5)) / scale ** 2)
-        count = np.arange(edges.size)
-        errors.append(edges - np.polyval(np.polyfit(count, edges, 1), count))
+        edges[scale] = measure.crossings(time, waves["p1"], level, "rise")
+    errors = {scale: phase_noise.timing_error(edges[scale], edges[0], start) for scale in SCALES[1:]}
+    results = {scale: phase_noise.random_walk_sideband(error, ring.f0, OFFSET) / scale ** 2
+               for scale, error in errors.items()}
+    small, large = SCALES[1:]
+    length = min(error.size for error in errors.values())
+    ratio = float(np.std(errors[large][:length]) / np.std(errors[small][:length])) / (large / small)
+    difference = phase_noise.dbc(results[large]) - phase_noise.dbc(estimate)
 
-    # A part that does not grow with k is the simulator's own; the two scales remove it.
-    floorless = (raw[1] - raw[0]) / (SCALES[1] ** 2 - SCALES[0] ** 2)
-
-    # Both runs share one noise sequence, so a linear ring gives timing errors in the ratio of the scales.
-    length = min(error.size for error in errors)
-    ratio = float(np.std(errors[1][:length]) / np.std(errors[0][:length])) / (SCALES[1] / SCALES[0])
-
-    spread = abs(phase_noise.dbc(results[1]) - phase_noise.dbc(results[0]))
     print(f"pn_check_f0_ghz = {ring.f0 / 1e9:.5f}")
-    print(f"pn_check_white_pa2hz = {density * 1e24:.4g}")
-    print(f"pn_check_gamma_rms = {phase_noise.cycle_rms(ring.phase, ring.gamma):.4f}")
-    for scale, result in zip(SCALES, results):
-        print(f"pn_check_transient_k{scale}_dbc = {phase_noise.dbc(result):.2f}")
-    print(f"pn_check_transient_dbc = {phase_noise.dbc(results[-1]):.2f}")
-    print(f"pn_check_transient_floorless_dbc = {phase_noise.dbc(floorless):.2f}")
+    print(f"pn_check_settled_ns = {start * 1e9:.1f}")
+    print(f"pn_check_periods = {length}")
+    print(f"pn_check_white_max_pa2hz = {peak * 1e24:.4g}")
+    print(f"pn_check_gamma_eff_rms = {phase_noise.cycle_rms(ring.phase, gamma_eff):.4f}")
+    for scale in SCALES[1:]:
+        print(f"pn_check_transient_k{scale}_dbc = {phase_noise.dbc(results[scale]):.2f}")
+    print(f"pn_check_transient_dbc = {phase_noise.dbc(results[large]):.2f}")
     print(f"pn_check_estimate_dbc = {phase_noise.dbc(estimate):.2f}")
-    print(f"pn_check_difference_db = {phase_noise.dbc(results[-1]) - phase_noise.dbc(estimate):.2f}")
-    print(f"pn_check_scale_spread_db = {spread:.2f}")
-    print(f"pn_check_short_lag_dbc = {phase_noise.dbc(short[-1]):.2f}")
+    print(f"pn_check_estimate_white_dbc = {phase_noise.dbc(white):.2f}")
+    print(f"pn_check_difference_db = {difference:.2f}")
     print(f"pn_check_error_ratio = {ratio:.4f}")
     print(f"pn_check_estimate_cpu_s = {estimate_cpu:.1f}")
     print(f"ngspice_cpu_s = {session.CPU_SECONDS[0]:.1f}")
-    print("Both figures are the ring's white part with stationary noise of the cycle-mean .noise density at each "
-          "main node, without the envelope and with trrandom's hold; the transient figure is the larger scale's, with "
-          "20 log k taken out.")
+    print(f"Deck: the estimate's own, the core alone (addro/core_alone.py) at code {CODE} and VREP {VREP} V with a "
+          f"{phase_noise.STEP * 1e12:.0f} ps step, noise from {start * 1e9:.1f} ns, where its reference run settled by "
+          "f. Both figures are the ring's white part with each main node's cyclostationary .noise density (envelope "
+          "alpha looked up from the stage's own input and output) under trrandom's hold; the transient figure is "
+          "the larger k's, with 20 log k taken out.")
     if abs(ratio - 1) > LINEAR:
         raise spice.SimulationError(f"the timing error scales {ratio:.4f} times as k does: not linear in k")
+    if abs(difference) > BOUND:
+        raise spice.SimulationError(f"the transient and the estimate differ by {difference:.2f} dB, beyond {BOUND} dB")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from addro import measure, spice
 from addro.phase_noise import (buffer_device_parts, check_resistors, contributor_lines, cycle_mean, cycle_rms, dbc,
                                device_densities, edge_advance, fm_sideband, held_rms, injection_isf, isf,
                                main_node_resistors, periodic_interp, random_walk_sideband, rank, read_noise,
-                               ring_device_parts, ring_sidebands, sideband)
+                               ring_device_parts, ring_sidebands, sideband, timing_error)
 
 CASES = Path(__file__).parent / "cases" / "phase_noise"
 PERIOD = 500e-12
@@ -134,16 +134,46 @@ def test_flicker_adds_device_by_device():
 def test_random_walk_gives_its_sideband():
     rng = np.random.default_rng(11)
     f0, diffusion = 2e9, 4e-17        # timing variance growth, s^2 per s
-    steps = rng.normal(0, math.sqrt(diffusion / f0), 20000)
-    edges = np.arange(20000) / f0 + np.cumsum(steps)
+    error = np.cumsum(rng.normal(0, math.sqrt(diffusion / f0), 20000))
     expected = f0 ** 2 * diffusion / 1e12
-    assert random_walk_sideband(edges, f0, 1e6) == pytest.approx(expected, rel=0.1)
-    assert random_walk_sideband(edges, f0, 2e6) == pytest.approx(expected / 4, rel=0.1)
+    assert random_walk_sideband(error, f0, 1e6) == pytest.approx(expected, rel=0.1)
+    assert random_walk_sideband(error, f0, 2e6) == pytest.approx(expected / 4, rel=0.1)
+    assert random_walk_sideband(2 * error, f0, 1e6) == pytest.approx(4 * expected, rel=0.1)
+
+
+def test_random_walk_ignores_a_steady_offset_and_white_error():
+    rng = np.random.default_rng(5)
+    f0, diffusion = 2e9, 4e-17
+    walk = np.cumsum(rng.normal(0, math.sqrt(diffusion / f0), 20000))
+    drifted = walk + 3e-15 * np.arange(20000) + rng.normal(0, 2e-13, 20000)
+    assert random_walk_sideband(drifted, f0, 1e6) == pytest.approx(random_walk_sideband(walk, f0, 1e6), rel=0.15)
 
 
 def test_random_walk_of_a_clean_clock_fails():
     with pytest.raises(measure.MeasureError):
-        random_walk_sideband(np.arange(200) / 2e9, 2e9, 1e6)
+        random_walk_sideband(np.zeros(200), 2e9, 1e6)
+    with pytest.raises(measure.MeasureError):
+        random_walk_sideband(np.full(20, 1e-12), 2e9, 1e6)
+    with pytest.raises(measure.MeasureError):
+        random_walk_sideband(np.append(np.cumsum(np.ones(199)), np.nan) * 1e-13, 2e9, 1e6)
+
+
+def test_timing_error_against_the_quiet_run():
+    quiet = np.arange(100) * PERIOD + 0.3e-9
+    shift = np.where(quiet > 20 * PERIOD, 1e-12 * (np.arange(100) - 20), 0.0)
+    error = timing_error(quiet - shift, quiet, 20.5 * PERIOD)
+    assert error[:3] == pytest.approx([0.0, -1e-12, -2e-12], abs=1e-18)
+    assert error.size == 80
+
+
+def test_timing_error_with_a_lost_edge_fails():
+    quiet = np.arange(100) * PERIOD
+    with pytest.raises(measure.MeasureError):
+        timing_error(np.delete(quiet, 50), quiet, 10 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        timing_error(quiet[::-1], quiet, 10 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        timing_error(quiet, quiet, 98 * PERIOD)
 
 
 # CONTRIBUTORS
