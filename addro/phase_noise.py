@@ -32,6 +32,13 @@ POLY_RESISTORS = ("rhigh", "rppd", "rsil")
 RAILS = {"vdd", "vss", "vrep", "en", "b0", "b1", "b2", "b3", "b4", "0"}
 FLICKER = re.compile(r"flicker|1/f|1overf", re.I)
 TOP = 8                 # contributors printed
+PATH_SHARE = 0.05       # the check's current as a share of q_max f0, the main node's mean charging current
+ALPHA_WINDOW = 20e-9    # of each check run after the injections, with the envelope current
+DC_WINDOW = 40e-9       # then with the DC current, whose f returns through VREP's L / R (about 8 ns)
+PATH_LOOK = 8           # periods a look
+PATH_SETTLE = 0.005     # the shift may move this share of itself between looks, twice in a row
+PATH_FLOOR = 1e-4       # of f: a smaller predicted shift is not read above the looks' own scatter
+PATH_BOUND = 10.0       # percent between the measured and the predicted shift
 NOTE = ("estimate from .noise densities at DC states along the cycle and an ISF found by charge injection, "
         "not a periodic noise analysis")
 
@@ -63,6 +70,8 @@ class Estimate:
     contributors: list = field(default_factory=list)  # Contributor, largest first
     isf_curve: list = field(default_factory=list)     # (phase, Gamma) at each injection
     cpu_s: float = 0.0
+    path: object = None                               # PathCheck
+    path_label: str = ""
 
     def lines(self):
         return [f"pn_1mhz_dbc = {self.total_dbc:.2f}",
@@ -85,7 +94,8 @@ class Estimate:
                 f"pn_isf_linearity = {self.linearity:.4f}",
                 f"pn_poly_resistors = {len(self.resistors)}",
                 f"pn_cpu_s = {self.cpu_s:.1f}",
-                "phase noise is an " + NOTE] + contributor_lines(self.contributors, self.offset)
+                "phase noise is an " + NOTE] + contributor_lines(self.contributors, self.offset) + \
+            (self.path.lines(self.path_label) if self.path else [])
 
 
 # MATHS
@@ -347,6 +357,85 @@ def random_walk_sideband(error, f0, offset, lags=range(4, 21)):
     return f0 ** 2 * slope / offset ** 2
 
 
+# FLICKER PATH CHECK
+def settled_shift(plus, minus, start, stop, periods=PATH_LOOK, tolerance=PATH_SETTLE, quiet=2):
+    """Half the difference in f between a run with +epsilon and one with -epsilon, from their rising edges, read in
+    looks of periods periods from each run's first edge after start; the first look after which it has moved by
+    less than tolerance of itself quiet times in a row, with f there (the two runs' mean)."""
+    looks = []
+    for name, edges in (("plus", plus), ("minus", minus)):
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise measure.MeasureError(f"the {name} run's edge times must be finite and rise")
+        bounds = edges[(edges > start) & (edges <= stop)][::periods]
+        looks.append(periods / np.diff(bounds))
+    count = min(look.size for look in looks)
+    shift = (looks[0][:count] - looks[1][:count]) / 2
+    mean = (looks[0][:count] + looks[1][:count]) / 2
+    run = 0
+    for index in range(1, count):
+        run = run + 1 if abs(shift[index] - shift[index - 1]) < tolerance * abs(shift[index]) else 0
+        if run == quiet:
+            return float(shift[index]), float(mean[index])
+    raise measure.MeasureError(f"the shift did not settle within {tolerance:g} of itself over {count} looks of "
+                               f"{periods} periods")
+
+
+def path_error_pct(measured, predicted, f0, floor=PATH_FLOOR):
+    """Measured over predicted shift of f, less one, in percent; a predicted shift under floor of f is not read."""
+    if not (math.isfinite(measured) and math.isfinite(predicted)) or abs(predicted) < floor * f0:
+        raise measure.MeasureError(f"a predicted shift of {predicted:.4g} Hz at f0 {f0:.4g} Hz is below what the "
+                                   "check reads")
+    return 100 * (measured / predicted - 1)
+
+
+@dataclass
+class PathCheck:
+    device: str                 # the ring's largest flicker contributor, injected at its own main node
+    node: str
+    epsilon: float              # A, the envelope current's peak and the DC current
+    envelope_shift: float       # Hz, measured and from epsilon mean(Gamma alpha) / (2 pi q_max)
+    envelope_predicted: float
+    dc_shift: float             # Hz, measured and from epsilon mean(Gamma) / (2 pi q_max)
+    dc_predicted: float
+    f_envelope: float
+    f_dc: float
+
+    @property
+    def flicker_error_pct(self):
+        return path_error_pct(self.envelope_shift, self.envelope_predicted, self.f_envelope)
+
+    @property
+    def dc_error_pct(self):
+        return path_error_pct(self.dc_shift, self.dc_predicted, self.f_dc)
+
+    def lines(self, label):
+        return [f"pn_flicker_path_error_pct = {self.flicker_error_pct:.2f}",
+                f"pn_gamma_dc_error_pct = {self.dc_error_pct:.2f}",
+                f"pn_flicker_path_shift_ppm = {1e6 * self.envelope_shift / self.f_envelope:.1f}",
+                f"pn_flicker_path_predicted_ppm = {1e6 * self.envelope_predicted / self.f_envelope:.1f}",
+                f"pn_gamma_dc_shift_ppm = {1e6 * self.dc_shift / self.f_dc:.1f}",
+                f"pn_gamma_dc_predicted_ppm = {1e6 * self.dc_predicted / self.f_dc:.1f}",
+                f"pn_path_epsilon_ua = {self.epsilon * 1e6:.2f}",
+                f"pn flicker path checked on {label}, injected at {self.node.upper()}"]
+
+    def failures(self, bound=PATH_BOUND):
+        return [f"{name} {value:.2f} % beyond {bound:g} %" for name, value in
+                (("flicker path error", self.flicker_error_pct), ("Gamma_dc error", self.dc_error_pct))
+                if abs(value) > bound]
+
+
+def device_terminals(nodes):
+    """Gate and the main node among drain and source of a MOS instance's nodes (d g s b)."""
+    if len(nodes) != 4:
+        raise spice.SimulationError(f"not a MOS instance's nodes: {nodes}")
+    ends = [node for node in (nodes[0], nodes[2]) if node in MAIN_NODES]
+    if nodes[1] not in MAIN_NODES or len(ends) != 1:
+        raise spice.SimulationError(f"a device on {' '.join(nodes)} has no main node as gate, or not exactly one as "
+                                    "drain or source")
+    return nodes[1], ends[0]
+
+
 # NOISE OUTPUT
 def read_noise(path):
     """Frequencies and the named vectors of an ascii raw file written from a noise1 plot. A vector name that
@@ -541,13 +630,14 @@ def envelope_expression(table, angle):
     return f"pwl({angle}, " + ", ".join(f"{x:.9g}, {y:.6g}" for x, y in table) + ")"
 
 
-def bias_envelope(ring, values, gate, drain):
-    """values, given at the estimate's phases for stage 1 (input P3, output P1), as a B-source expression of the
-    bias point (gate, drain). Another stage's own input and output name its phase in the same way, since the stages
-    are alike and the ring carries each one's waveform a third of a period later."""
-    table = envelope_table([state_angle(state[STAGES[0][0]], state[STAGES[0][1]], ring.middle)
-                            for state in ring.states], values)
-    return envelope_expression(table, angle_expression(gate, drain, ring.middle))
+def bias_envelope(states, middle, values, gate, drain, at=None):
+    """values, given at the estimate's phases, as a B-source expression of the bias point (gate, drain). The table's
+    angles come from the states of the nodes named by at, by default (gate, drain) themselves. With at = stage 1's
+    input and output, another stage's own input and output name its phase alike, since the stages are alike and
+    the ring carries each one's waveform a third of a period later."""
+    nodes = at or (gate, drain)
+    table = envelope_table([state_angle(state[nodes[0]], state[nodes[1]], middle) for state in states], values)
+    return envelope_expression(table, angle_expression(gate, drain, middle))
 
 
 def envelope_source(name, node, scale, expression, start=0.0, stop=None):
@@ -603,6 +693,15 @@ def all_edges(time, waves, level, names=("p1", "p3")):
                                    for name in names for edge in ("rise", "fall")]))
 
 
+def largest_flicker(flicker, instances):
+    """The MOS whose flicker current into P1 is largest on the cycle's mean, before Gamma is known."""
+    sizes = {device: float(np.mean(np.sqrt(density))) for device, density in flicker.items()
+             if instances.get(instance_of(device), ("",))[0].startswith("sg13_")}
+    if not sizes or not max(sizes.values()) > 0:
+        raise spice.SimulationError("no MOS makes flicker noise at P1")
+    return max(sizes, key=sizes.get)
+
+
 # RING
 @dataclass
 class Ring:
@@ -623,10 +722,12 @@ class Ring:
     middle: float               # of P1's swing in the reference run (V)
     centres: np.ndarray         # times of those phases in the reference run (s)
     reference: Path             # the reference run's waveforms
+    path: PathCheck = None
 
 
-def ring_estimate(env, code, vrep, offset=1e6):
-    """ISF by injection into P1 and the noise current into P1 at the injection phases."""
+def ring_estimate(env, code, vrep, offset=1e6, check=False):
+    """ISF by injection into P1 and the noise current into P1 at the injection phases. With check, the injection
+    runs go on to the flicker path check of the largest flicker source at P1, at plus and minus epsilon."""
     netlist_text = Path(env["netlist"]).read_text()
     if not decks.core_drawn(env["netlist"]):
         raise spice.SimulationError("the phase-noise estimate reads the drawn core's extraction")
@@ -664,19 +765,39 @@ def ring_estimate(env, code, vrep, offset=1e6):
     capacitance = float(np.mean(noise["capacitance"]))
     q_max = capacitance * swing
 
-    # INJECTIONS
+    # FLICKER PATH CHECK SOURCES
+    # Once the injections are over, the first run carries +epsilon and the second -epsilon: the device's envelope
+    # alpha, looked up from its own gate and drain, then a DC current.
+    instances = {name: (model, nodes) for name, model, nodes in core_instances(netlist_text)}
     charges = [share * q_max for share in CHARGES]
     stop = centres[-1] + (SPACING + 1) * period
+    extra = ["", ""]
+    if check:
+        device = largest_flicker(noise["flicker"], instances)
+        gate, node = device_terminals(instances[instance_of(device)][1])
+        if node != "p1":
+            raise spice.SimulationError(f"{device} makes its noise at {node.upper()}, not at P1, where the ISF is")
+        alpha = np.sqrt(noise["flicker"][device] / np.max(noise["flicker"][device]))
+        envelope = bias_envelope(states, middle, alpha, gate, node)
+        epsilon = PATH_SHARE * q_max / period
+        alpha_start, dc_start = stop, stop + ALPHA_WINDOW
+        stop = dc_start + DC_WINDOW
+        extra = ["\n".join([envelope_source("path_alpha", node, sign * epsilon, envelope, alpha_start, dc_start),
+                            envelope_source("path_dc", node, sign * epsilon, "1", dc_start)]) for sign in (1, -1)]
+
+    # INJECTIONS
     runs = run_batch(env, {f"pn_inject{index}": transient_deck(env, code, vrep, f"pn_inject{index}", stop,
-                                                                injection_source(centres, alternating(charge, PHASES)))
+                                                                injection_source(centres, alternating(charge, PHASES))
+                                                                + "\n" + extra[index])
                            for index, charge in enumerate(charges)})
     reference = all_edges(time, waves, level)
-    gammas = []
+    gammas, rising = [], []
     for index, charge in enumerate(charges):
         run_time, run_waves = read_run(runs[f"pn_inject{index}"])
         lead, gamma = injection_isf(reference, all_edges(run_time, run_waves, level), centres,
                                     alternating(charge, PHASES), period, q_max)
         gammas.append(periodic_interp(phase, phase + lead, gamma))
+        rising.append(measure.crossings(run_time, run_waves["p1"], level, "rise"))
     linearity = cycle_rms(phase, gammas[1]) / cycle_rms(phase, gammas[0])
     spread = np.max(np.abs(gammas[1] - gammas[0])) / np.max(np.abs(gammas[0]))
     if abs(linearity - 1) > LINEARITY or spread > 2 * LINEARITY:
@@ -685,10 +806,22 @@ def ring_estimate(env, code, vrep, offset=1e6):
                                     "the charge")
     gamma = gammas[0]
 
-    instances = {name: (model, nodes) for name, model, nodes in core_instances(netlist_text)}
+    # FLICKER PATH CHECK
+    path = None
+    if check:
+        parts = {name: cycle_mean(phase, gamma * np.sqrt(density)) ** 2 for name, density in noise["flicker"].items()}
+        if max(parts, key=parts.get) != device:
+            raise spice.SimulationError(f"the check's device {device} is not the largest flicker part once Gamma is "
+                                        f"known ({max(parts, key=parts.get)} is)")
+        envelope_shift, f_envelope = settled_shift(rising[0], rising[1], alpha_start, dc_start)
+        dc_shift, f_dc = settled_shift(rising[0], rising[1], dc_start, stop)
+        scale = epsilon / (2 * math.pi * q_max)
+        path = PathCheck(device, node, epsilon, envelope_shift, scale * cycle_mean(phase, gamma * alpha), dc_shift,
+                         scale * cycle_mean(phase, gamma), f_envelope, f_dc)
+
     return Ring(phase, gamma, noise["node_white"], noise["flicker"], q_max, 1 / period, offset, ring_current,
                 linearity, sorted(set(sum(expected.values(), []))), noise["white"], instances, settled, states, middle,
-                centres, runs_reference)
+                centres, runs_reference, path)
 
 
 def time_mean(time, value):
@@ -792,7 +925,7 @@ def describe(device, instances):
 def estimate(env, code, vrep, kvco_vrep, offset=1e6):
     """L(offset) of the macro, ring and buffer, at the corner that env gives."""
     start_cpu = session.CPU_SECONDS[0]
-    ring = ring_estimate(env, code, vrep, offset)
+    ring = ring_estimate(env, code, vrep, offset, check=True)
     density, buffer_sources = vrep_density(env, ring.ring_current, vrep, offset)
     with core_alone.Core(env, "pn_core", code=code, vrep=vrep) as core:
         core_f = core.start()["f"]
@@ -823,4 +956,4 @@ def estimate(env, code, vrep, kvco_vrep, offset=1e6):
         kvco_vrep=kvco_vrep, settled=ring.settled, core_f=core_f, ring_current=ring.ring_current,
         linearity=ring.linearity, resistors=ring.resistors,
         contributors=contributors, isf_curve=list(zip(ring.phase.tolist(), ring.gamma.tolist())),
-        cpu_s=session.CPU_SECONDS[0] - start_cpu)
+        cpu_s=session.CPU_SECONDS[0] - start_cpu, path=ring.path, path_label=describe(ring.path.device, ring.instances))

@@ -149,9 +149,15 @@ def main():
                         "dbc_hz": row.dbc_hz()}
                        for index, row in enumerate(estimate.contributors, 1)])
     else:
+        estimate = None
         print(f"phase noise: estimated at {NOISE_CORNER} only, the corner of its row")
 
     print(f"ngspice_cpu_s = {session.CPU_SECONDS[0]:.1f}")
+
+    # The flicker path and Gamma_dc of the estimate, checked on transistors, bound its figure.
+    failures = estimate.path.failures() if estimate else []
+    if failures:
+        raise spice.SimulationError("phase-noise estimate: " + ", ".join(failures))
 
 
 if __name__ == "__main__":

@@ -30,7 +30,7 @@ def noise_sources(ring, scale, start):
     gain = scale * math.sqrt(peak / (2 * SAMPLE))
     lines = []
     for gate, drain in phase_noise.STAGES:
-        envelope = phase_noise.bias_envelope(ring, alpha, gate, drain)
+        envelope = phase_noise.bias_envelope(ring.states, ring.middle, alpha, gate, drain, at=phase_noise.STAGES[0])
         lines.append(f"Vnoise_{drain} noise_{drain} 0 dc 0 trrandom(2 {SAMPLE:.6g} 0 1 0)")
         lines.append(phase_noise.envelope_source(f"noise_{drain}", drain, gain, f"{envelope} * v(noise_{drain})",
                                                  start))

@@ -1,14 +1,17 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from addro import measure, spice
-from addro.phase_noise import (buffer_device_parts, check_resistors, contributor_lines, cycle_mean, cycle_rms, dbc,
-                               device_densities, edge_advance, fm_sideband, held_rms, injection_isf, isf,
-                               main_node_resistors, periodic_interp, random_walk_sideband, rank, read_noise,
-                               ring_device_parts, ring_sidebands, sideband, timing_error)
+from addro.phase_noise import (PathCheck, bias_envelope, buffer_device_parts, check_resistors, contributor_lines,
+                               cycle_mean, cycle_rms, dbc, device_densities, device_terminals, edge_advance,
+                               envelope_source, envelope_table, fm_sideband, held_rms, injection_isf, isf,
+                               largest_flicker, main_node_resistors, path_error_pct, periodic_interp,
+                               random_walk_sideband, rank, read_noise, ring_device_parts, ring_sidebands,
+                               settled_shift, sideband, timing_error)
 
 CASES = Path(__file__).parent / "cases" / "phase_noise"
 PERIOD = 500e-12
@@ -323,3 +326,151 @@ def test_flicker_and_white_split(tmp_path):
     white, flicker = device_densities(vectors)["n.xcore.xra.nr1"]
     assert white[0] == pytest.approx(9e-30)
     assert flicker[0] == pytest.approx(16e-30)
+
+
+# ENVELOPE SOURCES
+def test_envelope_table_is_sorted_and_closed_in_either_direction():
+    angles = np.radians([170.0, 100.0, 10.0, -80.0, -150.0])
+    values = [1.0, 2.0, 3.0, 4.0, 5.0]
+    table = envelope_table(angles, values)
+    assert [x for x, _ in table] == pytest.approx(np.radians([170.0 - 360, -150.0, -80.0, 10.0, 100.0, 170.0,
+                                                              -150.0 + 360]))
+    assert [y for _, y in table] == [1.0, 5.0, 4.0, 3.0, 2.0, 1.0, 5.0]
+    assert envelope_table(angles[::-1], values[::-1]) == table
+
+
+def test_envelope_table_needs_one_turn():
+    with pytest.raises(measure.MeasureError):
+        envelope_table(np.radians([0.0, 90.0, 45.0, 180.0, 270.0]), np.ones(5))
+    with pytest.raises(measure.MeasureError):
+        envelope_table(np.radians(np.arange(0.0, 720.0, 60.0)), np.ones(12))
+    with pytest.raises(measure.MeasureError):
+        envelope_table(np.radians([0.0, 90.0, 180.0]), np.ones(3))
+    with pytest.raises(measure.MeasureError):
+        envelope_table(np.radians([0.0, 90.0, 180.0, 270.0]), [1.0, float("nan"), 1.0, 1.0])
+
+
+def bias_deck(expression, stop=2e-9):
+    return f"""* envelope
+Vg p3 0 dc 0 sin(0.6 0.5 1e9 0 0 90)
+Vd xcore.p1 0 dc 0 sin(0.6 0.5 1e9 0 0 0)
+{expression}
+Rload xcore.p2 0 1
+.control
+set num_threads=1
+tran 5p {stop:g} 0 5p
+wrdata out.dat v(p3) v(xcore.p1) v(xcore.p2)
+quit
+.endc
+.end
+"""
+
+
+def run_bias_deck(tmp_path, expression):
+    (tmp_path / "bias.sp").write_text(bias_deck(expression))
+    result = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    time, (gate, drain, out) = spice.read_wrdata(tmp_path / "out.dat", 3)
+    return time, gate, drain, out
+
+
+def test_envelope_source_follows_the_bias_point(tmp_path):
+    # The bias point turns once a nanosecond; the envelope is looked up by its angle, from 0.5 ns on.
+    phase = np.arange(24) / 24
+    states = [{"p3": 0.6 + 0.5 * math.cos(2 * math.pi * x), "p1": 0.6 + 0.5 * math.sin(2 * math.pi * x)}
+              for x in phase]
+    values = 1 + 0.5 * np.cos(2 * math.pi * phase) + 0.3 * np.sin(4 * math.pi * phase)
+    envelope = bias_envelope(states, 0.6, values, "p3", "p1")
+    time, gate, drain, out = run_bias_deck(tmp_path, envelope_source("test", "p2", 2e-3, envelope, 0.5e-9))
+    table = envelope_table([2 * math.pi * x for x in phase], values)
+    angle = np.arctan2(drain - 0.6, gate - 0.6)
+    expected = np.where(time > 0.5e-9, 2e-3 * np.interp(angle, *zip(*table)), 0.0)
+    assert np.max(np.abs(out - expected)) < 1e-3 * 2e-3 * np.max(values)
+    assert np.max(out) == pytest.approx(2e-3 * np.max(values), rel=0.02)
+
+
+def test_envelope_source_with_gate_and_drain_swapped_differs(tmp_path):
+    phase = np.arange(24) / 24
+    states = [{"p3": 0.6 + 0.5 * math.cos(2 * math.pi * x), "p1": 0.6 + 0.5 * math.sin(2 * math.pi * x)}
+              for x in phase]
+    values = 1 + np.sin(2 * math.pi * phase)
+    right = run_bias_deck(tmp_path, envelope_source("test", "p2", 1e-3, bias_envelope(states, 0.6, values, "p3", "p1")))
+    swapped = run_bias_deck(tmp_path, envelope_source("test", "p2", 1e-3, bias_envelope(states, 0.6, values, "p1",
+                                                                                         "p3", at=("p3", "p1"))))
+    assert np.max(np.abs(right[3] - swapped[3])) > 0.5e-3
+
+
+# FLICKER PATH CHECK
+def shifted_edges(f0, share, count=400, tau=4e-9):
+    """Rising edges of a ring whose f moves by share of f0, settling with tau."""
+    time, edges = 0.0, []
+    for _ in range(count):
+        time += 1 / (f0 * (1 + share * (1 - 0.5 * math.exp(-time / tau))))
+        edges.append(time)
+    return np.array(edges)
+
+
+def test_settled_shift_of_a_known_pair():
+    f0 = 2e9
+    plus, minus = shifted_edges(f0, 3e-3), shifted_edges(f0, -3e-3)
+    shift, f = settled_shift(plus, minus, 0.0, 200e-9)
+    assert shift == pytest.approx(3e-3 * f0, rel=0.01)
+    assert f == pytest.approx(f0, rel=1e-5)
+    shift, _ = settled_shift(minus, plus, 0.0, 200e-9)
+    assert shift == pytest.approx(-3e-3 * f0, rel=0.01)
+
+
+def test_settled_shift_that_never_settles_fails():
+    f0 = 2e9
+    plus, minus = shifted_edges(f0, 3e-3, tau=60e-9), shifted_edges(f0, -3e-3, tau=60e-9)
+    with pytest.raises(measure.MeasureError):
+        settled_shift(plus, minus, 0.0, 100e-9)
+    with pytest.raises(measure.MeasureError):
+        settled_shift(plus[::-1], minus, 0.0, 200e-9)
+    with pytest.raises(measure.MeasureError):
+        settled_shift(plus, minus, 190e-9, 200e-9)
+
+
+def test_path_error_sign_and_floor():
+    assert path_error_pct(1.1e6, 1e6, 2e9) == pytest.approx(10.0)
+    assert path_error_pct(-0.5e6, -1e6, 2e9) == pytest.approx(-50.0)
+    assert path_error_pct(1e6, -1e6, 2e9) == pytest.approx(-200.0)
+    with pytest.raises(measure.MeasureError):
+        path_error_pct(1e4, 1e4, 2e9)
+    with pytest.raises(measure.MeasureError):
+        path_error_pct(float("nan"), 1e6, 2e9)
+
+
+def test_path_failures_name_each_error_beyond_the_bound():
+    check = PathCheck("d", "p1", 1e-5, 1.15e6, 1e6, -0.5e6, -0.52e6, 2e9, 2e9)
+    assert check.flicker_error_pct == pytest.approx(15.0)
+    assert check.dc_error_pct == pytest.approx(-3.846, abs=1e-3)
+    assert len(check.failures()) == 1 and "flicker" in check.failures()[0]
+    check = PathCheck("d", "p1", 1e-5, 1.05e6, 1e6, -0.4e6, -0.52e6, 2e9, 2e9)
+    assert len(check.failures()) == 1 and "Gamma_dc" in check.failures()[0]
+    lines = check.lines("x55")
+    assert "pn_flicker_path_error_pct = 5.00" in lines and "pn_gamma_dc_error_pct = -23.08" in lines
+
+
+def test_device_terminals():
+    assert device_terminals(["vdd", "p3", "p1", "vdd"]) == ("p3", "p1")
+    assert device_terminals(["xstage1_foot", "p3", "p1", "vss"]) == ("p3", "p1")
+    assert device_terminals(["p2", "p1", "vdd", "vdd"]) == ("p1", "p2")
+    with pytest.raises(spice.SimulationError):
+        device_terminals(["p1", "p3", "p2", "vdd"])
+    with pytest.raises(spice.SimulationError):
+        device_terminals(["xstage1_aux", "p3", "vrep", "vrep"])
+    with pytest.raises(spice.SimulationError):
+        device_terminals(["p1", "en", "vdd"])
+
+
+def test_largest_flicker_is_a_mos_in_either_order():
+    instances = {"x1": ("sg13_lv_pmos", ["vdd", "p3", "p1", "vdd"]), "x2": ("sg13_lv_nmos", ["p1", "p3", "vss", "vss"]),
+                 "xr": ("rhigh", ["p1", "a", "vss"])}
+    flicker = {"n.xcore.x1.nsg13_lv_pmos": np.array([3.0, 0.0]), "n.xcore.x2.nsg13_lv_nmos": np.array([1.0, 1.0]),
+               "n.xcore.xr.nr1": np.array([100.0, 100.0])}
+    assert largest_flicker(flicker, instances) == "n.xcore.x2.nsg13_lv_nmos"
+    flicker["n.xcore.x1.nsg13_lv_pmos"] = np.array([9.0, 0.0])
+    assert largest_flicker(flicker, instances) == "n.xcore.x1.nsg13_lv_pmos"
+    with pytest.raises(spice.SimulationError):
+        largest_flicker({"n.xcore.xr.nr1": np.ones(2)}, instances)
