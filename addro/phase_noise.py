@@ -33,8 +33,8 @@ RAILS = {"vdd", "vss", "vrep", "en", "b0", "b1", "b2", "b3", "b4", "0"}
 FLICKER = re.compile(r"flicker|1/f|1overf", re.I)
 TOP = 8                 # contributors printed
 PATH_SHARE = 0.05       # the check's current as a share of q_max f0, the main node's mean charging current
-ALPHA_WINDOW = 20e-9    # of each check run after the injections, with the envelope current
-DC_WINDOW = 40e-9       # then with the DC current, whose f returns through VREP's L / R (about 8 ns)
+ALPHA_WINDOW = 24e-9    # of each check run after the injections, with the envelope current
+DC_WINDOW = 44e-9       # then with the DC current, whose f returns through VREP's L / R (about 8 ns)
 PATH_LOOK = 8           # periods a look
 PATH_SETTLE = 0.005     # the shift may move this share of itself between looks, twice in a row
 PATH_FLOOR = 1e-4       # of f: a smaller predicted shift is not read above the looks' own scatter
@@ -275,9 +275,10 @@ def contributor_lines(contributors, offset, top=TOP):
 
 
 # MEASUREMENT
-def edge_advance(reference, shifted, start, stop, period):
+def edge_advance(reference, shifted, start, stop, period, drift=None):
     """Mean time by which the edges of a run come before the matching reference edges (s) between start and stop;
-    each reference edge is matched to the run's nearest edge, which must lie within a quarter period."""
+    each reference edge is matched to the run's nearest edge, which must lie within a quarter period. drift, a
+    pair of times and advances, is taken off at each reference edge."""
     reference = np.asarray(reference, dtype=float)
     shifted = np.asarray(shifted, dtype=float)
     inside = reference[(reference >= start) & (reference < stop)]
@@ -286,7 +287,8 @@ def edge_advance(reference, shifted, start, stop, period):
     nearest = shifted[np.argmin(np.abs(shifted[None, :] - inside[:, None]), axis=1)]
     if np.any(np.abs(nearest - inside) > period / 4):
         raise measure.MeasureError(f"an edge between {start:.4g} and {stop:.4g} s has no match within T/4")
-    return float(np.mean(inside - nearest))
+    taken = np.interp(inside, *drift) if drift is not None else 0.0
+    return float(np.mean(inside - nearest - taken))
 
 
 def isf(advance, period, q_max, charge):
@@ -295,19 +297,35 @@ def isf(advance, period, q_max, charge):
     return 2 * math.pi * advance / period * q_max / charge
 
 
-def injection_isf(reference, shifted, injections, charges, period, q_max):
+def injection_isf(reference, shifted, injections, charges, period, q_max, drift=None):
     """Gamma at each injection from its lasting advance: the advance read WAIT periods after the injection and
-    before the next one, less the advance left by the injections before it. The run is ahead of the reference by
-    that earlier advance, so each injection lands later in the run's own cycle; the phases returned are those
-    of the run, in periods from the reference phase of the first injection."""
+    before the next one, less the advance left by the injections before it, and less drift (times and advances),
+    the part that VREP's excursion has added so far and will take back. The run is ahead of the reference by the
+    whole advance, so each injection lands later in the run's own cycle; the phases returned are those of the
+    run, in periods from the reference phase of the first injection."""
     gamma, phase, before = [], [], 0.0
     for index, time in enumerate(injections):
         stop = injections[index + 1] - 4 * WIDTH if index + 1 < len(injections) else time + SPACING * period
-        after = edge_advance(reference, shifted, time + WAIT * period, stop, period)
+        after = edge_advance(reference, shifted, time + WAIT * period, stop, period, drift)
         gamma.append(isf(after - before, period, q_max, charges[index]))
-        phase.append(before / period)
+        phase.append((before + (np.interp(time, *drift) if drift is not None else 0.0)) / period)
         before = after
     return np.array(phase), np.array(gamma)
+
+
+def vrep_drift(time, vrep, reference_time, reference_vrep, period, kvco, f0):
+    """Times and the advance (s) that VREP's excursion from the reference run has given the run so far: kvco / f0
+    times the integral of the excursion, averaged over a period to drop the ripple that the run's own shift moves.
+    VREP's source has no resistance at DC, so the integral and with it this advance return to zero within a few
+    L / R; an injection's lasting advance is read without it."""
+    time, vrep = measure._waveform(time, vrep)
+    reference_time, reference_vrep = measure._waveform(reference_time, reference_vrep)
+    if not (kvco > 0 and f0 > 0 and period > 0):
+        raise measure.MeasureError(f"kvco {kvco}, f0 {f0} and period {period} must be positive")
+    grid = np.arange(time[0], time[-1], period / 100)
+    excursion = np.interp(grid, time, vrep) - np.interp(grid, reference_time, reference_vrep)
+    mean = np.convolve(excursion, np.ones(100) / 100, mode="same")
+    return grid, kvco / f0 * np.cumsum(mean) * (period / 100)
 
 
 def periodic_interp(phase, known_phase, known):
@@ -562,7 +580,7 @@ def core_deck(env, code, vrep, title, extra=""):
 
 def transient_deck(env, code, vrep, name, stop, sources=""):
     decks.check_core_nodes(env["netlist"], ["p1", "p2"])
-    vectors = "v(xcore.p1) v(xcore.p2) v(p3) i(vrep)"
+    vectors = "v(xcore.p1) v(xcore.p2) v(p3) i(vrep) v(vrep)"
     return core_deck(env, code, vrep, name, sources) + f"""
 .ic v(xcore.p1)=0
 .options method=trap
@@ -684,8 +702,8 @@ def run_batch(env, runs):
 
 
 def read_run(path):
-    time, (p1, p2, p3, current) = spice.read_wrdata(path, 4)
-    return time, {"p1": p1, "p2": p2, "p3": p3, "i_vrep": current}
+    time, (p1, p2, p3, current, vrep) = spice.read_wrdata(path, 5)
+    return time, {"p1": p1, "p2": p2, "p3": p3, "i_vrep": current, "vrep": vrep}
 
 
 def all_edges(time, waves, level, names=("p1", "p3")):
@@ -725,9 +743,10 @@ class Ring:
     path: PathCheck = None
 
 
-def ring_estimate(env, code, vrep, offset=1e6, check=False):
-    """ISF by injection into P1 and the noise current into P1 at the injection phases. With check, the injection
-    runs go on to the flicker path check of the largest flicker source at P1, at plus and minus epsilon."""
+def ring_estimate(env, code, vrep, kvco, offset=1e6, check=False):
+    """ISF by injection into P1 and the noise current into P1 at the injection phases, with kvco (Hz/V) the ring's
+    gain from VREP. With check, the injection runs go on to the flicker path check of the largest flicker source
+    at P1, at plus and minus epsilon."""
     netlist_text = Path(env["netlist"]).read_text()
     if not decks.core_drawn(env["netlist"]):
         raise spice.SimulationError("the phase-noise estimate reads the drawn core's extraction")
@@ -794,8 +813,9 @@ def ring_estimate(env, code, vrep, offset=1e6, check=False):
     gammas, rising = [], []
     for index, charge in enumerate(charges):
         run_time, run_waves = read_run(runs[f"pn_inject{index}"])
+        drift = vrep_drift(run_time, run_waves["vrep"], time, waves["vrep"], period, kvco, 1 / period)
         lead, gamma = injection_isf(reference, all_edges(run_time, run_waves, level), centres,
-                                    alternating(charge, PHASES), period, q_max)
+                                    alternating(charge, PHASES), period, q_max, drift)
         gammas.append(periodic_interp(phase, phase + lead, gamma))
         rising.append(measure.crossings(run_time, run_waves["p1"], level, "rise"))
     linearity = cycle_rms(phase, gammas[1]) / cycle_rms(phase, gammas[0])
@@ -913,6 +933,14 @@ quit
     return output, {device: (float(white[0]), float(flicker[0])) for device, (white, flicker) in densities.items()}
 
 
+def vrep_gain(env, code, vrep, step=0.01):
+    """The ring's gain from VREP (Hz/V) on the core alone, from f settled at VREP - step and VREP + step."""
+    with core_alone.Core(env, "pn_vrep_gain", code=code, vrep=vrep - step) as core:
+        low = core.start()["f"]
+        high = core.at_vrep(vrep + step)["f"]
+    return (high - low) / (2 * step)
+
+
 # ESTIMATE
 def describe(device, instances):
     instance = instance_of(device)
@@ -925,7 +953,7 @@ def describe(device, instances):
 def estimate(env, code, vrep, kvco_vrep, offset=1e6):
     """L(offset) of the macro, ring and buffer, at the corner that env gives."""
     start_cpu = session.CPU_SECONDS[0]
-    ring = ring_estimate(env, code, vrep, offset, check=True)
+    ring = ring_estimate(env, code, vrep, kvco_vrep, offset, check=True)
     density, buffer_sources = vrep_density(env, ring.ring_current, vrep, offset)
     with core_alone.Core(env, "pn_core", code=code, vrep=vrep) as core:
         core_f = core.start()["f"]

@@ -16,7 +16,7 @@ OFFSET = 1e6
 PERIODS = 900           # per run after the noise starts
 SAMPLE = 80e-12         # trrandom's hold time; each hold ends in a breakpoint that costs ngspice a few short steps
 SCALES = (0, 5, 10)     # k = 0 is the same deck and noise sequence with the sources at zero
-LINEAR = 0.02           # the timing error must scale with k within this share
+LINEAR = 0.02           # each period's timing jitter must scale with k within this share
 BOUND = 2.0             # dB between the transient and the estimate
 
 
@@ -41,7 +41,8 @@ def main():
     env = spice.environment()
 
     # ESTIMATE
-    ring = phase_noise.ring_estimate(env, CODE, VREP, OFFSET)
+    kvco = phase_noise.vrep_gain(env, CODE, VREP)
+    ring = phase_noise.ring_estimate(env, CODE, VREP, kvco, OFFSET)
     peak = float(np.max(ring.white))
     gamma_eff = ring.gamma * np.sqrt(ring.white / peak)
     # The white part as the model bench gives it, and as trrandom's hold weights each harmonic of Gamma alpha.
@@ -67,9 +68,12 @@ def main():
     errors = {scale: phase_noise.timing_error(edges[scale], edges[0], start) for scale in SCALES[1:]}
     results = {scale: phase_noise.random_walk_sideband(error, ring.f0, OFFSET) / scale ** 2
                for scale, error in errors.items()}
+    # Linearity is read on each period's jitter, period by period. The accumulated errors of the two runs part as
+    # their phases drift apart by tens of ps, so the same sequence meets Gamma at other phases, and the ratio of
+    # two parted random walks over the run says nothing about k.
     small, large = SCALES[1:]
     length = min(error.size for error in errors.values())
-    ratio = float(np.std(errors[large][:length]) / np.std(errors[small][:length])) / (large / small)
+    ratio = float(np.std(np.diff(errors[large][:length])) / np.std(np.diff(errors[small][:length]))) / (large / small)
     difference = phase_noise.dbc(results[large]) - phase_noise.dbc(estimate)
 
     print(f"pn_check_f0_ghz = {ring.f0 / 1e9:.5f}")
@@ -83,7 +87,8 @@ def main():
     print(f"pn_check_estimate_dbc = {phase_noise.dbc(estimate):.2f}")
     print(f"pn_check_estimate_white_dbc = {phase_noise.dbc(white):.2f}")
     print(f"pn_check_difference_db = {difference:.2f}")
-    print(f"pn_check_error_ratio = {ratio:.4f}")
+    print(f"pn_check_jitter_ratio = {ratio:.4f}")
+    print(f"pn_check_kvco_vrep_ghz_v = {kvco / 1e9:.4f}")
     print(f"pn_check_estimate_cpu_s = {estimate_cpu:.1f}")
     print(f"ngspice_cpu_s = {session.CPU_SECONDS[0]:.1f}")
     print(f"Deck: the estimate's own, the core alone (addro/core_alone.py) at code {CODE} and VREP {VREP} V with a "
@@ -92,7 +97,7 @@ def main():
           "alpha looked up from the stage's own input and output) under trrandom's hold; the transient figure is "
           "the larger k's, with 20 log k taken out.")
     if abs(ratio - 1) > LINEAR:
-        raise spice.SimulationError(f"the timing error scales {ratio:.4f} times as k does: not linear in k")
+        raise spice.SimulationError(f"the jitter of a period scales {ratio:.4f} times as k does: not linear in k")
     if abs(difference) > BOUND:
         raise spice.SimulationError(f"the transient and the estimate differ by {difference:.2f} dB, beyond {BOUND} dB")
 

@@ -11,7 +11,7 @@ from addro.phase_noise import (PathCheck, bias_envelope, buffer_device_parts, ch
                                envelope_source, envelope_table, fm_sideband, held_rms, injection_isf, isf,
                                largest_flicker, main_node_resistors, path_error_pct, periodic_interp,
                                random_walk_sideband, rank, read_noise, ring_device_parts, ring_sidebands,
-                               settled_shift, sideband, timing_error)
+                               settled_shift, sideband, timing_error, vrep_drift)
 
 CASES = Path(__file__).parent / "cases" / "phase_noise"
 PERIOD = 500e-12
@@ -57,6 +57,46 @@ def test_injections_give_each_lasting_shift():
                                   rel=1e-9)
     assert gamma[1] < 0
     assert lead == pytest.approx([0.0, 0.3e-12 / PERIOD, 0.8e-12 / PERIOD], rel=1e-9)
+
+
+def test_injections_read_without_vreps_drift():
+    steps = [0.3e-12, 0.5e-12, 0.2e-12]
+    charges = [1e-15, -1e-15, 2e-15]
+    injections = [1.1 * PERIOD, 4.3 * PERIOD, 7.6 * PERIOD]
+    reference = np.arange(24) * PERIOD / 2
+    grid = np.linspace(0, 12 * PERIOD, 2000)
+    drift = (grid, 0.2e-12 * np.sin(grid / (3 * PERIOD)) * (grid > PERIOD))
+    shifted = reference - np.interp(reference, *drift)
+    for time, step in zip(injections, steps):
+        shifted[reference > time + PERIOD / 4] -= step
+    expected = [isf(step, PERIOD, 100e-15, charge) for step, charge in zip(steps, charges)]
+    lead, gamma = injection_isf(reference, shifted, injections, charges, PERIOD, 100e-15, drift)
+    assert gamma == pytest.approx(expected, rel=1e-6)
+    assert lead[1] == pytest.approx((0.3e-12 + np.interp(injections[1], *drift)) / PERIOD, rel=1e-6)
+    _, unread = injection_isf(reference, shifted, injections, charges, PERIOD, 100e-15)
+    assert np.max(np.abs(unread - expected)) > 0.05 * np.max(np.abs(expected))
+
+
+def test_vrep_drift_of_a_known_excursion():
+    f0, kvco = 2e9, 2e9
+    time = np.arange(0, 6e-9, 2e-12)
+    reference = 0.9 + 5e-3 * np.sin(2 * math.pi * f0 * time)
+    run = 0.9 + 5e-3 * np.sin(2 * math.pi * f0 * (time + 2e-12)) + np.where((time > 1e-9) & (time < 3e-9), 2e-3, 0.0)
+    grid, drift = vrep_drift(time, run, time, reference, 1 / f0, kvco, f0)
+    assert np.interp(0.8e-9, grid, drift) == pytest.approx(0.0, abs=2e-14)
+    assert np.interp(5e-9, grid, drift) == pytest.approx(4e-12, rel=0.02)
+    _, back = vrep_drift(time, reference, time, run, 1 / f0, kvco, f0)
+    assert np.interp(5e-9, grid, back) == pytest.approx(-4e-12, rel=0.02)
+
+
+def test_vrep_drift_with_bad_input_fails():
+    time = np.arange(0, 2e-9, 2e-12)
+    with pytest.raises(measure.MeasureError):
+        vrep_drift(time, np.full(time.size, np.nan), time, np.ones(time.size), 5e-10, 2e9, 2e9)
+    with pytest.raises(measure.MeasureError):
+        vrep_drift(time, np.ones(time.size), time, np.ones(time.size), 5e-10, 0.0, 2e9)
+    with pytest.raises(measure.MeasureError):
+        vrep_drift(time[:10], np.ones(time.size), time, np.ones(time.size), 5e-10, 2e9, 2e9)
 
 
 def test_periodic_interp_wraps():
