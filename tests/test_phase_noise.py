@@ -462,9 +462,9 @@ def test_settled_shift_of_a_known_pair():
 
 def test_settled_shift_that_never_settles_fails():
     f0 = 2e9
-    plus, minus = shifted_edges(f0, 3e-3, tau=60e-9), shifted_edges(f0, -3e-3, tau=60e-9)
+    plus, minus = shifted_edges(f0, 3e-3, tau=30e-9), shifted_edges(f0, -3e-3, tau=30e-9)
     with pytest.raises(measure.MeasureError):
-        settled_shift(plus, minus, 0.0, 100e-9)
+        settled_shift(plus, minus, 0.0, 40e-9)
     with pytest.raises(measure.MeasureError):
         settled_shift(plus[::-1], minus, 0.0, 200e-9)
     with pytest.raises(measure.MeasureError):
