@@ -358,6 +358,25 @@ def timing_error(edges, quiet, start):
     return error
 
 
+def jitter_ratio(small, large, period, apart=0.02, least=100):
+    """std of each period's jitter of the larger-noise run over that of the smaller, paired period by period while
+    the two runs stay within apart of a period of each other. Further on, the same noise meets Gamma at other
+    phases in the two runs, and their paths part by chance alone."""
+    small = np.asarray(small, dtype=float)
+    large = np.asarray(large, dtype=float)
+    count = min(small.size, large.size)
+    if small.ndim != 1 or large.ndim != 1 or not (np.all(np.isfinite(small)) and np.all(np.isfinite(large))):
+        raise measure.MeasureError("timing errors must be finite and one-dimensional")
+    parted = np.nonzero(np.abs(large[:count] - small[:count]) > apart * period)[0]
+    stretch = int(parted[0]) if parted.size else count
+    if stretch < least:
+        raise measure.MeasureError(f"the runs part after {stretch} periods, fewer than {least}")
+    jitter_small = np.std(np.diff(small[:stretch]))
+    if not jitter_small > 0:
+        raise measure.MeasureError("the smaller-noise run has no jitter")
+    return float(np.std(np.diff(large[:stretch])) / jitter_small), stretch
+
+
 def random_walk_sideband(error, f0, offset, lags=range(4, 21)):
     """L(offset) as a ratio from the timing error of successive edges, one a period, under white noise. The error is
     a random walk whose variance grows as D_t per second of lag, so the phase variance grows as (2 pi f0)^2 D_t,

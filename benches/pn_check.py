@@ -68,12 +68,13 @@ def main():
     errors = {scale: phase_noise.timing_error(edges[scale], edges[0], start) for scale in SCALES[1:]}
     results = {scale: phase_noise.random_walk_sideband(error, ring.f0, OFFSET) / scale ** 2
                for scale, error in errors.items()}
-    # Linearity is read on each period's jitter, period by period. The accumulated errors of the two runs part as
-    # their phases drift apart by tens of ps, so the same sequence meets Gamma at other phases, and the ratio of
-    # two parted random walks over the run says nothing about k.
+    # Linearity is read on each period's jitter while the two runs are still in step. Their accumulated errors part
+    # as their phases drift apart by tens of ps, since the same sequence then meets Gamma at other phases, and the
+    # ratio of two parted random walks over the whole run says nothing about k.
     small, large = SCALES[1:]
     length = min(error.size for error in errors.values())
-    ratio = float(np.std(np.diff(errors[large][:length])) / np.std(np.diff(errors[small][:length]))) / (large / small)
+    jitter, stretch = phase_noise.jitter_ratio(errors[small], errors[large], 1 / ring.f0)
+    ratio = jitter / (large / small)
     difference = phase_noise.dbc(results[large]) - phase_noise.dbc(estimate)
 
     print(f"pn_check_f0_ghz = {ring.f0 / 1e9:.5f}")
@@ -88,6 +89,7 @@ def main():
     print(f"pn_check_estimate_white_dbc = {phase_noise.dbc(white):.2f}")
     print(f"pn_check_difference_db = {difference:.2f}")
     print(f"pn_check_jitter_ratio = {ratio:.4f}")
+    print(f"pn_check_in_step_periods = {stretch}")
     print(f"pn_check_kvco_vrep_ghz_v = {kvco / 1e9:.4f}")
     print(f"pn_check_estimate_cpu_s = {estimate_cpu:.1f}")
     print(f"ngspice_cpu_s = {session.CPU_SECONDS[0]:.1f}")

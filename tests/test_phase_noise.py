@@ -11,7 +11,7 @@ from addro.phase_noise import (PathCheck, bias_envelope, buffer_device_parts, ch
                                envelope_source, envelope_table, fm_sideband, held_rms, injection_isf, isf,
                                largest_flicker, main_node_resistors, path_error_pct, periodic_interp,
                                random_walk_sideband, rank, read_noise, ring_device_parts, ring_sidebands,
-                               settled_shift, sideband, timing_error, vrep_drift)
+                               jitter_ratio, settled_shift, sideband, timing_error, vrep_drift)
 
 CASES = Path(__file__).parent / "cases" / "phase_noise"
 PERIOD = 500e-12
@@ -514,3 +514,29 @@ def test_largest_flicker_is_a_mos_in_either_order():
     assert largest_flicker(flicker, instances) == "n.xcore.x1.nsg13_lv_pmos"
     with pytest.raises(spice.SimulationError):
         largest_flicker({"n.xcore.xr.nr1": np.ones(2)}, instances)
+
+
+def test_jitter_ratio_while_in_step():
+    small = np.cumsum(np.random.default_rng(2).normal(0, 1e-14, 2000))
+    ratio, stretch = jitter_ratio(small, 2 * small, PERIOD)
+    assert ratio == pytest.approx(2.0, rel=1e-9) and stretch == 2000
+    ratio, _ = jitter_ratio(2 * small, small, PERIOD)
+    assert ratio == pytest.approx(0.5, rel=1e-9)
+
+
+def test_jitter_ratio_reads_only_the_stretch_in_step():
+    small = np.cumsum(np.random.default_rng(4).normal(0, 1e-14, 1000))
+    large = 2 * small
+    large[400:] += 20e-12 + np.cumsum(np.random.default_rng(9).normal(0, 3e-12, 600))
+    ratio, stretch = jitter_ratio(small, large, PERIOD)
+    assert stretch == 400 and ratio == pytest.approx(2.0, rel=1e-9)
+
+
+def test_jitter_ratio_of_runs_apart_from_the_start_fails():
+    small = np.cumsum(np.full(500, 1e-13))
+    with pytest.raises(measure.MeasureError):
+        jitter_ratio(small, small + 20e-12, PERIOD)
+    with pytest.raises(measure.MeasureError):
+        jitter_ratio(np.zeros(500), np.zeros(500), PERIOD)
+    with pytest.raises(measure.MeasureError):
+        jitter_ratio(small, np.full(500, np.nan), PERIOD)
