@@ -52,8 +52,8 @@ def main():
 
     # LONG RUNS
     # The noise starts where the reference run settled by f, and every run draws the same sequence (the corner's
-    # fixed seed). The timing error is read against the quiet run, since the ring's own drift after settling does
-    # not scale with k and would otherwise enter each run's error alike.
+    # fixed seed). The timing error is read against the quiet run, which takes out what the ring and the step grid
+    # do without noise.
     start = ring.settled
     stop = start + (PERIODS + 2) / ring.f0
     runs = phase_noise.run_batch(env, {
