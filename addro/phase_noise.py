@@ -27,10 +27,18 @@ CHARGES = (0.01, 0.02)  # injected charge as a share of q_max, the pair that sho
 LINEARITY = 0.05        # ISF rms may move this much between the two charges, any point twice this of the peak
 WIDTH = 6e-12           # of the Gaussian charge pulse, exp(-(t / WIDTH)^2)
 MAIN_NODES = ("p1", "p2", "p3")
+STAGES = (("p3", "p1"), ("p1", "p2"), ("p2", "p3"))     # input and output of each stage
 POLY_RESISTORS = ("rhigh", "rppd", "rsil")
 RAILS = {"vdd", "vss", "vrep", "en", "b0", "b1", "b2", "b3", "b4", "0"}
 FLICKER = re.compile(r"flicker|1/f|1overf", re.I)
 TOP = 8                 # contributors printed
+PATH_SHARE = 0.05       # the check's current as a share of q_max f0, the main node's mean charging current
+ALPHA_WINDOW = 20e-9    # of each check run after the injections, with the envelope current
+DC_WINDOW = 40e-9       # then with the DC current, whose f returns through VREP's L / R (about 8 ns)
+PATH_LOOK = 8           # periods a look
+PATH_SETTLE = 0.01      # the shift may move this share of itself between looks, twice in a row
+PATH_FLOOR = 1e-4       # of f: a smaller predicted shift is not read above the looks' own scatter
+PATH_BOUND = 10.0       # percent between the measured and the predicted shift
 NOTE = ("estimate from .noise densities at DC states along the cycle and an ISF found by charge injection, "
         "not a periodic noise analysis")
 
@@ -62,6 +70,8 @@ class Estimate:
     contributors: list = field(default_factory=list)  # Contributor, largest first
     isf_curve: list = field(default_factory=list)     # (phase, Gamma) at each injection
     cpu_s: float = 0.0
+    path: object = None                               # PathCheck
+    path_label: str = ""
 
     def lines(self):
         return [f"pn_1mhz_dbc = {self.total_dbc:.2f}",
@@ -84,7 +94,8 @@ class Estimate:
                 f"pn_isf_linearity = {self.linearity:.4f}",
                 f"pn_poly_resistors = {len(self.resistors)}",
                 f"pn_cpu_s = {self.cpu_s:.1f}",
-                "phase noise is an " + NOTE] + contributor_lines(self.contributors, self.offset)
+                "phase noise is an " + NOTE] + contributor_lines(self.contributors, self.offset) + \
+            (self.path.lines(self.path_label) if self.path else [])
 
 
 # MATHS
@@ -264,9 +275,10 @@ def contributor_lines(contributors, offset, top=TOP):
 
 
 # MEASUREMENT
-def edge_advance(reference, shifted, start, stop, period):
+def edge_advance(reference, shifted, start, stop, period, drift=None):
     """Mean time by which the edges of a run come before the matching reference edges (s) between start and stop;
-    each reference edge is matched to the run's nearest edge, which must lie within a quarter period."""
+    each reference edge is matched to the run's nearest edge, which must lie within a quarter period. drift, a
+    pair of times and advances, is taken off at each reference edge."""
     reference = np.asarray(reference, dtype=float)
     shifted = np.asarray(shifted, dtype=float)
     inside = reference[(reference >= start) & (reference < stop)]
@@ -275,7 +287,8 @@ def edge_advance(reference, shifted, start, stop, period):
     nearest = shifted[np.argmin(np.abs(shifted[None, :] - inside[:, None]), axis=1)]
     if np.any(np.abs(nearest - inside) > period / 4):
         raise measure.MeasureError(f"an edge between {start:.4g} and {stop:.4g} s has no match within T/4")
-    return float(np.mean(inside - nearest))
+    taken = np.interp(inside, *drift) if drift is not None else 0.0
+    return float(np.mean(inside - nearest - taken))
 
 
 def isf(advance, period, q_max, charge):
@@ -284,19 +297,35 @@ def isf(advance, period, q_max, charge):
     return 2 * math.pi * advance / period * q_max / charge
 
 
-def injection_isf(reference, shifted, injections, charges, period, q_max):
+def injection_isf(reference, shifted, injections, charges, period, q_max, drift=None):
     """Gamma at each injection from its lasting advance: the advance read WAIT periods after the injection and
-    before the next one, less the advance left by the injections before it. The run is ahead of the reference by
-    that earlier advance, so each injection lands later in the run's own cycle; the phases returned are those
-    of the run, in periods from the reference phase of the first injection."""
+    before the next one, less the advance left by the injections before it, and less drift (times and advances),
+    the part that VREP's excursion has added so far and will take back. The run is ahead of the reference by the
+    whole advance, so each injection lands later in the run's own cycle; the phases returned are those of the
+    run, in periods from the reference phase of the first injection."""
     gamma, phase, before = [], [], 0.0
     for index, time in enumerate(injections):
         stop = injections[index + 1] - 4 * WIDTH if index + 1 < len(injections) else time + SPACING * period
-        after = edge_advance(reference, shifted, time + WAIT * period, stop, period)
+        after = edge_advance(reference, shifted, time + WAIT * period, stop, period, drift)
         gamma.append(isf(after - before, period, q_max, charges[index]))
-        phase.append(before / period)
+        phase.append((before + (np.interp(time, *drift) if drift is not None else 0.0)) / period)
         before = after
     return np.array(phase), np.array(gamma)
+
+
+def vrep_drift(time, vrep, reference_time, reference_vrep, period, kvco, f0):
+    """Times and the advance (s) that VREP's excursion from the reference run has given the run so far: kvco / f0
+    times the integral of the excursion, averaged over a period to drop the ripple that the run's own shift moves.
+    VREP's source has no resistance at DC, so the integral and with it this advance return to zero within a few
+    L / R; an injection's lasting advance is read without it."""
+    time, vrep = measure._waveform(time, vrep)
+    reference_time, reference_vrep = measure._waveform(reference_time, reference_vrep)
+    if not (kvco > 0 and f0 > 0 and period > 0):
+        raise measure.MeasureError(f"kvco {kvco}, f0 {f0} and period {period} must be positive")
+    grid = np.arange(time[0], time[-1], period / 100)
+    excursion = np.interp(grid, time, vrep) - np.interp(grid, reference_time, reference_vrep)
+    mean = np.convolve(excursion, np.ones(100) / 100, mode="same")
+    return grid, kvco / f0 * np.cumsum(mean) * (period / 100)
 
 
 def periodic_interp(phase, known_phase, known):
@@ -309,24 +338,139 @@ def periodic_interp(phase, known_phase, known):
     return np.interp(np.asarray(phase, dtype=float) % 1.0, wrapped, values)
 
 
-def random_walk_sideband(edges, f0, offset, lags=range(4, 21)):
-    """L(offset) as a ratio from a run's edge times under white noise. The timing error against a straight fit is a
-    random walk whose variance grows as D_t per second of lag, so the phase variance grows as (2 pi f0)^2 D_t, and
-    far from the carrier L = f0^2 D_t / offset^2."""
+def timing_error(edges, quiet, start):
+    """Each edge of a noisy run after start less the same edge of the quiet run, the same deck without noise. The
+    two runs are alike up to start, so the first edges after it pair up, and no step between successive errors may
+    reach a quarter period, which a lost or extra edge would."""
     edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 4 * max(lags):
-        raise measure.MeasureError(f"{edges.size} edges are too few for lags up to {max(lags)}")
-    if np.any(np.diff(edges) <= 0):
-        raise measure.MeasureError("edge times do not rise")
-    count = np.arange(edges.size)
-    error = edges - np.polyval(np.polyfit(count, edges, 1), count)
-    period = float(np.mean(np.diff(edges)))
-    lag_time = np.array([lag * period for lag in lags])
+    quiet = np.asarray(quiet, dtype=float)
+    for name, times in (("noisy", edges), ("quiet", quiet)):
+        if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise measure.MeasureError(f"the {name} run's edge times must be finite and rise")
+    edges, quiet = edges[edges > start], quiet[quiet > start]
+    count = min(edges.size, quiet.size)
+    if count < 8:
+        raise measure.MeasureError(f"only {count} edges after {start:.4g} s")
+    error = edges[:count] - quiet[:count]
+    period = float(np.mean(np.diff(quiet[:count])))
+    if abs(error[0]) > period / 4 or np.any(np.abs(np.diff(error)) > period / 4):
+        raise measure.MeasureError("the noisy run's edges do not pair with the quiet run's")
+    return error
+
+
+def jitter_ratio(small, large, period, apart=0.02, least=100):
+    """std of each period's jitter of the larger-noise run over that of the smaller, paired period by period while
+    the two runs stay within apart of a period of each other. Further on, the same noise meets Gamma at other
+    phases in the two runs, and their paths part by chance alone."""
+    small = np.asarray(small, dtype=float)
+    large = np.asarray(large, dtype=float)
+    count = min(small.size, large.size)
+    if small.ndim != 1 or large.ndim != 1 or not (np.all(np.isfinite(small)) and np.all(np.isfinite(large))):
+        raise measure.MeasureError("timing errors must be finite and one-dimensional")
+    parted = np.nonzero(np.abs(large[:count] - small[:count]) > apart * period)[0]
+    stretch = int(parted[0]) if parted.size else count
+    if stretch < least:
+        raise measure.MeasureError(f"the runs part after {stretch} periods, fewer than {least}")
+    jitter_small = np.std(np.diff(small[:stretch]))
+    if not jitter_small > 0:
+        raise measure.MeasureError("the smaller-noise run has no jitter")
+    return float(np.std(np.diff(large[:stretch])) / jitter_small), stretch
+
+
+def random_walk_sideband(error, f0, offset, lags=range(4, 21)):
+    """L(offset) as a ratio from the timing error of successive edges, one a period, under white noise. The error is
+    a random walk whose variance grows as D_t per second of lag, so the phase variance grows as (2 pi f0)^2 D_t,
+    and far from the carrier L = f0^2 D_t / offset^2. The variance at each lag is taken about its own mean, which
+    drops a steady offset of f, and the slope over the lags drops the error that does not accumulate."""
+    error = np.asarray(error, dtype=float)
+    if error.ndim != 1 or error.size < 4 * max(lags) or not np.all(np.isfinite(error)):
+        raise measure.MeasureError(f"{error.size} timing errors are too few for lags up to {max(lags)}, or one is "
+                                   "not finite")
+    lag_time = np.array([lag / f0 for lag in lags])
     variance = np.array([np.var(error[lag:] - error[:-lag]) for lag in lags])
-    slope = float(np.polyfit(lag_time, variance, 1)[0])    # the intercept takes the error that does not accumulate
+    slope = float(np.polyfit(lag_time, variance, 1)[0])
     if not (slope > 0 and variance[-1] > 1.5 * variance[0]):
         raise measure.MeasureError("the timing error does not grow with the lag as a random walk does")
     return f0 ** 2 * slope / offset ** 2
+
+
+# FLICKER PATH CHECK
+def settled_shift(plus, minus, start, stop, periods=PATH_LOOK, tolerance=PATH_SETTLE, quiet=2):
+    """Half the difference in f between a run with +epsilon and one with -epsilon, from their rising edges, read in
+    looks of periods periods from each run's first edge after start; the first look after which it has moved by
+    less than tolerance of itself quiet times in a row, with f there (the two runs' mean)."""
+    looks = []
+    for name, edges in (("plus", plus), ("minus", minus)):
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise measure.MeasureError(f"the {name} run's edge times must be finite and rise")
+        bounds = edges[(edges > start) & (edges <= stop)][::periods]
+        looks.append(periods / np.diff(bounds))
+    count = min(look.size for look in looks)
+    shift = (looks[0][:count] - looks[1][:count]) / 2
+    mean = (looks[0][:count] + looks[1][:count]) / 2
+    run = 0
+    for index in range(1, count):
+        run = run + 1 if abs(shift[index] - shift[index - 1]) < tolerance * abs(shift[index]) else 0
+        if run == quiet:
+            return float(shift[index]), float(mean[index])
+    raise measure.MeasureError(f"the shift did not settle within {tolerance:g} of itself over {count} looks of "
+                               f"{periods} periods")
+
+
+def path_error_pct(measured, predicted, f0, floor=PATH_FLOOR):
+    """Measured over predicted shift of f, less one, in percent; a predicted shift under floor of f is not read."""
+    if not (math.isfinite(measured) and math.isfinite(predicted)) or abs(predicted) < floor * f0:
+        raise measure.MeasureError(f"a predicted shift of {predicted:.4g} Hz at f0 {f0:.4g} Hz is below what the "
+                                   "check reads")
+    return 100 * (measured / predicted - 1)
+
+
+@dataclass
+class PathCheck:
+    device: str                 # the ring's largest flicker contributor, injected at its own main node
+    node: str
+    epsilon: float              # A, the envelope current's peak and the DC current
+    envelope_shift: float       # Hz, measured and from epsilon mean(Gamma alpha) / (2 pi q_max)
+    envelope_predicted: float
+    dc_shift: float             # Hz, measured and from epsilon mean(Gamma) / (2 pi q_max)
+    dc_predicted: float
+    f_envelope: float
+    f_dc: float
+
+    @property
+    def flicker_error_pct(self):
+        return path_error_pct(self.envelope_shift, self.envelope_predicted, self.f_envelope)
+
+    @property
+    def dc_error_pct(self):
+        return path_error_pct(self.dc_shift, self.dc_predicted, self.f_dc)
+
+    def lines(self, label):
+        return [f"pn_flicker_path_error_pct = {self.flicker_error_pct:.2f}",
+                f"pn_gamma_dc_error_pct = {self.dc_error_pct:.2f}",
+                f"pn_flicker_path_shift_ppm = {1e6 * self.envelope_shift / self.f_envelope:.1f}",
+                f"pn_flicker_path_predicted_ppm = {1e6 * self.envelope_predicted / self.f_envelope:.1f}",
+                f"pn_gamma_dc_shift_ppm = {1e6 * self.dc_shift / self.f_dc:.1f}",
+                f"pn_gamma_dc_predicted_ppm = {1e6 * self.dc_predicted / self.f_dc:.1f}",
+                f"pn_path_epsilon_ua = {self.epsilon * 1e6:.2f}",
+                f"pn flicker path checked on {label}, injected at {self.node.upper()}"]
+
+    def failures(self, bound=PATH_BOUND):
+        return [f"{name} {value:.2f} % beyond {bound:g} %" for name, value in
+                (("flicker path error", self.flicker_error_pct), ("Gamma_dc error", self.dc_error_pct))
+                if abs(value) > bound]
+
+
+def device_terminals(nodes):
+    """Gate and the main node among drain and source of a MOS instance's nodes (d g s b)."""
+    if len(nodes) != 4:
+        raise spice.SimulationError(f"not a MOS instance's nodes: {nodes}")
+    ends = [node for node in (nodes[0], nodes[2]) if node in MAIN_NODES]
+    if nodes[1] not in MAIN_NODES or len(ends) != 1:
+        raise spice.SimulationError(f"a device on {' '.join(nodes)} has no main node as gate, or not exactly one as "
+                                    "drain or source")
+    return nodes[1], ends[0]
 
 
 # NOISE OUTPUT
@@ -455,7 +599,7 @@ def core_deck(env, code, vrep, title, extra=""):
 
 def transient_deck(env, code, vrep, name, stop, sources=""):
     decks.check_core_nodes(env["netlist"], ["p1", "p2"])
-    vectors = "v(xcore.p1) v(xcore.p2) v(p3) i(vrep)"
+    vectors = "v(xcore.p1) v(xcore.p2) v(p3) i(vrep) v(vrep)"
     return core_deck(env, code, vrep, name, sources) + f"""
 .ic v(xcore.p1)=0
 .options method=trap
@@ -477,6 +621,66 @@ def injection_source(centres, charges):
     terms = "\n+ ".join(f"+ {charge / (WIDTH * math.sqrt(math.pi)):.6g} * exp(-((time - {centre:.9e}) / {WIDTH:.6g})^2)"
                          for centre, charge in zip(centres, charges))
     return f"Binject 0 xcore.p1 I = 0\n+ {terms}"
+
+
+# ENVELOPE SOURCES
+# A source that follows a device's noise through the cycle reads the device's own bias point, its gate and drain
+# voltages, and looks up the estimate's envelope by the angle of that point about the middle of the swing.
+def probe(name):
+    """The deck's name of a main node: P3 is a port of the core, P1 and P2 are inside it."""
+    return name if name == "p3" else f"xcore.{name}"
+
+
+def state_angle(gate, drain, middle):
+    return math.atan2(drain - middle, gate - middle)
+
+
+def angle_expression(gate, drain, middle):
+    """state_angle as a B-source expression, which has atan but no atan2."""
+    x = f"(v({probe(gate)}) - {middle:.6g})"
+    y = f"(v({probe(drain)}) - {middle:.6g})"
+    return (f"({x} > 0 ? atan({y} / {x}) : ({x} < 0 ? atan({y} / {x}) + ({y} >= 0 ? {math.pi:.12g} : "
+            f"{-math.pi:.12g}) : ({y} >= 0 ? {math.pi / 2:.12g} : {-math.pi / 2:.12g})))")
+
+
+def envelope_table(angles, values):
+    """pwl points (angle, value) of a periodic function given at successive points of one cycle, sorted by angle and
+    closed across the wrap. The angle must turn one way, exactly once, for the bias point to name the phase."""
+    angles = np.asarray(angles, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if angles.ndim != 1 or angles.shape != values.shape or angles.size < 4:
+        raise measure.MeasureError("an envelope needs at least four angles and values of equal length")
+    if not (np.all(np.isfinite(angles)) and np.all(np.isfinite(values))):
+        raise measure.MeasureError("an envelope holds a value that is not finite")
+    turns = np.angle(np.exp(1j * np.diff(np.append(angles, angles[0]))))
+    if not (np.all(turns > 0) or np.all(turns < 0)) or abs(abs(np.sum(turns)) - 2 * math.pi) > 1e-6:
+        raise measure.MeasureError("the bias point does not turn once, one way, through the cycle")
+    wrapped = np.angle(np.exp(1j * angles))
+    order = np.argsort(wrapped)
+    wrapped, values = wrapped[order], values[order]
+    points = [(wrapped[-1] - 2 * math.pi, values[-1])] + list(zip(wrapped, values)) + \
+        [(wrapped[0] + 2 * math.pi, values[0])]
+    return [(float(angle), float(value)) for angle, value in points]
+
+
+def envelope_expression(table, angle):
+    return f"pwl({angle}, " + ", ".join(f"{x:.9g}, {y:.6g}" for x, y in table) + ")"
+
+
+def bias_envelope(states, middle, values, gate, drain, at=None):
+    """values, given at the estimate's phases, as a B-source expression of the bias point (gate, drain). The table's
+    angles come from the states of the nodes named by at, by default (gate, drain) themselves. With at = stage 1's
+    input and output, another stage's own input and output name its phase alike, since the stages are alike and
+    the ring carries each one's waveform a third of a period later."""
+    nodes = at or (gate, drain)
+    table = envelope_table([state_angle(state[nodes[0]], state[nodes[1]], middle) for state in states], values)
+    return envelope_expression(table, angle_expression(gate, drain, middle))
+
+
+def envelope_source(name, node, scale, expression, start=0.0, stop=None):
+    """A current of scale times the expression into a main node, between start and stop."""
+    window = f"time > {start:.6g}" + (f" && time <= {stop:.6g}" if stop is not None else "")
+    return f"B{name} 0 {probe(node)} I = ({window}) ? {scale:.6g} * {expression} : 0"
 
 
 def alternating(charge, count):
@@ -517,13 +721,22 @@ def run_batch(env, runs):
 
 
 def read_run(path):
-    time, (p1, p2, p3, current) = spice.read_wrdata(path, 4)
-    return time, {"p1": p1, "p2": p2, "p3": p3, "i_vrep": current}
+    time, (p1, p2, p3, current, vrep) = spice.read_wrdata(path, 5)
+    return time, {"p1": p1, "p2": p2, "p3": p3, "i_vrep": current, "vrep": vrep}
 
 
 def all_edges(time, waves, level, names=("p1", "p3")):
     return np.sort(np.concatenate([measure.crossings(time, waves[name], level, edge)
                                    for name in names for edge in ("rise", "fall")]))
+
+
+def largest_flicker(flicker, instances):
+    """The MOS whose flicker current into P1 is largest on the cycle's mean, before Gamma is known."""
+    sizes = {device: float(np.mean(np.sqrt(density))) for device, density in flicker.items()
+             if instances.get(instance_of(device), ("",))[0].startswith("sg13_")}
+    if not sizes or not max(sizes.values()) > 0:
+        raise spice.SimulationError("no MOS makes flicker noise at P1")
+    return max(sizes, key=sizes.get)
 
 
 # RING
@@ -542,10 +755,17 @@ class Ring:
     white_devices: dict         # device: A^2/Hz into P1 at each phase
     instances: dict
     settled: float
+    states: list                # main-node voltages at each injection phase
+    middle: float               # of P1's swing in the reference run (V)
+    centres: np.ndarray         # times of those phases in the reference run (s)
+    reference: Path             # the reference run's waveforms
+    path: PathCheck = None
 
 
-def ring_estimate(env, code, vrep, offset=1e6):
-    """ISF by injection into P1 and the noise current into P1 at the injection phases."""
+def ring_estimate(env, code, vrep, kvco, offset=1e6, check=False):
+    """ISF by injection into P1 and the noise current into P1 at the injection phases, with kvco (Hz/V) the ring's
+    gain from VREP. With check, the injection runs go on to the flicker path check of the largest flicker source
+    at P1, at plus and minus epsilon."""
     netlist_text = Path(env["netlist"]).read_text()
     if not decks.core_drawn(env["netlist"]):
         raise spice.SimulationError("the phase-noise estimate reads the drawn core's extraction")
@@ -559,7 +779,8 @@ def ring_estimate(env, code, vrep, offset=1e6):
     longest = 0.6e-9     # period at typical is near 0.55 ns at code 16
     stop = SETTLE_LIMIT + (PHASES * SPACING + 3) * longest
     runs = run_batch(env, {"pn_reference": transient_deck(env, code, vrep, "pn_reference", stop)})
-    time, waves = read_run(runs["pn_reference"])
+    runs_reference = runs["pn_reference"]
+    time, waves = read_run(runs_reference)
     rises = measure.crossings(time, waves["p1"], level, "rise")
     settled = measure.settle_time(rises, LOOK, core_alone.SETTLE_F)
     rises = rises[rises >= settled]
@@ -569,6 +790,7 @@ def ring_estimate(env, code, vrep, offset=1e6):
     inside = (time >= rises[0]) & (time <= rises[-1])
     ring_current = -time_mean(time[inside], waves["i_vrep"][inside])
     swing = float(np.max(waves["p1"][inside]) - np.min(waves["p1"][inside]))
+    middle = float(np.max(waves["p1"][inside]) + np.min(waves["p1"][inside])) / 2
 
     # INJECTION TIMES AND STATES
     phase = np.arange(PHASES) / PHASES
@@ -581,19 +803,40 @@ def ring_estimate(env, code, vrep, offset=1e6):
     capacitance = float(np.mean(noise["capacitance"]))
     q_max = capacitance * swing
 
-    # INJECTIONS
+    # FLICKER PATH CHECK SOURCES
+    # Once the injections are over, the first run carries +epsilon and the second -epsilon: the device's envelope
+    # alpha, looked up from its own gate and drain, then a DC current.
+    instances = {name: (model, nodes) for name, model, nodes in core_instances(netlist_text)}
     charges = [share * q_max for share in CHARGES]
     stop = centres[-1] + (SPACING + 1) * period
+    extra = ["", ""]
+    if check:
+        device = largest_flicker(noise["flicker"], instances)
+        gate, node = device_terminals(instances[instance_of(device)][1])
+        if node != "p1":
+            raise spice.SimulationError(f"{device} makes its noise at {node.upper()}, not at P1, where the ISF is")
+        alpha = np.sqrt(noise["flicker"][device] / np.max(noise["flicker"][device]))
+        envelope = bias_envelope(states, middle, alpha, gate, node)
+        epsilon = PATH_SHARE * q_max / period
+        alpha_start, dc_start = stop, stop + ALPHA_WINDOW
+        stop = dc_start + DC_WINDOW
+        extra = ["\n".join([envelope_source("path_alpha", node, sign * epsilon, envelope, alpha_start, dc_start),
+                            envelope_source("path_dc", node, sign * epsilon, "1", dc_start)]) for sign in (1, -1)]
+
+    # INJECTIONS
     runs = run_batch(env, {f"pn_inject{index}": transient_deck(env, code, vrep, f"pn_inject{index}", stop,
-                                                                injection_source(centres, alternating(charge, PHASES)))
+                                                                injection_source(centres, alternating(charge, PHASES))
+                                                                + "\n" + extra[index])
                            for index, charge in enumerate(charges)})
     reference = all_edges(time, waves, level)
-    gammas = []
+    gammas, rising = [], []
     for index, charge in enumerate(charges):
         run_time, run_waves = read_run(runs[f"pn_inject{index}"])
+        drift = vrep_drift(run_time, run_waves["vrep"], time, waves["vrep"], period, kvco, 1 / period)
         lead, gamma = injection_isf(reference, all_edges(run_time, run_waves, level), centres,
-                                    alternating(charge, PHASES), period, q_max)
+                                    alternating(charge, PHASES), period, q_max, drift)
         gammas.append(periodic_interp(phase, phase + lead, gamma))
+        rising.append(measure.crossings(run_time, run_waves["p1"], level, "rise"))
     linearity = cycle_rms(phase, gammas[1]) / cycle_rms(phase, gammas[0])
     spread = np.max(np.abs(gammas[1] - gammas[0])) / np.max(np.abs(gammas[0]))
     if abs(linearity - 1) > LINEARITY or spread > 2 * LINEARITY:
@@ -602,9 +845,22 @@ def ring_estimate(env, code, vrep, offset=1e6):
                                     "the charge")
     gamma = gammas[0]
 
-    instances = {name: (model, nodes) for name, model, nodes in core_instances(netlist_text)}
+    # FLICKER PATH CHECK
+    path = None
+    if check:
+        parts = {name: cycle_mean(phase, gamma * np.sqrt(density)) ** 2 for name, density in noise["flicker"].items()}
+        if max(parts, key=parts.get) != device:
+            raise spice.SimulationError(f"the check's device {device} is not the largest flicker part once Gamma is "
+                                        f"known ({max(parts, key=parts.get)} is)")
+        envelope_shift, f_envelope = settled_shift(rising[0], rising[1], alpha_start, dc_start)
+        dc_shift, f_dc = settled_shift(rising[0], rising[1], dc_start, stop)
+        scale = epsilon / (2 * math.pi * q_max)
+        path = PathCheck(device, node, epsilon, envelope_shift, scale * cycle_mean(phase, gamma * alpha), dc_shift,
+                         scale * cycle_mean(phase, gamma), f_envelope, f_dc)
+
     return Ring(phase, gamma, noise["node_white"], noise["flicker"], q_max, 1 / period, offset, ring_current,
-                linearity, sorted(set(sum(expected.values(), []))), noise["white"], instances, settled)
+                linearity, sorted(set(sum(expected.values(), []))), noise["white"], instances, settled, states, middle,
+                centres, runs_reference, path)
 
 
 def time_mean(time, value):
@@ -696,6 +952,14 @@ quit
     return output, {device: (float(white[0]), float(flicker[0])) for device, (white, flicker) in densities.items()}
 
 
+def vrep_gain(env, code, vrep, step=0.01):
+    """The ring's gain from VREP (Hz/V) on the core alone, from f settled at VREP - step and VREP + step."""
+    with core_alone.Core(env, "pn_vrep_gain", code=code, vrep=vrep - step) as core:
+        low = core.start()["f"]
+        high = core.at_vrep(vrep + step)["f"]
+    return (high - low) / (2 * step)
+
+
 # ESTIMATE
 def describe(device, instances):
     instance = instance_of(device)
@@ -708,7 +972,7 @@ def describe(device, instances):
 def estimate(env, code, vrep, kvco_vrep, offset=1e6):
     """L(offset) of the macro, ring and buffer, at the corner that env gives."""
     start_cpu = session.CPU_SECONDS[0]
-    ring = ring_estimate(env, code, vrep, offset)
+    ring = ring_estimate(env, code, vrep, kvco_vrep, offset, check=True)
     density, buffer_sources = vrep_density(env, ring.ring_current, vrep, offset)
     with core_alone.Core(env, "pn_core", code=code, vrep=vrep) as core:
         core_f = core.start()["f"]
@@ -739,4 +1003,4 @@ def estimate(env, code, vrep, kvco_vrep, offset=1e6):
         kvco_vrep=kvco_vrep, settled=ring.settled, core_f=core_f, ring_current=ring.ring_current,
         linearity=ring.linearity, resistors=ring.resistors,
         contributors=contributors, isf_curve=list(zip(ring.phase.tolist(), ring.gamma.tolist())),
-        cpu_s=session.CPU_SECONDS[0] - start_cpu)
+        cpu_s=session.CPU_SECONDS[0] - start_cpu, path=ring.path, path_label=describe(ring.path.device, ring.instances))
