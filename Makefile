@@ -68,8 +68,9 @@ rules: $(EXTRACTED)
 	python3 tools/layout_rules.py build/layout/core.gds --cell core
 
 # MERGED EXTRACTION AGAINST SIGNOFF'S OWN (make extraction-check, outside CI): core_trim on both, f per code
-# within 0.05 %
-CHECK_CORNERS := typical slow_cold
+# within 0.05 %. slow_cold is left out, because core_trim on signoff's own extraction ran past the bench's 20
+# minutes there (1117 s of ngspice CPU at typical and 876 s at fast_cold).
+CHECK_CORNERS := typical fast_cold
 extraction-check: $(EXTRACTED)
 	mkdir -p build/extraction-check
 	for corner in $(CHECK_CORNERS); do echo "own $$corner -Dextracted="; echo "merged $$corner"; done | \

@@ -141,9 +141,16 @@ In the CI run the core passes the kit's DRC deck and LVS (288 devices, 10 ports)
 
 ### Merged extraction
 
-signoff's extraction of the core writes every finger and every m copy as its own device: 258 MOS, 188 rhigh and 214 MIM instances against 66 MOS in the schematic. `make layout` therefore merges it before any bench runs. signoff's pex check writes the flat netlist with the schematic's net names, and layout/merge.py merges the devices that are in parallel with equal sizes into m copies. Each node's junction area and perimeter are summed over the merged MOS and shared among the copies, because PSP multiplies the per-copy values by m. Parallel MIM units become one plate of the same area and perimeter, because an m copy would share one mismatch draw while the kit scales each MIM's mismatch by its own area. The kit's MOS mismatch scales the threshold and mobility terms by 1 / sqrt(m w l), but it draws the width and length offsets (dw 4 nm, dl 2 nm) once for each instance and does not scale them with m. Merged fingers therefore share one such draw, and the mismatch rows run on more mismatch than the drawn fingers have: an auxiliary PMOS of 8 x 4.4 / 0.13 um at typical showed a current sigma of 0.96 % as 8 fingers and 2.35 % as one m = 8 device over 60 seeds (design review, fourth part, R34). `make mismatch-check` runs the two mismatch rows that matter on signoff's own extraction, finger by finger (Mismatch on the drawn fingers, below). The result has 136 devices and every wiring capacitor of signoff's extraction, and both configurations name it as the core's `extracted` netlist, which signoff checks against the schematic before it simulates it.
+signoff's extraction of the core writes every finger, every m copy and every resistor segment as its own device: 258 MOS, 560 rhigh segments and 220 MIM instances against 66 MOS in the schematic. `make layout` therefore merges it before any bench runs. signoff's pex check writes the flat netlist with the schematic's net names, and layout/merge.py turns it into the netlist that the benches simulate in four steps:
 
-Magic's own `ext2spice merge` was not used, because it gives every copy the first device's junction areas (f read 0.38 % high at typical in an earlier trial) and names the nets by Magic's labels. `make extraction-check` runs core_trim on both extractions. In its run on 2026-12-26 the merged netlist gave f within 0.0062 % of signoff's own at every code at typical and within 0.0098 % at slow_cold (step 1.5699 against 1.5697 %, span 20.8670 against 20.8668 % at typical), in 61.9 s of ngspice CPU against 172.0 s at typical and 76.0 s against 216.7 s at slow_cold.
+- Magic writes each rhigh body as a net of its own, held only by a 1e15 ohm resistor and capacitors. Each such net is removed by the star-mesh transform, which is exact for a node that only capacitors reach.
+- The segments of one bit's units form equal chains between the same two nets, and their inner nodes are joined position by position, which is exact by symmetry. The segments themselves are kept, because the kit's rhigh model puts half of each segment's body capacitance at its ends, and one merged 40 um resistor read f 4.3 % low against signoff's own extraction.
+- Devices in parallel with equal sizes become m copies. Each node's junction area and perimeter are summed over the merged MOS and shared among the copies, because PSP multiplies the per-copy values by m. Parallel MIM units become one plate of the same area and perimeter, because an m copy would share one mismatch draw while the kit scales each MIM's mismatch by its own area.
+- Capacitors between the same two nets are summed.
+
+The kit's MOS mismatch scales the threshold and mobility terms by 1 / sqrt(m w l), but it draws the width and length offsets (dw 4 nm, dl 2 nm) once for each instance and does not scale them with m. Merged fingers therefore share one such draw, and the mismatch rows run on more mismatch than the drawn fingers have: an auxiliary PMOS of 8 x 4.4 / 0.13 um at typical showed a current sigma of 0.96 % as 8 fingers and 2.35 % as one m = 8 device over 60 seeds (design review, fourth part, R34). `make mismatch-check` runs the two mismatch rows that matter on signoff's own extraction, finger by finger (Mismatch on the drawn fingers, below). The result has 196 devices, and both configurations name it as the core's `extracted` netlist, which signoff checks against the schematic before it simulates it.
+
+Magic's own `ext2spice merge` was not used, because it gives every copy the first device's junction areas (f read 0.38 % high at typical in an earlier trial) and names the nets by Magic's labels. `make extraction-check` runs core_trim on both extractions. In its run of commit 9707879 with the merge of commit 5e8f959 (2026-12-26), the merged netlist gave f within 0.012 % of signoff's own at every code at typical (2.2883 GHz at code 0 on both, span 20.785 against 20.784 %, 158 s of ngspice CPU against 1117 s) and within 0.013 % at fast_cold (span 18.18 on both, 140 s against 876 s), by tools/compare_f.py on the core_trim logs. The check runs at typical and fast_cold, because signoff's own extraction at slow_cold did not finish within the bench's 20 minutes.
 
 ### Mismatch on the drawn fingers
 

@@ -217,4 +217,4 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 
 - **Failed:** with each chain of segments merged into one resistor, as LVS reads it, core_trim read f 4.3 % below signoff's own extraction at every code at typical (2.1909 against 2.2883 GHz at code 0, `make extraction-check`), and the span at 17.52 % at fast_cold and 20.11 % at typical.
 - **Cause:** the kit's rhigh model puts half of a resistor's body capacitance at each of its ends. One 40 um resistor put half of rb's body on the inner node nb, where four 10 um segments put an eighth of it there and the rest behind the segments' resistance.
-- **Fix:** the segments are kept. Chains of equal segments between the same two nets, the units of one bit, have their inner nodes joined position by position, which is exact by symmetry, so they merge in parallel. The merged netlist then read f within 0.01 % of signoff's own (2.2883 GHz at code 0, span 20.785 against 20.784 % at typical).
+- **Fix:** the segments are kept. Chains of equal segments between the same two nets, the units of one bit, have their inner nodes joined position by position, which is exact by symmetry, so they merge in parallel. The merged netlist then read f within 0.012 % of signoff's own at every code (2.2883 GHz at code 0, span 20.785 against 20.784 % at typical).
