@@ -150,13 +150,13 @@ The plan was read by reviewers who had no part in it, working cases through it b
    * - R17
      - The phase-noise row passes by a small margin on an estimate whose largest part no run checks.
      - high
-     - Open. The margins work that follows adds a bound to pn_check, the noise envelope, a transistor-level check of the flicker path by injection, and at least 2 dB of margin beyond the checks' error.
-     - to come: ``make pn-check`` with its bound, the model bench at typical
+     - The model bench checks the flicker path of the largest flicker device on transistors (a periodic current epsilon alpha(t) at plus and minus epsilon against epsilon mean(Gamma alpha) / (2 pi q_max)) and Gamma_dc with a DC current, and fails beyond 10 %: -1.9 % and +6.6 % at typical on commit bffc50a. The Gamma_dc check found the ISF read before VREP had given back its excursion, and the estimate now corrects each injection for it. pn-check drives the estimate's envelope with seeded noise, fails beyond 2 dB or when the jitter does not scale with k, and read 1.28 dB. The row passes by 0.25 dB against the checks' error of about 0.8 dB, so the 2 dB margin is not met and stands pending as phase_noise_margin; a longer main PMOS reached -88.3 dBc/Hz but left the ring too slow.
+     - ``model`` at typical, ``make pn-check``, tests/test_phase_noise.py
    * - R18
      - The noise ranking in the documents comes from no printed or recorded output.
      - medium
      - The estimate splits the total among the devices, the model bench prints the largest contributors, and ``make records`` writes one row per device to doc/records/pn_devices.csv. The datasheet's ranking cites that output.
-     - ``model`` at typical, tests/test_phase_noise.py
+     - ``model`` at typical (the ranking printed on commit bffc50a), tests/test_phase_noise.py
    * - R19
      - The core-alone decks feed VREP through 20 ohm called the follower's 1 / gm.
      - low
@@ -215,8 +215,8 @@ The plan was read by reviewers who had no part in it, working cases through it b
    * - R30
      - The trim span at the fast corner is missed without a mechanism.
      - high
-     - Open. The margins work measures each part of the node's fixed capacitance on the core alone and cuts it, starting with the compact drawing.
-     - to come: ``core_trim`` and ``trim`` at every corner
+     - The design bench node_cap measures a ring node's capacitance on the core alone from a test capacitance at plus and minus 10 fF, and each load's share from its charge over an edge. From slow_cold to fast_cold the bank's swing over 31 units falls to 0.79 of itself where the MIM corner alone gives 0.82, while the node at code 0 rises by 1.2 fF (gates +3.7 fF, Cc's share +3.7 fF as the auxiliary node's swing falls, the off bank -6.9 fF). About two thirds of the fall of the reach is the MIM corner and one third process. The compact drawing, a larger unit, a smaller auxiliary PMOS and shorter bias resistors were tried (doc/attempts/trim_span_*.md); none meets 20 % at fast_cold under a 2 % step at slow_cold, and trim_span and core_trim_span stand pending with the best figures.
+     - ``core_trim`` at every corner, the design benches node_cap and core_trim_crossing
    * - R31
      - The extraction was simulated device by device.
      - high

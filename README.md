@@ -270,7 +270,12 @@ With every core-alone reading settled by f, the model reads 0.12 to 0.40 % under
 
 The model's trimmed error is that of its own search on its own f per code, not the error of a part on transistors. In the CI run of 7ad19ef the model's search at typical picks code 8, where the model gives 2.0159 GHz and the whole circuit 2.0168 GHz, 0.84 % over 2.0 GHz, and the trim bench, which searches on transistors, found code 8 too (2.0196 GHz, a trimmed error of 0.98 %). In the CI run of 55f72ee, before the wire loads and the measured VREP source, the model picked code 9 and the trim bench code 10, one code apart. The model's linearity at the searched code is 11.5 % at slow_cold_high and 10.6 % at fast_wcs, over the 10 % limit at two crossings (listed in signoff/pending). doc/records/ holds every code and corner, and doc/datasheet.md tables them.
 
-The phase-noise estimate at typical is -86.44 dBc/Hz at 1 MHz (ring white -97.96, ring flicker -87.10, buffer -97.88; model bench at typical in `make records` on commit 65175e9, at the searched code 8), against -86 and the stretch's -92. The CI run of 7ad19ef gave the same figures, its reference run settled 52 ns after the start, and the estimate's f0 is 2.0194 GHz beside core_trim's reading of 2.0170 GHz at the same code and VREP (the estimate's runs take a 5 ps step, core_trim 10 ps). The decks of commit 64412c3, which read the ring 3 ns after the start and lacked the P3 stub, gave -86.19 dBc/Hz. Flicker noise of the main PMOS dominates, at 79.4 % of the total for the three alike devices (the ranking that the model bench prints, tabled in the datasheet's Phase noise section). The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. `make pn-check` runs the core alone at code 16 with seeded white noise current sources sized from the same densities, scaled by 5 and 10, for 900 periods, and read the accumulated jitter as -96.77 dBc/Hz (k = 10, -96.15 at k = 5) against the estimate's matching white part of -97.92 dBc/Hz, in a run on 2026-12-25 with the code of commit 3874be6 on the drawn core, which took 20.1 CPU-minutes. The white part therefore agreed within 1.2 dB. Run again on commit 38f0bbb, with the noise runs read from the time at which the reference run settled, it read -96.28 dBc/Hz against the estimate's -98.20 (1.92 dB) and stopped at its own test that the timing error scales with k, which it missed by 11.7 % against 2 % (doc/failures.md, and pn_check on signoff/pending). The flicker part is not checked by a transient, since trrandom gives white noise only.
+The phase-noise estimate at typical is -86.25 dBc/Hz at 1 MHz (ring white -97.51, ring flicker -86.93, buffer -97.75; model bench at typical on commit bffc50a, at the searched code 9), against -86 and the stretch's -92. Flicker noise of the main PMOS dominates, at about 79 % of the total for the three alike devices (the ranking that the model bench prints, tabled in the datasheet's Phase noise section). The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. Each injection's advance is corrected for VREP's excursion, which its source takes back through L / R over about 8 ns. Two checks on transistors bound it:
+
+- The model bench injects into P1 a periodic current epsilon alpha(t) of the largest flicker device (the main PMOS), looked up from its own gate and drain, at plus and minus epsilon, and compares the change of f with epsilon mean(Gamma alpha) / (2 pi q_max) from the injected ISF. It does the same with a DC current for Gamma_dc. The bench fails beyond 10 %. On commit bffc50a at typical the errors were -1.89 % (flicker path) and +6.60 % (Gamma_dc). With the ISF read two periods after each injection, as before the correction, Gamma_dc read 24 % off.
+- `make pn-check` runs the estimate's own core-alone deck at code 16 for 900 periods, with a B source on each main node made of the estimate's white envelope alpha times a seeded noise voltage, at k = 5 and 10, and reads the timing error against a quiet run with the same deck. It fails when the transient and the estimate's white part differ by more than 2 dB, or when the jitter of the two runs does not scale by 2 within 2 % over the periods in which they stay in step. On commit bffc50a it read -96.99 dBc/Hz against the estimate's -98.26 (1.28 dB), with a jitter ratio of 1.0008 over 155 periods, in 17 CPU-minutes. Single-node runs at k = 10 scattered by about 1 dB around the estimate over 900 periods, which is the check's own resolution.
+
+The row passes by 0.25 dB, less than the checks' combined error of about 0.8 dB (Gamma_dc's 6.6 % is 0.55 dB of the flicker part, the flicker path's 1.9 % is 0.16 dB, and a white part 1.28 dB higher adds 0.11 dB to the total), so the 2 dB margin that the design review asks for is not met. A main PMOS of 0.18 um length lowered the estimate to -88.26 dBc/Hz but left the ring at 1.86 GHz at code 0 (model bench at typical on a copy of bffc50a), so the margin needs the ring's speed paid for elsewhere (phase_noise_margin on signoff/pending).
 
 The search logic waits 24 REFCLK periods after EN and TEST_FORCE are both high. The EN-to-VREP settling into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16) is 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs, so the 480 ns wait holds 1.9 times the slowest. search_tb runs the RTL in Icarus around every table of doc/records/f_code.csv and the own cases in tests/cases/search/, with TEST_FORCE raised before EN, EN raised before TEST_FORCE, TEST_FORCE falling mid-search, EN pulsed low for 19 ns while counting, TRIM passed through and the latched code held, a dead ring that must leave TRIM_DONE low and a retest after it, and checks the code against addro/search.py. It instantiates the RTL with the defaults that the flow builds and checks them against the model's constants, fails every sequence whose TRIM_DONE comes more than 6 us after the later of EN and TEST_FORCE, and checks in the source that the first flop of every synchroniser feeds only the second. A count window opens on a REFCLK edge, so a count reads the model's floor or one more, and the testbench accepts every code that such counts reach (at typical in the records, 8 or 9). It found 0 failures and 0 unknown outputs, and a longest trim time of 5.018 us over every sequence (CI run of 7ad19ef). The flow bench runs the stock ORFS flow for ihp-sg13g2 on the RTL (flow/config.mk, flow/constraint.sdc with both clocks in asynchronous groups and a 5 % derate) and times the result in OpenSTA at the slow and the fast corner, one at a time. The pins are kept off the left and right edges, where the core ring's via stacks on Metal2 to Metal5 cost the detailed router minutes of rework. In the CI run of 7ad19ef it reported 0 routing violations, setup slack 0.277 / 1.519 ns and hold slack 0.217 / 0.061 ns (slow / fast), with 807 cells on 20,891 um², and an idle power of 0.615 mW at typical with DIV8 at 250 MHz and REFCLK at 50 MHz. The flow's own `make lvs` fails as installed, so no LVS of the search logic is run.
 

@@ -185,9 +185,27 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 
 ## Long-transient phase-noise check not linear in k on the settled deck
 
-- **Failed:** `make pn-check` on commit 38f0bbb, with its noise runs read from the time at which the reference run settled (51 ns) rather than from 3 ns, stopped at its own linearity test. Both runs draw the same seeded sequence, yet the timing error against a straight fit grew 2.23 times from k = 5 to k = 10, against 2 within 2 % (ratio 1.117). Its figures were -96.28 dBc/Hz (k = 10) and -96.45 (k = 5) against the estimate's matching white part of -98.20 dBc/Hz, 1.92 dB apart, and the short-lag figure -97.85.
-- **Cause:** not found. The two runs' errors correlate at 0.987, and the excess over 2 is spread over the whole run (2.0, 2.5 and 2.3 times in its thirds). The check of 2026-12-25 passed this test while its window began 3 ns after the start, where the ring's f was still rising by about 3 % through VREP's source; that drift is common to both runs and may have hidden the excess.
-- **Status:** open, on signoff/pending as pn_check. The check is outside CI and the phase-noise row does not rest on it.
+- **Failed:** `make pn-check` on commit 38f0bbb, with its noise runs read from the time at which the reference run settled (51 ns) rather than from 3 ns, stopped at its own linearity test. Both runs draw the same seeded sequence, yet the timing error against a straight fit grew 2.23 times from k = 5 to k = 10, against 2 within 2 % (ratio 1.117). A first rework against a quiet run still read 1.18.
+- **Cause:** the k = 5 and k = 10 runs drift apart in phase by up to 80 ps, about 15 % of a period, so the same noise meets the ISF at different phases and the two runs' errors stop being copies of each other (per-period correlation 0.88 at the end). The spread of two such random walks over the whole run says nothing about k. The drift of the ring itself was not the cause: the quiet run stays within 0.07 ps of a straight line.
+- **Fix:** the check compares each period's jitter against the quiet run while the two runs stay within 2 % of a period of each other, and its sources are the estimate's own white envelope times seeded noise. On commit bffc50a it read a ratio of 1.0008 over 155 periods and the transient 1.28 dB above the estimate's white part, inside its 2 dB bound.
+
+## ISF read before VREP had given back its excursion
+
+- **Failed:** the Gamma_dc check on transistors read 24 % off the estimate (model bench at typical on the branch of the checks, before the fix), and pn-check's transient 2.13 dB above the estimate.
+- **Cause:** the ISF was read two periods after each injection, but the injection also moves VREP, whose source takes the excursion back through L / R over about 8 ns, moving the phase meanwhile and then giving it back. At phase 1/6 the read advance was -143 fs against a lasting -297 fs.
+- **Fix:** each advance is corrected by Kvco / f0 times the integral of the period-averaged VREP excursion, which makes it flat from two to three periods on within 0.6 % of the lasting value. Gamma_dc then read +6.6 % and pn-check 1.75 dB (old drawing) and 1.28 dB (compact drawing). The estimate moved from -86.44 to -86.33 dBc/Hz on the old drawing.
+
+## Flicker-path check did not settle on a slower ring
+
+- **Failed:** the model bench at typical on a copy with a main PMOS of 15.5 / 0.18 um stopped with "the shift did not settle within 0.01 of itself over 9 looks of 8 periods", so none of its rows got a value.
+- **Cause:** the check reads the half-difference of f at plus and minus epsilon until it moves by less than 1 % between looks, over at most 9 looks. At code 0 on that copy the ring ran at 1.95 GHz and the reading had not settled in time.
+- **Status:** open. The copy was a sizing trial, and the drawn design settles (on commit bffc50a at typical). A longer run limit is to be set from a trial that settles late, not by loosening the 1 %.
+
+## Phase-noise margin from a longer main PMOS
+
+- **Failed:** the row needs at least 2 dB beyond the checks' error of about 0.8 dB, so an estimate near -88.8 dBc/Hz, against -86.25.
+- **Attempt:** a main PMOS of 11.2 / 0.18 um in place of 0.13 um (the cell and the drawing, DRC and LVS clean) lowered the estimate to -88.26 dBc/Hz (flicker -89.51) with both checks within 1 %, but the ring reached only 1.86 GHz at code 0, so the search stopped at the end of its range. With the width raised to 15.5 um it reached 1.95 GHz at code 0 (model bench at typical on copies of bffc50a).
+- **Status:** open, on signoff/pending as phase_noise_margin. The longer device's gate capacitance slows the ring, and paying for that speed with more current collides with the power row.
 
 ## Power at the searched code over its limit
 
