@@ -33,8 +33,8 @@ Xbuffer vin vrep vrep enh enhb vbp vbs vddh 0 vbuf
 
 * LIVE OPERATING POINT
 * The loops also have a zero-current solution, so the reference point is steered to the live one and checked
-* against the 20 uA design current.
-.nodeset v(vbp)={vddh-0.9} v(vbs)={vddh-1.0} v(xbias.nsrc)=0.14 v(xbias.tsrc)=0.74
+* against the 10 uA design current.
+.nodeset v(vbp)={vddh-0.9} v(vbs)={vddh-1.0} v(xbias.nsrc)=0.1 v(xbias.tsrc)=0.74
 
 .options method=gear reltol=1e-4
 .tran 1n {tstop}
@@ -95,8 +95,8 @@ let ratio_gm_ramp = ratios[0]
 let ratio_th_ramp = ratios[1]
 let ratio_gm_cycle = ratios[2]
 let ratio_th_cycle = ratios[3]
-let design_ratio_gm = op1.gm_op / 20u
-let design_ratio_th = op1.th_op / 20u
+let design_ratio_gm = op1.gm_op / 10u
+let design_ratio_th = op1.th_op / 10u
 let startup_standing_ua = op1.standing
 let off_gm_ua = 1e6 * gm_off
 let off_th_ua = 1e6 * th_off

@@ -5,15 +5,15 @@ XPg1 VBP VBP VDDH VDDH sg13_hv_pmos w=10u l=1u
 XPg2 ngate VBP VDDH VDDH sg13_hv_pmos w=10u l=1u
 XNg1 ngate ngate VSS VSS sg13_hv_nmos w=5u l=1u
 XNg2 VBP ngate nsrc VSS sg13_hv_nmos w=20u l=1u ng=4 ; four times Ng1
-XRg nsrc VSS VSS rppd w=1u l=26u ; about 6.8 kohm, 20 uA at typical
+XRg nsrc VSS VSS rppd w=1u l=39.5u ; about 10.3 kohm, 10 uA at typical
 
 * THRESHOLD-REFERENCED LOOP FOR THE SINK
 * Vgs of Nt1 across rppd sets the current, and it rises in the cold because the threshold does.
 XPt1 VBS VBS VDDH VDDH sg13_hv_pmos w=10u l=1u
 XPt2 tgate VBS VDDH VDDH sg13_hv_pmos w=10u l=1u
-XNt1 tgate tsrc VSS VSS sg13_hv_nmos w=40u l=1u ng=4
+XNt1 tgate tsrc VSS VSS sg13_hv_nmos w=20u l=1u ng=2 ; near weak inversion at 10 uA, so its Vgs is mostly threshold
 XNt2 VBS tgate tsrc VSS sg13_hv_nmos w=4u l=1u
-XRt tsrc VSS VSS rppd w=0.5u l=73u ; about 37 kohm, 20 uA at typical
+XRt tsrc VSS VSS rppd w=0.5u l=133u ; about 67 kohm, 10 uA at typical
 XCt tgate VSS cap_cmim w=5u l=5u ; loop stability
 
 * START-UP
