@@ -3,6 +3,7 @@ VCTRL buffer budget: supply current, loop gain with the core stopped, and VREP n
 .include $ROOT/cells/vbuf.spice
 
 .param vctrl=0.9
+* The ring's mean current from VREP, 0.3 mA at 0.9 V and typical. A return is negative.
 .param iring=0.3m
 
 * SUPPLIES
