@@ -4,8 +4,8 @@
 * AMPLIFIER AND FOLLOWER
 Xota VIN VFB gate VBP VDDH VSS ota
 XNfol VDDH gate VREP VSS sg13_hv_nmos w=100u l=0.45u ng=10 ; wide for gm at the lowest running current
-XCg gate_rc VSS cap_cmim w=45u l=45u ; dominant pole, about 3 pF
-XRc gate gate_rc VSS rppd w=2u l=5u ; about 0.65 kohm, a zero near 80 MHz for margin at the follower's lowest current
+XCg gate_rc VSS cap_cmim w=40u l=40u ; dominant pole, about 2.4 pF
+XRc gate gate_rc VSS rppd w=2u l=5u ; about 0.65 kohm, a zero near 100 MHz for margin at the follower's lowest current
 XCrep VREP VSS cap_cmim w=57u l=57u ; about 5 pF
 
 * SINK
