@@ -10,9 +10,9 @@ XCrep VREP VSS cap_cmim w=57u l=57u ; about 5 pF
 
 * SINK
 * Mirrored from the threshold-referenced loop, so it does not fall in the cold. The lv devices see at most VREP.
-XPsref sref VBS VDDH VDDH sg13_hv_pmos w=10u l=1u ; 10 uA, a copy of the loop's
-XNsref sref sref VSS VSS sg13_lv_nmos w=2u l=2u ; long, for matching at a small area
-XNsink VREP sref VSS VSS sg13_lv_nmos w=20u l=2u ng=10 ; 0.1 mA, 87 uA at slow_hot, 1.3 times the ring's worst return of 63 uA at VCTRL 0.6 V
+XPsref sref VBS VDDH VDDH sg13_hv_pmos w=5u l=1u ; 5 uA, half the loop's
+XNsref sref sref VSS VSS sg13_lv_nmos w=1u l=2u ; long, for matching at a small area
+XNsink VREP sref VSS VSS sg13_lv_nmos w=20u l=2u ng=10 ; 0.11 mA, 91 uA at slow_hot, 1.35 times the ring's worst return of 67 uA at VCTRL 0.6 V
 
 * STANDBY CLAMPS
 XNgoff gate ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u
