@@ -8,9 +8,9 @@ from addro import decks, measure, session, spice
 
 # VREP's source, from the buffer's output admittance at typical and VCTRL 0.9 V with the core's 0.3 mA drawn
 # (design bench vrep_zout): its real part at 2 GHz, the loop's shunt inductance at 1 MHz, and the decoupling.
-R_VREP = 159
-L_VREP = "1.31u"
-C_VREP = "5.2p"
+R_VREP = 181
+L_VREP = "1.21u"
+C_VREP = "5.21p"
 R_STIFF = 1             # the source while VREP steps, so that the decoupling follows at once
 STIFF = 0.3e-9
 C_STUB = "8.8f"         # P3's route to the clock buffer, as the whole circuit's clkbuf carries it

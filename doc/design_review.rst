@@ -160,7 +160,7 @@ The plan was read by reviewers who had no part in it, working cases through it b
    * - R19
      - The core-alone decks feed VREP through 20 ohm called the follower's 1 / gm.
      - low
-     - The design bench vrep_zout reads the buffer's output admittance at typical with the core's 0.3 mA drawn: 159 ohm at 2 GHz, a loop inductance of 1.31 uH and 5.2 pF. The decks use that network, and a VREP step is made through a stiff source. The old deck held VREP about 6 mV low from the core's own current, so core_trim now reads f 0.3 to 0.7 % higher at typical (run of 2026-12-26).
+     - The design bench vrep_zout reads the buffer's output admittance at typical with the core's 0.3 mA drawn: 159 ohm at 2 GHz, a loop inductance of 1.31 uH and 5.2 pF, and 181 ohm, 1.21 uH and 5.21 pF once the buffer's currents were budgeted again. The decks use that network, and a VREP step is made through a stiff source. The old deck held VREP about 6 mV low from the core's own current, so core_trim now reads f 0.3 to 0.7 % higher at typical (run of 2026-12-26).
      - ``core_trim``, ``model``
    * - R20
      - The search testbench set the RTL's parameters itself.

@@ -184,7 +184,7 @@ The longest routes are EN to the divider (310 um, 68 fF), VREP (160 um, 35 fF), 
 
 The benches are entries of signoff/addro.toml and signoff/core.toml. The command benches drive one ngspice session for each run through its pipe mode (addro/session.py). The analog top sits on a rig (addro/decks.py) with every pin behind its source resistance, 30 fF on CLK and 5 fF on DIV8. Each transient starts from an operating point with EN high, runs until f and VREP settle, and reads every frequency over exactly 8 or 16 periods of CLK, one whole DIV8 cycle or two, because the divider's load modulates the period by about 0.1 % over its cycle. A code change is followed by 3 ns before f is read, because the drawn bank's inner nodes settle through their bias resistors.
 
-The core-alone benches (core_trim, the model's core sweeps and the phase-noise estimate) share one deck, addro/core_alone.py. VREP comes from a source behind the buffer's measured output impedance (159 ohm in parallel with 1.31 uH, and 5.2 pF), and P3 carries the clock buffer's first two inverters and its 8.8 fF input stub. The loop's inductance carries the old current after every step, so VREP returns with L / R of about 8 ns. Each reading of the core alone is therefore settled by a criterion on f: looks of 4 periods of P3 (the core alone has no divider to modulate its period) until f moves less than 2e-4 between looks twice in a row, after the start, after each VREP step and after the 3 ns that follow each code change. The rig's code sweeps still read f 3 ns after a code change, which a settled trim run at typical showed to be within 0.01 points on the largest step and 0.12 % on f at the searched code, at 2.7 times the CPU (doc/failures.md).
+The core-alone benches (core_trim, the model's core sweeps and the phase-noise estimate) share one deck, addro/core_alone.py. VREP comes from a source behind the buffer's measured output impedance (181 ohm in parallel with 1.21 uH, and 5.21 pF, from vrep_zout on the buffer of commit 4b7543a; 159 ohm, 1.31 uH and 5.2 pF on the buffer before its currents were budgeted again), and P3 carries the clock buffer's first two inverters and its 8.8 fF input stub. The loop's inductance carries the old current after every step, so VREP returns with L / R of about 8 ns. Each reading of the core alone is therefore settled by a criterion on f: looks of 4 periods of P3 (the core alone has no divider to modulate its period) until f moves less than 2e-4 between looks twice in a row, after the start, after each VREP step and after the 3 ns that follow each code change. The rig's code sweeps still read f 3 ns after a code change, which a settled trim run at typical showed to be within 0.01 points on the largest step and 0.12 % on f at the searched code, at 2.7 times the CPU (doc/failures.md).
 
 | Bench | Runs | What it does | Time a run, s: mean (range) |
 |---|---|---|---|
