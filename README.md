@@ -118,7 +118,7 @@ Each block is one SPICE subcircuit in cells/, written by hand except trim_bank, 
 | trim_bias | the bias lines of the banks: VSS for a bit that is on, MID (VDD / 2) for one that is off |
 | core | three stages, three banks, trim_bias, dummy loads on P1 and P2 (drawn, layout/core.tcl) |
 | ota | hv PMOS-input folded cascode |
-| vbuf | OTA, hv NMOS follower with its drain on VDDH, a 0.16 mA sink from the threshold-referenced current, pull-downs on G and VREP |
+| vbuf | OTA, hv NMOS follower with its drain on VDDH, a 0.11 mA sink from the threshold-referenced current, pull-downs on G and VREP |
 | bias | constant-gm loop for the OTA, threshold-referenced loop for the sink, each with its own start-up |
 | vmux | hv switches driven at VDDH |
 | lshift | EN and TEST_FORCE to VDDH |
@@ -182,7 +182,7 @@ The longest routes are EN to the divider (310 um, 68 fF), VREP (160 um, 35 fF), 
 
 ## Benches
 
-The benches are entries of signoff/addro.toml and signoff/core.toml. The command benches drive one ngspice session for each run through its pipe mode (addro/session.py). The analog top sits on a rig (addro/decks.py) with every pin behind its source resistance, 30 fF on CLK and 5 fF on DIV8. Each transient starts from an operating point with EN high, runs until f and VREP settle, and reads every frequency over exactly 8 or 16 periods of CLK, one whole DIV8 cycle or two, because the divider's load modulates the period by about 0.1 % over its cycle. A code change is followed by 3 ns before f is read, because the drawn bank's inner nodes settle through their bias resistors.
+The benches are entries of signoff/addro.toml and signoff/core.toml. The command benches drive one ngspice session for each run through its pipe mode (addro/session.py). The analog top sits on a rig (addro/decks.py) with every pin behind its source resistance, 30 fF on CLK and 28 fF on DIV8, the search logic's DIV8 net as routed. Each transient starts from an operating point with EN high, runs until f and VREP settle, and reads every frequency over exactly 8 or 16 periods of CLK, one whole DIV8 cycle or two, because the divider's load modulates the period by about 0.1 % over its cycle. A code change is followed by 3 ns before f is read, because the drawn bank's inner nodes settle through their bias resistors.
 
 The core-alone benches (core_trim, the model's core sweeps and the phase-noise estimate) share one deck, addro/core_alone.py. VREP comes from a source behind the buffer's measured output impedance (181 ohm in parallel with 1.21 uH, and 5.21 pF, from vrep_zout on the buffer of commit 4b7543a; 159 ohm, 1.31 uH and 5.2 pF on the buffer before its currents were budgeted again), and P3 carries the clock buffer's first two inverters and its 8.8 fF input stub. The loop's inductance carries the old current after every step, so VREP returns with L / R of about 8 ns. Each reading of the core alone is therefore settled by a criterion on f: looks of 4 periods of P3 (the core alone has no divider to modulate its period) until f moves less than 2e-4 between looks twice in a row, after the start, after each VREP step and after the 3 ns that follow each code change. The rig's code sweeps still read f 3 ns after a code change, which a settled trim run at typical showed to be within 0.01 points on the largest step and 0.12 % on f at the searched code, at 2.7 times the CPU (doc/failures.md).
 
@@ -247,7 +247,7 @@ The next table gives the tuning ratios f(0.6 V) / f(0.9 V) and f(1.1 V) / f(0.9 
 | drawn and scaled, slow_cold (lin bench, code 0) | 0.800 | 1.181 | 8.92 % |
 | drawn and scaled, fast_cold (lin bench, code 31) | 0.860 | 1.171 | 9.45 % |
 
-The follower's sink was cut from 0.35 to 0.16 mA once the tune bench measured the ring's net return into VREP: at most 52 uA at typical, 48 uA at slow_hot and 63 uA at fast_cold, each at VCTRL 0.6 V (tune bench of the CI run). The follower then carries at least 106 uA over the tune points.
+The follower's sink was cut from 0.35 to 0.16 mA once the tune bench measured the ring's net return into VREP (at most 63 uA at fast_cold, VCTRL 0.6 V), and then to 0.11 mA at typical when the buffer's currents were budgeted again: both bias loops at 10 uA, an OTA tail of 40 uA on a 480 / 0.5 um pair with fold sinks of 47 uA each above the whole tail, 5 uA cascode branches, and a 2.4 pF Cg with a 0.65 kohm rppd in series for a zero near 100 MHz. With that buffer the ring returns at most 65.2 uA (fast_cold), and the sink's lowest current, 91.1 uA at slow_hot, is 1.40 times that (tune bench on the buffer's branch, commit 4b7543a). The buffer then draws 0.75 mW less at typical, and its phase-noise part rose from -97.9 to -96.9 dBc/Hz, 10 dB under the ring's.
 
 ## Model, search logic and flow
 
@@ -277,7 +277,7 @@ The phase-noise estimate at typical is -86.25 dBc/Hz at 1 MHz (ring white -97.51
 
 The row passes by 0.25 dB, less than the checks' combined error of about 0.8 dB (Gamma_dc's 6.6 % is 0.55 dB of the flicker part, the flicker path's 1.9 % is 0.16 dB, and a white part 1.28 dB higher adds 0.11 dB to the total), so the 2 dB margin that the design review asks for is not met. A main PMOS of 0.18 um length lowered the estimate to -88.26 dBc/Hz but left the ring at 1.86 GHz at code 0 (model bench at typical on a copy of bffc50a), so the margin needs the ring's speed paid for elsewhere (phase_noise_margin on signoff/pending).
 
-The search logic waits 24 REFCLK periods after EN and TEST_FORCE are both high. The EN-to-VREP settling into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16) is 180 ns at typical, 256 ns at slow_cold, 230 ns at slow_cold_high and 168 ns at slow_bcs, so the 480 ns wait holds 1.9 times the slowest. search_tb runs the RTL in Icarus around every table of doc/records/f_code.csv and the own cases in tests/cases/search/, with TEST_FORCE raised before EN, EN raised before TEST_FORCE, TEST_FORCE falling mid-search, EN pulsed low for 19 ns while counting, TRIM passed through and the latched code held, a dead ring that must leave TRIM_DONE low and a retest after it, and checks the code against addro/search.py. It instantiates the RTL with the defaults that the flow builds and checks them against the model's constants, fails every sequence whose TRIM_DONE comes more than 6 us after the later of EN and TEST_FORCE, and checks in the source that the first flop of every synchroniser feeds only the second. A count window opens on a REFCLK edge, so a count reads the model's floor or one more, and the testbench accepts every code that such counts reach (at typical in the records, 8 or 9). It found 0 failures and 0 unknown outputs, and a longest trim time of 5.018 us over every sequence (CI run of 7ad19ef). The flow bench runs the stock ORFS flow for ihp-sg13g2 on the RTL (flow/config.mk, flow/constraint.sdc with both clocks in asynchronous groups and a 5 % derate) and times the result in OpenSTA at the slow and the fast corner, one at a time. The pins are kept off the left and right edges, where the core ring's via stacks on Metal2 to Metal5 cost the detailed router minutes of rework. In the CI run of 7ad19ef it reported 0 routing violations, setup slack 0.277 / 1.519 ns and hold slack 0.217 / 0.061 ns (slow / fast), with 807 cells on 20,891 um², and an idle power of 0.615 mW at typical with DIV8 at 250 MHz and REFCLK at 50 MHz. The flow's own `make lvs` fails as installed, so no LVS of the search logic is run.
+The search logic waits 24 REFCLK periods after EN and TEST_FORCE are both high. The EN-to-VREP settling into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16) is 169 ns at typical and 227 ns at slow_cold with the re-budgeted buffer (runs on commit 4b7543a; 180 and 256 ns before, and 230 ns at slow_cold_high and 168 ns at slow_bcs), so the 480 ns wait holds about twice the slowest. search_tb runs the RTL in Icarus around every table of doc/records/f_code.csv and the own cases in tests/cases/search/, with TEST_FORCE raised before EN, EN raised before TEST_FORCE, TEST_FORCE falling mid-search, EN pulsed low for 19 ns while counting, TRIM passed through and the latched code held, a dead ring that must leave TRIM_DONE low and a retest after it, and checks the code against addro/search.py. It instantiates the RTL with the defaults that the flow builds and checks them against the model's constants, fails every sequence whose TRIM_DONE comes more than 6 us after the later of EN and TEST_FORCE, and checks in the source that the first flop of every synchroniser feeds only the second. A count window opens on a REFCLK edge, so a count reads the model's floor or one more, and the testbench accepts every code that such counts reach (at typical in the records, 8 or 9). It found 0 failures and 0 unknown outputs, and a longest trim time of 5.018 us over every sequence (CI run of 7ad19ef). The flow bench runs the stock ORFS flow for ihp-sg13g2 on the RTL (flow/config.mk, flow/constraint.sdc with both clocks in asynchronous groups and a 5 % derate) and times the result in OpenSTA at the slow and the fast corner, one at a time. The pins are kept off the left and right edges, where the core ring's via stacks on Metal2 to Metal5 cost the detailed router minutes of rework. The REFCLK and DIV8 sides of the logic sit behind the kit's clock-gating cells (sg13g2_lgcp_1), enabled only while a search runs, and the flow builds clock trees on the gated nets alone. After a completed search only the two REFCLK synchronisers, the DIV8 gate synchroniser and the gates' own clock pins stay clocked, and the flow bench's power script holds the gates' enables low, as search_tb checks that they stay over 200 periods of idle. In a flow run of commit e6cfa27 it reported 0 routing violations, setup slack 0.312 / 1.540 ns and hold slack 0.183 / 0.041 ns (slow / fast), with 788 cells on 20,822 um², and an idle power of 41.3 uW at typical with DIV8 at 250 MHz and REFCLK at 50 MHz (615 uW before the gates). search_tb also runs idle with TEST_FORCE low and then a request, idle after TRIM_DONE, EN falling while gated and a new search, and a 19 ns EN pulse while gated, and checks every gated edge against its source clock. The flow's own `make lvs` fails as installed, so no LVS of the search logic is run.
 
 ## Planted faults
 
@@ -285,7 +285,7 @@ Each fault is a patch that signoff applies to a copy of the project before it re
 
 | Fault | Kind | Slip | Caught by |
 |---|---|---|---|
-| no_sink | circuit | the follower's sink left out of cells/vbuf.spice | buffer_stability in one stab run at typical and VCTRL 0.6 V (15 to 38 degrees) |
+| no_sink | circuit | the follower's sink left out of cells/vbuf.spice | buffer_step_follow in one stab run at typical and VCTRL 0.6 V (0.044), since without the sink the stopped loop keeps only 0.36 MHz of bandwidth and its margin no longer reads low |
 | msb_eight | circuit | each bank's MSB at 8 units in tools/trim_bank.py, its netlist and the layout's bank order alike | model_agreement in one model run at typical, since LVS passes (10.9 %) |
 | msb_half | layout | the MSB drawn with 8 units while the schematic keeps 16 | LVS, in signoff/core.toml |
 | no_bias_tie | layout | the substrate tie under the trim bias row left out | LU.b in `make rules`, in signoff/core.toml |

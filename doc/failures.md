@@ -209,9 +209,21 @@ Each entry is a failure that a simulation showed, its cause and the fix that wen
 
 ## Power at the searched code over its limit
 
-- **Failed:** with the estimated wire loads in the schematic blocks, the power at the searched code (duty bench, typical, VCTRL 0.9 V) is 4.549 mW against 4.5 mW, and the routed search logic adds 0.615 mW of idle power (OpenSTA at typical, both clocks running).
-- **Cause:** the search picks code 8 or 9, about 2.01 GHz, where the ring and the clock path draw more than at code 16 (4.37 mW there), and the wire loads add about 53 uW. The logic's flops and clock trees keep switching at 250 and 50 MHz after the search.
-- **Status:** pending. The buffer's currents are to be budgeted again and the logic's clocks gated while it is idle.
+- **Failed:** with the estimated wire loads in the schematic blocks, the power at the searched code (duty bench, typical, VCTRL 0.9 V) was 4.549 mW against 4.5 mW, and the routed search logic added 0.615 mW of idle power (OpenSTA at typical, both clocks running).
+- **Cause:** the OTA, the bias and the follower's sink took about 1.7 mW for a buffer that delivers about 0.05 mA net to the auxiliary inverters. The logic's flops and clock trees kept switching at 250 and 50 MHz after the search.
+- **Fix:** the buffer's currents were budgeted again (README, Tuning) and the logic's clocks are gated while it is idle. On their branches the duty bench read 3.801 mW (commit 4b7543a) and the flow bench 41.3 uW (commit e6cfa27).
+
+## Buffer step-follow missed while its currents were cut
+
+- **Failed:** with a 60 uA tail on 40 uA fold sinks, buffer_step_follow read 0.52 at slow_cold and 0.71 at slow_hot at VCTRL 1.1 V (commit 66b18be), and with the folds fixed it read 0.743 at slow_hot (commit 78b080a). A 57 uA tail with 10 uA cascodes had left the loop's margin at 61.5 degrees.
+- **Cause:** fold sinks that carry less than the tail let one cascode cut off when the ring started and VREP fell, so VREP had not recovered before the step. Later the ring's start pulled VREP down by 90 mV, which came back with a 13 ns time constant. The wide pair's drain capacitance and the small cascode current pulled the fold pole down.
+- **Fix:** fold sinks of 47 uA above the whole 40 uA tail, Cg cut to 2.4 pF, which raised the unity gain at slow_hot from 14.3 to 17.3 MHz (step-follow 0.881), and a 0.65 kohm rppd in series with Cg for a zero near 100 MHz (margin 69 to 72 degrees at every corner). Without the sink the stopped loop keeps only 0.36 MHz of bandwidth, so no_sink is now caught by buffer_step_follow (0.044) and not by the margin (76 degrees).
+
+## Clock trees on free-running clocks
+
+- **Failed:** with the logic's clocks gated, the first flow run read 565 uW of idle power, and 284 uW once the power script held the gates' enables low as they are after a search.
+- **Cause:** the stock clock-tree step put large buffers and latency-balancing delays on the free-running REFCLK and DIV8 nets ahead of the gates, and each drew 18 to 26 uW at 250 MHz. The gated REFCLK tree's root then drove 16 leaf buffers against a fanout limit of 8.
+- **Fix:** clock trees are built on the gated nets only, with buffers at the gated tree's branching points: 41.3 uW, no fanout violation.
 
 ## First compact drawing carried more wiring on each ring node
 
