@@ -137,7 +137,7 @@ Each unit's bias resistors are drawn as rhigh segments of 10 um in series, two f
 
 ![core layout](doc/core_layout.png)
 
-In the CI run the core passes the kit's DRC deck and LVS (288 devices, 10 ports), covers 38,243 um² and carries 2,893 fF of extracted wiring. Each ring node carries 38 to 44 fF of it, each auxiliary node 16.4 to 17.0 fF, and the inner node na of bit 4 22.8 fF over its 16 units (tallied from the extracted netlist). This wiring leaves the drawn ring 17 % slower than its own schematic at code 16 and typical (1.832 against 2.204 GHz on core_trim, in runs before the core-alone decks took the P3 stub), with a span of 20.7 % against 24.8 %. tools/layout_rules.py measures two rules of the kit on the GDS in CI (`make rules`): LU.b as coverage (N+ outside NWell less the substrate ties grown by 20 um must be empty) and the space beside wide Metal1, Metal2 to Metal5 and TopMetal2 lines. On the core it finds 7 ties, no uncovered N+ and no space error.
+The core passes the kit's DRC deck and LVS, covers 16,640 um² (38,243 um² on the old drawing, whose 188 standing resistors set each bank's height) and carries 2,442 fF of extracted wiring (signoff's pex figure, 2,893 fF before). Tallied from the merged netlist of commit 5e8f959, the wiring on each ring node is 43.3 fF on P1, 43.0 fF on P2 and 40.6 fF on P3 (38.1, 39.0 and 43.6 fF before), of which 12.8 fF couples to the bits' inner nodes na, where it adds to the top capacitors' weight. P1 and P2 also reach the dummy-load inverters, which P3 does not. Each auxiliary node carries 16.2 to 16.9 fF, and the inner nodes of bit 4 carry 25.9 fF (na) and 46.8 fF (nb) over 16 units. On core_trim the compact drawing runs 1.1 % faster at code 16 than the old one at typical (1.8307 against 1.8100 GHz) and 1.2 % at fast_cold, with the span 0.01 to 0.16 points wider at the four sign-off corners (core_trim on commit 5e8f959 against the CI run of 7ad19ef). tools/layout_rules.py measures two rules of the kit on the GDS in CI (`make rules`): LU.b as coverage (N+ outside NWell less the substrate ties grown by 20 um must be empty) and the space beside wide Metal1, Metal2 to Metal5 and TopMetal2 lines. On the core it finds 7 ties, no uncovered N+ and no space error.
 
 ### Merged extraction
 
@@ -270,12 +270,12 @@ With every core-alone reading settled by f, the model reads 0.12 to 0.40 % under
 
 The model's trimmed error is that of its own search on its own f per code, not the error of a part on transistors. In the CI run of 7ad19ef the model's search at typical picks code 8, where the model gives 2.0159 GHz and the whole circuit 2.0168 GHz, 0.84 % over 2.0 GHz, and the trim bench, which searches on transistors, found code 8 too (2.0196 GHz, a trimmed error of 0.98 %). In the CI run of 55f72ee, before the wire loads and the measured VREP source, the model picked code 9 and the trim bench code 10, one code apart. The model's linearity at the searched code is 11.5 % at slow_cold_high and 10.6 % at fast_wcs, over the 10 % limit at two crossings (listed in signoff/pending). doc/records/ holds every code and corner, and doc/datasheet.md tables them.
 
-The phase-noise estimate at typical is -86.25 dBc/Hz at 1 MHz (ring white -97.51, ring flicker -86.93, buffer -97.75; model bench at typical on commit bffc50a, at the searched code 9), against -86 and the stretch's -92. Flicker noise of the main PMOS dominates, at about 79 % of the total for the three alike devices (the ranking that the model bench prints, tabled in the datasheet's Phase noise section). The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. Each injection's advance is corrected for VREP's excursion, which its source takes back through L / R over about 8 ns. Two checks on transistors bound it:
+The phase-noise estimate at typical is -86.17 dBc/Hz at 1 MHz (ring white -97.50, ring flicker -86.93, buffer -96.79; model bench at typical in `make records` on commit 87b2ec2, at the searched code 9), against -86 and the stretch's -92. Flicker noise of the main PMOS dominates, at 77.7 % of the total for the three alike devices (the ranking that the model bench prints, tabled in the datasheet's Phase noise section). The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. Each injection's advance is corrected for VREP's excursion, which its source takes back through L / R over about 8 ns. Two checks on transistors bound it:
 
-- The model bench injects into P1 a periodic current epsilon alpha(t) of the largest flicker device (the main PMOS), looked up from its own gate and drain, at plus and minus epsilon, and compares the change of f with epsilon mean(Gamma alpha) / (2 pi q_max) from the injected ISF. It does the same with a DC current for Gamma_dc. The bench fails beyond 10 %. On commit bffc50a at typical the errors were -1.89 % (flicker path) and +6.60 % (Gamma_dc). With the ISF read two periods after each injection, as before the correction, Gamma_dc read 24 % off.
+- The model bench injects into P1 a periodic current epsilon alpha(t) of the largest flicker device (the main PMOS), looked up from its own gate and drain, at plus and minus epsilon, and compares the change of f with epsilon mean(Gamma alpha) / (2 pi q_max) from the injected ISF. It does the same with a DC current for Gamma_dc. The bench fails beyond 10 %. At typical the errors were -1.81 % (flicker path) and +6.12 % (Gamma_dc) in `make records` on commit 87b2ec2, and -1.89 % and +6.60 % on commit bffc50a before the buffer's currents were budgeted again. With the ISF read two periods after each injection, as before the correction, Gamma_dc read 24 % off.
 - `make pn-check` runs the estimate's own core-alone deck at code 16 for 900 periods, with a B source on each main node made of the estimate's white envelope alpha times a seeded noise voltage, at k = 5 and 10, and reads the timing error against a quiet run with the same deck. It fails when the transient and the estimate's white part differ by more than 2 dB, or when the jitter of the two runs does not scale by 2 within 2 % over the periods in which they stay in step. On commit bffc50a it read -96.99 dBc/Hz against the estimate's -98.26 (1.28 dB), with a jitter ratio of 1.0008 over 155 periods, in 17 CPU-minutes. Single-node runs at k = 10 scattered by about 1 dB around the estimate over 900 periods, which is the check's own resolution.
 
-The row passes by 0.25 dB, less than the checks' combined error of about 0.8 dB (Gamma_dc's 6.6 % is 0.55 dB of the flicker part, the flicker path's 1.9 % is 0.16 dB, and a white part 1.28 dB higher adds 0.11 dB to the total), so the 2 dB margin that the design review asks for is not met. A main PMOS of 0.18 um length lowered the estimate to -88.26 dBc/Hz but left the ring at 1.86 GHz at code 0 (model bench at typical on a copy of bffc50a), so the margin needs the ring's speed paid for elsewhere (phase_noise_margin on signoff/pending).
+The row passes by 0.17 dB, less than the checks' combined error of about 0.8 dB (Gamma_dc's 6.6 % is 0.55 dB of the flicker part, the flicker path's 1.9 % is 0.16 dB, and a white part 1.28 dB higher adds 0.11 dB to the total), so the 2 dB margin that the design review asks for is not met. A main PMOS of 0.18 um length lowered the estimate to -88.26 dBc/Hz but left the ring at 1.86 GHz at code 0 (model bench at typical on a copy of bffc50a), so the margin needs the ring's speed paid for elsewhere (phase_noise_margin on signoff/pending).
 
 The search logic waits 24 REFCLK periods after EN and TEST_FORCE are both high. The EN-to-VREP settling into a 3 mV band (en_settle design bench, TEST_FORCE high, code 16) is 169 ns at typical and 227 ns at slow_cold with the re-budgeted buffer (runs on commit 4b7543a; 180 and 256 ns before, and 230 ns at slow_cold_high and 168 ns at slow_bcs), so the 480 ns wait holds about twice the slowest. search_tb runs the RTL in Icarus around every table of doc/records/f_code.csv and the own cases in tests/cases/search/, with TEST_FORCE raised before EN, EN raised before TEST_FORCE, TEST_FORCE falling mid-search, EN pulsed low for 19 ns while counting, TRIM passed through and the latched code held, a dead ring that must leave TRIM_DONE low and a retest after it, and checks the code against addro/search.py. It instantiates the RTL with the defaults that the flow builds and checks them against the model's constants, fails every sequence whose TRIM_DONE comes more than 6 us after the later of EN and TEST_FORCE, and checks in the source that the first flop of every synchroniser feeds only the second. A count window opens on a REFCLK edge, so a count reads the model's floor or one more, and the testbench accepts every code that such counts reach (at typical in the records, 8 or 9). It found 0 failures and 0 unknown outputs, and a longest trim time of 5.018 us over every sequence (CI run of 7ad19ef). The flow bench runs the stock ORFS flow for ihp-sg13g2 on the RTL (flow/config.mk, flow/constraint.sdc with both clocks in asynchronous groups and a 5 % derate) and times the result in OpenSTA at the slow and the fast corner, one at a time. The pins are kept off the left and right edges, where the core ring's via stacks on Metal2 to Metal5 cost the detailed router minutes of rework. The REFCLK and DIV8 sides of the logic sit behind the kit's clock-gating cells (sg13g2_lgcp_1), enabled only while a search runs, and the flow builds clock trees on the gated nets alone. After a completed search only the two REFCLK synchronisers, the DIV8 gate synchroniser and the gates' own clock pins stay clocked, and the flow bench's power script holds the gates' enables low, as search_tb checks that they stay over 200 periods of idle. In a flow run of commit e6cfa27 it reported 0 routing violations, setup slack 0.312 / 1.540 ns and hold slack 0.183 / 0.041 ns (slow / fast), with 788 cells on 20,822 um², and an idle power of 41.3 uW at typical with DIV8 at 250 MHz and REFCLK at 50 MHz (615 uW before the gates). search_tb also runs idle with TEST_FORCE low and then a request, idle after TRIM_DONE, EN falling while gated and a new search, and a 19 ns EN pulse while gated, and checks every gated edge against its source clock. The flow's own `make lvs` fails as installed, so no LVS of the search logic is run.
 

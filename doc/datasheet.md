@@ -109,49 +109,40 @@ The model reads under the transistors at code 16 by 0.26 % at typical and by 0.1
 
 ## Phase noise
 
-The phase noise at 1 MHz offset is an estimate from .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient. At typical, at the searched code 8 and VCTRL 0.9 V, it is -86.44 dBc/Hz against the specification's -86, and it misses the -92 stretch (model bench at typical in `make records` on commit 65175e9). The ring is read once f has settled through VREP's source, 52 ns after the start, at 2.0194 GHz, where core_trim's reading at the same code and VREP is 2.0170 GHz (CI run of 7ad19ef, whose estimate is the same; the estimate's runs take a 5 ps step, core_trim 10 ps). The decks of commit 64412c3, which read the ring 3 ns after the start and lacked the P3 stub, gave -86.19 dBc/Hz.
+The phase noise at 1 MHz offset is an estimate from .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient. At typical, at the searched code 9 and VCTRL 0.9 V, it is -86.17 dBc/Hz against the specification's -86, and it misses the -92 stretch (model bench at typical in `make records` on commit 87b2ec2). The ring is read once f has settled through VREP's source, 48 ns after the start, at 2.0083 GHz, where core_trim's reading at the same code and VREP is 2.0063 GHz (the estimate's runs take a 5 ps step, core_trim 10 ps).
 
 | Part | L(1 MHz), dBc/Hz |
 |---|---|
-| ring, white noise | -97.96 |
-| ring, flicker noise | -87.10 |
-| buffer, VREP noise through Kvco | -97.88 |
-| total | -86.44 |
+| ring, white noise | -97.50 |
+| ring, flicker noise | -86.93 |
+| buffer, VREP noise through Kvco | -96.79 |
+| total | -86.17 |
 
-- The ring's impulse-sensitivity function comes from charge steps of 1 % and 2 % of q_max injected into P1 at 24 phases of the period (rms 1.80, mean -0.05, q_max 258 fC). The noise current into P1 comes from .noise at the ring's levels at each of those phases, with the three main nodes held, and the result counts three times for the three alike nodes.
-- The buffer's part uses VREP's 9.2 nV/rtHz at 1 MHz and df/dVREP of 1.96 GHz/V.
-- The rhigh bias resistors of the three banks each make noise at their main node in .noise, which the estimate checks (30 instances on the main nodes in the extraction with parallel devices merged).
-- A long transient with seeded white noise sources sized from the same densities (make pn-check, code 16) gave -96.8 dBc/Hz against the estimate's matching white part of -97.9 dBc/Hz, in a run on commit 3874be6 before the estimate settled its runs. On the settled deck (commit 38f0bbb) it read -96.3 against -98.2 dBc/Hz and failed its own test that the timing error scales with the noise, so that check is open.
+- The ring's impulse-sensitivity function comes from charge steps of 1 % and 2 % of q_max injected into P1 at 24 phases of the period (rms 1.91, mean -0.06, q_max 262 fC), each advance corrected for the VREP excursion that its source takes back over about 8 ns. The noise current into P1 comes from .noise at the ring's levels at each of those phases, with the three main nodes held, and the result counts three times for the three alike nodes.
+- The buffer's part uses VREP's 10.3 nV/rtHz at 1 MHz and df/dVREP of 1.99 GHz/V.
+- The rhigh bias resistors of the three banks each make noise at their main node in .noise, which the estimate checks (30 instances on the main nodes in the merged extraction).
+- The model bench checks the flicker path of the main PMOS on transistors, a periodic current of its own envelope injected at plus and minus 26 uA, against the estimate's epsilon mean(Gamma alpha) / (2 pi q_max): -1.81 %. A DC current checks Gamma_dc: +6.12 %. The bench fails beyond 10 %.
+- `make pn-check` runs a long transient with the estimate's white envelope driven by seeded noise at k = 5 and 10, and read -96.99 dBc/Hz against the estimate's white part of -98.26 dBc/Hz (1.28 dB, bound 2 dB) on commit bffc50a.
+- The row passes by 0.17 dB, less than the checks' combined error of about 0.8 dB, so the margin of 2 dB beyond that error is not met (pending as phase_noise_margin).
 
-The estimate ranks every device by its part of the total. The model bench prints the largest eight, and `make records` writes every device to doc/records/pn_devices.csv. The table gives the ranking that the model bench printed at typical in `make records` on commit 65175e9 (code 8, total -86.44 dBc/Hz). The ring's devices are ranked by their noise into P1, and their parts count three times, so each ring row stands for that device in all three stages.
+The estimate ranks every device by its part of the total. The model bench prints the largest eight, and `make records` writes every device to doc/records/pn_devices.csv. The table gives the ranking that the model bench printed at typical in `make records` on commit 87b2ec2 (code 9, total -86.17 dBc/Hz). The ring's devices are ranked by their noise into P1, and their parts count three times, so each ring row stands for that device in all three stages.
 
 | Device (instance in the extraction) | Share of the total | Own part, dBc/Hz | Flicker share of its part |
 |---|---|---|---|
-| main PMOS, VDD to P1 with its gate on P3 (x55) | 79.4 % | -87.44 | 95 % |
-| main NMOS, enable foot to P1 with its gate on P3 (x200) | 11.6 % | -95.78 | 85 % |
-| OTA input pair of the buffer (xpin1, xpin2) | 1.6 % each | -104.5 each | 7 % |
-| the multiplexer's NMOS switch (xmcn) | 1.4 % | -105.07 | 0 % |
-| OTA current sinks of the buffer (xnsink1, xnsink2) | 1.0 % each | -106.7 each | 25 % |
-| enable foot under the main NMOS (x127) | 0.6 % | -108.68 | 12 % |
-| the other 405 devices | 1.9 % together | | |
-
-Flicker noise of the main PMOS dominates, through the small mean of the ISF weighted by that device's noise envelope. A longer or larger main PMOS would be needed for the stretch.
+| main PMOS, VDD to P1 with its gate on P3 (x25) | 77.7 % | -87.27 | 95 % |
+| main NMOS, enable foot to P1 with its gate on P3 (x607) | 11.7 % | -95.47 | 85 % |
+| OTA input pair of the buffer (xpin1, xpin2) | 2.1 % each | -103.0 each | 1 % |
+| the multiplexer's NMOS switch (xmcn) | 1.3 % | -104.94 | 0 % |
+| OTA top PMOS of the buffer (xptop1, xptop2) | 0.9 % each | -106.5 each | 9 % |
+| OTA current sink of the buffer (xnsink2) | 0.7 % | -108.04 | 21 % |
 
 ![phase-noise estimate](plot_phase_noise.png)
 
 ## Power
 
-At typical, at the code that the search picks (code 8, 2.01 GHz) and VCTRL 0.9 V, with CLK into 30 fF and the search idle, the macro takes 4.549 mW (duty bench, CI run of 7ad19ef), over the specification's 4.5 mW, and the routed search logic adds 0.615 mW while idle (flow bench, OpenSTA at typical with both clocks running). Both figures are pending. At code 16 (1.81 GHz), where a trimmed part does not run, the whole-circuit run of the top bench reads 4.370 mW (CI run of 64412c3: 1.668 mA from VDD and 0.718 mA from VDDH).
+At typical, at the code that the search picks (code 8, 2.03 GHz) and VCTRL 0.9 V, with CLK into 30 fF and the search idle, the macro takes 3.839 mW (duty bench on commit 87b2ec2), and the routed search logic adds 41.3 uW while idle with its clocks gated (flow bench on commit e6cfa27, OpenSTA at typical with DIV8 at 250 MHz and REFCLK at 50 MHz). Together they are 3.880 mW, 13.8 % under the specification's 4.5 mW.
 
-The split below comes from the CI run of 55f72ee, before the schematic blocks carried wire loads, and from the core alone at code 16 and VREP 0.9 V (core_f design bench, typical).
-
-| Part | Supply | Current | Power |
-|---|---|---|---|
-| ring, main inverters | VDD | 1.387 mA | 1.664 mW |
-| clock buffer with its duty loop, divider, level shifters | VDD | 0.245 mA | 0.294 mW |
-| ring's auxiliary inverters, through the follower | VDDH | 0.218 mA | 0.721 mW |
-| OTA, bias and the follower's sink | VDDH | 0.505 mA | 1.666 mW |
-| total | | | 4.345 mW |
+The buffer's currents were budgeted again for this figure: both bias loops at 10 uA, an OTA tail of 40 uA with fold sinks of 47 uA, 5 uA cascode branches and a follower sink of 0.11 mA, which together cut the power at the searched code by 0.748 mW (duty bench, 4.549 to 3.801 mW on the buffer's branch, commit 4b7543a). No split of the new total by block was run. Before that cut, the OTA, the bias and the follower's sink took 1.666 mW of 4.345 mW at code 16 (CI run of 55f72ee and the core_f design bench).
 
 The auxiliary inverters draw their current from VREP, which the follower takes from VDDH, so each of their milliamperes costs 3.3 mW rather than 1.2 mW.
 
@@ -159,4 +150,4 @@ The auxiliary inverters draw their current from VREP, which the follower takes f
 
 ![core layout](core_layout.png)
 
-The drawn core covers 38,243 um² and passes the kit's DRC and LVS (288 devices). Every bit of each bank is common-centroid along its row. The search logic routes in 20,822 um² of core area with 797 cells (flow bench).
+The drawn core covers 16,640 um² and passes the kit's DRC and LVS. The banks are stacked left of the Miller cells and the trim bias row runs above. Bits 2 to 4 of each bank are common-centroid along its rows, and bits 0 and 1 sit on the diagonals of the centre four slots. The search logic routes in 20,822 um² of core area with 788 cells (flow bench on commit e6cfa27).
