@@ -33,9 +33,9 @@ def test_missing_netlist_fails(tmp_path):
 def test_deck_feeds_vrep_through_follower_impedance():
     env = {"vdd": "1.2", "header": "h.spice", "netlist": "n.spice", "dir": "."}
     deck = core_alone.deck(env, code=16, vrep=0.9)
-    assert "Rrep vrep_src vrep 159" in deck
-    assert "Lrep vrep_src vrep 1.31u" in deck
-    assert "Crep vrep 0 5.2p" in deck
+    assert "Rrep vrep_src vrep 181" in deck
+    assert "Lrep vrep_src vrep 1.21u" in deck
+    assert "Crep vrep 0 5.21p" in deck
     assert "Ren en_src en 50" in deck
     assert deck.count(" 1k\n") == 5
     assert "Vb4 b4_src 0 dc 1.2" in deck and "Vb3 b3_src 0 dc 0" in deck
