@@ -20,62 +20,62 @@ The core is drawn, and every bench runs on its extraction. The other blocks have
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 7ad19ef on a clean clone (`.ci/run` with an empty HOME, spec/values.csv of `signoff run signoff/addro.toml` and `signoff run signoff/core.toml`). The core's figures come from its extraction with parallel devices merged in every bench, and the other blocks are simulated from their schematics with estimated wire loads, since they have no layout yet. addro and core both ended SIGNOFF OPEN, and everything that missed is on the pending list.
+Every figure in this section comes from the CI run of commit 36ae8d6 on a clean clone (`.ci/run` with an empty HOME, spec/values.csv of `signoff run signoff/addro.toml` and `signoff run signoff/core.toml`). The core's figures come from its merged extraction in every bench, and the other blocks are simulated from their schematics with estimated wire loads, since they have no layout yet. addro and core both ended SIGNOFF OPEN, and everything that missed is on the pending list.
 
 Each cell is the worst value at that corner over the bench's points (VCTRL for duty and buffer_stability, the two ramps for bias_startup). The tune rows run once a process, since the bench sweeps supply and temperature itself.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | mismatch (10 samples) |
 |---|---|---|---|---|---|---|
-| trimmed_error | at most 2 % | 0.982 | 15.40 | 22.51 | 5.695 |  |
-| pretrim_error | reported | -9.379 | -33.69 | -39.65 | 25.44 |  |
+| trimmed_error | at most 2 % | 0.411 | 14.83 | 21.76 | 6.754 |  |
+| pretrim_error | reported | -8.327 | -33.08 | -39.08 | 27.02 |  |
 | trim_monotonic | at least 1 | 1.000 | 1.000 | 1.000 | 1.000 |  |
-| trim_step | at most 2 % | 1.548 | 1.698 | 1.877 | 1.365 |  |
-| trim_span | at least 20 % | 20.69 | 23.03 | 22.27 | 18.09 |  |
+| trim_step | at most 2 % | 1.570 | 1.668 | 1.855 | 1.385 |  |
+| trim_span | at least 20 % | 20.78 | 23.03 | 22.43 | 18.20 |  |
 | trim_monotonic_mismatch | at least 1 |  |  |  |  | 1.000 |
-| trim_step_mismatch | at most 2 % |  |  |  |  | 1.568 |
-| tune_low | at most 1.94 GHz | 1.797 | 1.607 |  | 1.830 |  |
-| tune_high | at least 2.06 GHz | 2.079 | 1.826 |  | 2.078 |  |
-| linearity | at most 10 % | 8.341 | 5.026 | 8.934 | 9.388 |  |
-| linearity_stretch | at most 6 % (stretch) | 8.341 | 5.026 | 8.934 | 9.388 |  |
-| duty | at least 45 and at most 55 % | 49.75 | 50.53 | 50.69 | 49.20 |  |
-| duty_mismatch | at least 45 and at most 55 % |  |  |  |  | 47.92 |
-| count_typical | at most 1 | 0.091 |  |  |  |  |
-| count | at most 1 | 0.091 | 0.234 | 0.031 | 0.071 |  |
-| power | at most 4.5 mW | 4.549 |  |  |  |  |
-| buffer_stability | at least 60 deg | 69.20 | 67.89 | 71.13 | 68.40 |  |
+| trim_step_mismatch | at most 2 % |  |  |  |  | 1.593 |
+| tune_low | at most 1.94 GHz | 1.787 | 1.621 |  | 1.825 |  |
+| tune_high | at least 2.06 GHz | 2.070 | 1.846 |  | 2.080 |  |
+| linearity | at most 10 % | 8.391 | 4.996 | 8.985 | 9.667 |  |
+| linearity_stretch | at most 6 % (stretch) | 8.391 | 4.996 | 8.985 | 9.667 |  |
+| duty | at least 45 and at most 55 % | 49.75 | 50.52 | 50.69 | 49.24 |  |
+| duty_mismatch | at least 45 and at most 55 % |  |  |  |  | 51.33 |
+| count_typical | at most 1 | 0.297 |  |  |  |  |
+| count | at most 1 | 0.297 | 0.353 | 0.151 | 0.380 |  |
+| power | at most 4.5 mW | 3.839 |  |  |  |  |
+| buffer_stability | at least 60 deg | 71.46 | 69.87 | 71.19 | 69.02 |  |
 | bias_startup | at least 0.9 and at most 1.1 | 1.000 | 1.000 | 1.000 | 1.000 |  |
-| vrep_headroom | at least 0 mV | 36.45 | 37.17 |  | 35.52 |  |
-| charge_independence | at most 0.1 % | 0.0917 |  |  |  |  |
-| vrep_settled | at most 20 mV | 0.278 | 0.0982 | 0.404 | 0.385 |  |
-| vrep_standby | at least -0.1 and at most 1.14 V | 0.0049 | 0.0946 | 0.0066 | 7.8e-05 |  |
-| vrep_clamp | at most 0.2 V | 0.0049 | 0.0946 | 0.0066 | 7.8e-05 |  |
-| buffer_step_follow | at least 0.8 | 0.970 | 0.904 | 0.956 | 0.994 |  |
-| bias_design_gm | at least 0.8 and at most 1.2 | 0.947 |  |  |  |  |
-| bias_design_th | at least 0.8 and at most 1.2 | 0.908 |  |  |  |  |
-| duty_loop_stability | at least 60 deg | 72.94 | 71.69 | 70.49 | 72.02 |  |
-| phase_noise | at most -86 dBc/Hz | -86.44 |  |  |  |  |
-| phase_noise_stretch | at most -92 dBc/Hz (stretch) | -86.44 |  |  |  |  |
-| model_agreement | at most 2 % | 0.257 | 0.397 | 0.149 | 0.246 |  |
+| vrep_headroom | at least 0 mV | 36.57 | 37.29 |  | 35.76 |  |
+| charge_independence | at most 0.1 % | 0.063 |  |  |  |  |
+| vrep_settled | at most 20 mV | 0.127 | 0.0385 | 0.0062 | 0.207 |  |
+| vrep_standby | at least -0.1 and at most 1.14 V | 9.3e-05 | 0.0153 | 4.1e-05 | -1.8e-04 |  |
+| vrep_clamp | at most 0.2 V | 9.3e-05 | 0.0153 | 4.1e-05 | -1.8e-04 |  |
+| buffer_step_follow | at least 0.8 | 0.967 | 0.884 | 0.957 | 0.995 |  |
+| bias_design_gm | at least 0.8 and at most 1.2 | 1.015 |  |  |  |  |
+| bias_design_th | at least 0.8 and at most 1.2 | 1.010 |  |  |  |  |
+| duty_loop_stability | at least 60 deg | 73.78 | 71.75 | 70.34 | 71.51 |  |
+| phase_noise | at most -86 dBc/Hz | -86.17 |  |  |  |  |
+| phase_noise_stretch | at most -92 dBc/Hz (stretch) | -86.17 |  |  |  |  |
+| model_agreement | at most 2 % | 0.419 | 0.544 | 0.333 | 0.406 |  |
 | search_bench | 0 failures | 0 |  |  |  |  |
 | search_reset | 0 unknown outputs | 0 |  |  |  |  |
 | flow_violations | 0 | 0 |  |  |  |  |
-| setup_slow, setup_fast | at least 0 ns | 0.277, 1.519 |  |  |  |  |
-| hold_slow, hold_fast | at least 0 ns | 0.217, 0.061 |  |  |  |  |
-| logic_idle_power | reported (stretch) | 615 uW |  |  |  |  |
+| setup_slow, setup_fast | at least 0 ns | 0.312, 1.540 |  |  |  |  |
+| hold_slow, hold_fast | at least 0 ns | 0.183, 0.041 |  |  |  |  |
+| logic_idle_power | reported (stretch) | 41.3 uW |  |  |  |  |
 
-The power row reads the duty bench at VCTRL 0.9 V and the code that the search picks on the whole circuit (code 8 at typical). The goal power_searched_with_logic_mw, that power plus the logic's idle power, reads 5.164 mW against 4.5 mW.
+The power row reads the duty bench at VCTRL 0.9 V and the code that the search picks on the whole circuit (code 8 at typical). The goal power_searched_with_logic_mw, that power plus the logic's idle power, reads 3.880 mW against 4.5 mW.
 
 The rows of signoff/core.toml run the core alone on its extraction (core_trim bench, VREP held at 0.9 V behind the buffer's measured output impedance, R19 in doc/design_review.rst, with the P3 stub and each code settled by f):
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | core_trim_monotonic | at least 1 | 1 | 1 | 1 | 1 |
-| core_trim_step | at most 2 % | 1.528 | 1.653 | 1.790 | 1.327 |
-| core_trim_span | at least 20 % | 20.70 | 23.07 | 22.28 | 18.07 |
+| core_trim_step | at most 2 % | 1.574 | 1.691 | 1.808 | 1.397 |
+| core_trim_span | at least 20 % | 20.80 | 23.09 | 22.44 | 18.19 |
 
-Missed, and pending with their records: trimmed_error at slow_hot, slow_cold and fast_cold, trim_span and core_trim_span at fast_cold, tune_high at slow_hot, whose search stops at code 0 (see the corner data below), power and the goal that adds the logic. signoff judges trimmed_error and tune_high as unmet and recorded as out of reach, each with three record files in doc/attempts/. The project's own rows (vrep_headroom to duty_loop_stability in the table, and the two core_trim rows of signoff/core.toml) are all met but core_trim_span. The stretch rows linearity_stretch (at typical, slow_cold and fast_cold) and phase_noise_stretch are missed. The model, search_tb and flow rows are all met, and signoff's faults check caught all four faults of signoff/addro.toml and both of signoff/core.toml (Planted faults, below).
+Missed, and pending with their records: trimmed_error at slow_hot, slow_cold and fast_cold, trim_span and core_trim_span at fast_cold, and tune_high at slow_hot, whose search stops at code 0 (see the corner data below). signoff judges trimmed_error and tune_high as unmet and recorded as out of reach, each with three record files in doc/attempts/, and trim_span has three records there too. The power row and the goal that adds the logic are met. The project's own rows (vrep_headroom to duty_loop_stability in the table, and the two core_trim rows of signoff/core.toml) are all met but core_trim_span. The stretch rows linearity_stretch (at typical, slow_cold and fast_cold) and phase_noise_stretch are missed. The model, search_tb and flow rows are all met, and signoff's faults check caught all four faults of signoff/addro.toml and both of signoff/core.toml (Planted faults, below).
 
-Against the CI run of 64412c3, the rows on the whole circuit read the same, since none of its decks changed. The core-alone decks (model, core_trim) now carry the P3 stub and settle each reading by f. core_trim's largest step fell by 0.02 to 0.10 points and its span by 0.11 to 0.26 points, the model's agreement at code 16 went from 0.05 to 0.95 % to 0.15 to 0.40 %, and the phase-noise estimate from -86.19 to -86.44 dBc/Hz.
+Against the CI run of 7ad19ef, the compact drawing runs the ring about 1 % faster, the power at the searched code fell by 0.71 mW, most of it from the buffer's currents budgeted again, and the logic's gated clocks take 574 uW less. The phase-noise estimate went from -86.44 to -86.17 dBc/Hz: the buffer's part rose from -97.88 to -96.79 dBc/Hz, and the ring's white and flicker parts from -97.96 and -87.10 to -97.50 and -86.93 with the ISF's correction for VREP's excursion and the compact drawing.
 
 ## Getting started
 
@@ -188,25 +188,25 @@ The core-alone benches (core_trim, the model's core sweeps and the phase-noise e
 
 | Bench | Runs | What it does | Time a run, s: mean (range) |
 |---|---|---|---|
-| trim | 4 corners and 10 samples | f at every code with VFORCE selected, codes 0 to 31 in turn, then the search fed those frequencies | 162 (137 to 180) CPU |
-| tune | one corner a process | the search at 27 C and 1.2 V, then f at VCTRL 0.6 and 1.1 V at VDD 1.14 and 1.26 V and -40, 27 and 125 C, with the follower and sink currents | 230 (193 to 257) CPU |
-| lin | 4 corners | the search, then VCTRL from 0.6 to 1.1 V in 50 mV steps | 184 (163 to 214) CPU |
-| duty | 4 corners by 3 VCTRL, 10 samples | the search at the corner, then CLK and the power at VCTRL | 42 (34 to 51) CPU |
-| charge | typical | f at code 16 from inner nodes started at VSS and at VDD | 32 CPU |
-| core_trim | 4 corners (signoff/core.toml) | the core alone, every code in turn with VREP held at 0.9 V, each settled by f | 121 (85 to 149) CPU |
-| top | 4 corners | the whole circuit with the counter in d_cosim: EN rises, 12 REFCLK periods of wait, 4 counted, EN falls | 221 (122 to 395) wall |
-| stab | 4 corners by 2 VCTRL | loop gain with the core stopped (AC), and the VREP step response with the ring running | 55 (47 to 97) wall |
-| startup | 4 corners by 2 ramps | supplies ramped from zero, then EN cycled with the supplies up | 9 (4 to 16) wall |
-| duty_loop | 4 corners | the duty loop's gain from the clock path and the sense path, and its settling after a current step | 65 (43 to 81) wall |
-| model | 4 corners | the core alone at codes 0, 15 and 31 over VREP, the buffer's DC transfer, the model's search, one whole-circuit run at code 16 and then at the searched code, and at typical the phase-noise estimate | 342 (284 to 458) CPU, with 161 at typical for the estimate |
+| trim | 4 corners and 10 samples | f at every code with VFORCE selected, codes 0 to 31 in turn, then the search fed those frequencies | 186 (167 to 226) CPU |
+| tune | one corner a process | the search at 27 C and 1.2 V, then f at VCTRL 0.6 and 1.1 V at VDD 1.14 and 1.26 V and -40, 27 and 125 C, with the follower and sink currents | 264 (230 to 306) CPU |
+| lin | 4 corners | the search, then VCTRL from 0.6 to 1.1 V in 50 mV steps | 206 (186 to 234) CPU |
+| duty | 4 corners by 3 VCTRL, 10 samples | the search at the corner, then CLK and the power at VCTRL | 50 (41 to 65) CPU |
+| charge | typical | f at code 16 from inner nodes started at VSS and at VDD | 39 CPU |
+| core_trim | 4 corners (signoff/core.toml) | the core alone, every code in turn with VREP held at 0.9 V, each settled by f | 143 (98 to 175) CPU |
+| top | 4 corners | the whole circuit with the counter in d_cosim: EN rises, 12 REFCLK periods of wait, 4 counted, EN falls | 259 (147 to 451) wall |
+| stab | 4 corners by 2 VCTRL | loop gain with the core stopped (AC), and the VREP step response with the ring running | 65 (54 to 113) wall |
+| startup | 4 corners by 2 ramps | supplies ramped from zero, then EN cycled with the supplies up | 8 (4 to 16) wall |
+| duty_loop | 4 corners | the duty loop's gain from the clock path and the sense path, and its settling after a current step | 79 (53 to 106) wall |
+| model | 4 corners | the core alone at codes 0, 15 and 31 over VREP, the buffer's DC transfer, the model's search, one whole-circuit run at code 16 and then at the searched code, and at typical the phase-noise estimate | 424 (335 to 611) CPU, with 247 at typical for the estimate and its checks |
 | search_tb | once, no corners | the search RTL in Icarus around the model's records and the own cases, then the reset test | 2 wall |
 | flow | once, no corners | the stock OpenROAD flow on the search RTL, then OpenSTA at the slow and fast corners and its idle power at typical | 193 CPU on one core |
 
-The command benches' times are their own ngspice CPU time (the flow's, for flow) in the CI run of 7ad19ef, and the decks' are the wall time from deck to log in that run, with eight runs sharing the machine. That CI run took 29.4 minutes of wall time on 8 cores and 154.1 CPU-minutes (user and system time of ngspice, Python, Magic, OpenROAD and signoff together). The CI run of 64412c3 had taken 18.2 minutes and 114.2 CPU-minutes, after 77 minutes and 499 CPU-minutes for the run of f5ed08e. Three changes of this revision added the 40 CPU-minutes:
+The command benches' times are their own ngspice CPU time (the flow's, for flow) in the CI run of 36ae8d6, and the decks' are the wall time from deck to log in that run, with eight runs sharing the machine. That CI run took 36.3 minutes of wall time on 8 cores and 182.8 CPU-minutes (user and system time of ngspice, Python, Magic, OpenROAD and signoff together), against 29.4 minutes and 154.1 CPU-minutes for the run of 7ad19ef. The addro configuration took 21.1 minutes for its rows and then 11.3 minutes for its faults, and core 3 minutes. What grew:
 
-- The model's core sweeps settle every VREP step by f (about 25 ns a step in place of 2 ns), which took the model bench from 126 to 342 s of ngspice CPU a run on average, and the phase-noise estimate from 55 to 161 s.
-- core_trim settles every code by f, from 67 to 121 s a run.
-- The circuit fault msb_eight runs the model bench once at typical on a patched copy, which is the longest of the faults check's runs (509 s of wall time for the check in all).
+- The compact drawing's merged netlist keeps each bias resistor's segments (90 rhigh instances against 30, with their inner nodes), so every bench that holds the core runs about 12 to 20 % longer: trim 186 s a run against 162, core_trim 143 s against 121.
+- The model bench at typical now checks the flicker path and Gamma_dc on transistors, and its estimate took 247 s against 161.
+- The circuit fault msb_eight runs the model bench once at typical on a patched copy, which with those checks makes the faults check 680 s of wall time (509 s before).
 
 A whole run is therefore well over our aim of 100 CPU-minutes, and on a 2-core machine it would take at least 77 minutes, within CI's 120 but not by a wide margin. Of the rest, trim's 14 runs take 38 minutes of CPU. About a fifth of each trim run is the rig's start, where VREP dips by 40 mV as the ring starts and the buffer's loop takes about 40 ns to bring it back, which is the loop's own settling. ngspice's own accounting (`rusage all`, written at the end of every session's log) shows where the rest goes. In trim at typical (CI run of 64412c3) it took 31,223 time points for 312 ns, none rejected, so the 10 ps step holds throughout, and 110,532 iterations, 3.5 a point. Of its 166 s, 124 s went into loading the device models and 24 s into factoring the matrix, so the time is the devices' evaluation at the fixed step. The settling of the model's VREP steps is the loop's L / R of about 8 ns, and the ring's current moves by about 75 uA for each 50 mV, so each step needs three to fourteen looks.
 
