@@ -162,7 +162,7 @@ The mismatch rows run on the merged extraction in CI, whose m copies share one d
 | trim_step_mismatch | at most 2 % | 1.568 % (1.529 to 1.568, sigma 0.014) | 1.568 % (1.541 to 1.568, sigma 0.010) |
 | duty_mismatch | 45 to 55 % | 47.92 % (47.92 to 51.58, sigma 1.08) | 48.12 % (48.12 to 51.04, sigma 0.90) |
 
-Each figure is the worst sample, with the range and the standard deviation over the 10 samples. On the drawn fingers the spread is 17 % (duty) to 29 % (largest step) smaller, and the worst samples read the same or 0.2 points nearer the centre. The pessimism of the merged netlist therefore costs no row, and CI keeps it.
+These figures are of the old drawing. `make mismatch-check` was not run on the compact drawing, where a core_trim run on signoff's own extraction takes about seven times as long as on the merged netlist (1117 s against 158 s at typical). On the merged netlist the CI run of 36ae8d6 read trim_step_mismatch at 1.593 % (1.558 to 1.593) and duty_mismatch at 51.33 % (48.78 to 51.33). Each figure is the worst sample, with the range and the standard deviation over the 10 samples. On the drawn fingers the spread is 17 % (duty) to 29 % (largest step) smaller, and the worst samples read the same or 0.2 points nearer the centre. The pessimism of the merged netlist therefore costs no row, and CI keeps it.
 
 ### Wire loads of the schematic blocks
 
@@ -251,24 +251,24 @@ The follower's sink was cut from 0.35 to 0.16 mA once the tune bench measured th
 
 ## Model, search logic and flow
 
-The model bench fits addro/model.py at each corner to the extracted core alone at codes 0, 15 and 31 over VREP and to the buffer's DC transfer, runs the search on the model's f per code, and compares the model with one whole-circuit run on transistors at code 16 and VCTRL 0.9 V. The same run then moves to the searched code and prints the transistors' f there. Code 16 is not a fit point, so the comparison tests the model's interpolation. With each bank's MSB at 8 units in both the schematic and the layout (the planted fault msb_eight), LVS passes and the model's f at code 16 misses the transistors' by 10.9 % at typical (model bench on a patched copy). `make records` on the circuit and decks of commit 65175e9 gave these figures (model bench, `signoff sim benches/design.toml model`, each corner once):
+The model bench fits addro/model.py at each corner to the extracted core alone at codes 0, 15 and 31 over VREP and to the buffer's DC transfer, runs the search on the model's f per code, and compares the model with one whole-circuit run on transistors at code 16 and VCTRL 0.9 V. The same run then moves to the searched code and prints the transistors' f there. Code 16 is not a fit point, so the comparison tests the model's interpolation. With each bank's MSB at 8 units in both the schematic and the layout (the planted fault msb_eight), LVS passes and the model's f at code 16 misses the transistors' by 10.58 % at typical (the faults check in the CI run of 36ae8d6). `make records` on the circuit and decks of commit 87b2ec2 gave these figures (model bench, `signoff sim benches/design.toml model`, each corner once):
 
 | Corner | searched code | trimmed error | model / transistors at code 16 | agreement |
 |---|---|---|---|---|
-| typical | 8 | 0.79 % | 1.8054 / 1.8100 GHz | 0.26 % |
-| slow_hot | 0 | 15.49 % | 1.3192 / 1.3244 GHz | 0.40 % |
-| slow_cold | 0 | 22.55 % | 1.2022 / 1.2040 GHz | 0.15 % |
-| fast_cold | 31 | 5.64 % | 2.4999 / 2.5061 GHz | 0.25 % |
-| fast_hot_low | 30 | 0.88 % | 2.3884 / 2.3956 GHz | 0.30 % |
-| slow_cold_high | 0 | 4.54 % | 1.5068 / 1.5103 GHz | 0.23 % |
-| slow_bcs | 0 | 22.43 % | 1.2424 / 1.2440 GHz | 0.12 % |
-| fast_wcs | 31 | 0.10 % | 2.4202 / 2.4280 GHz | 0.32 % |
-| slow_cold_crossed | 0 | 22.53 % | 1.2025 / 1.2043 GHz | 0.15 % |
-| fast_hot_crossed | 31 | 11.01 % | 2.6420 / 2.6514 GHz | 0.35 % |
+| typical | 9 | 0.38 % | 1.8228 / 1.8305 GHz | 0.42 % |
+| slow_hot | 0 | 14.90 % | 1.3290 / 1.3363 GHz | 0.54 % |
+| slow_cold | 0 | 21.82 % | 1.2115 / 1.2155 GHz | 0.33 % |
+| fast_cold | 31 | 6.72 % | 2.5269 / 2.5371 GHz | 0.41 % |
+| fast_hot_low | 31 | 0.67 % | 2.4093 / 2.4184 GHz | 0.38 % |
+| slow_cold_high | 0 | 3.33 % | 1.5219 / 1.5280 GHz | 0.40 % |
+| slow_bcs | 0 | 22.08 % | 1.2451 / 1.2497 GHz | 0.37 % |
+| fast_wcs | 31 | 1.81 % | 2.4656 / 2.4768 GHz | 0.45 % |
+| slow_cold_crossed | 0 | 21.81 % | 1.2116 / 1.2157 GHz | 0.33 % |
+| fast_hot_crossed | 31 | 12.17 % | 2.6671 / 2.6787 GHz | 0.43 % |
 
-With every core-alone reading settled by f, the model reads 0.12 to 0.40 % under the transistors at code 16 at every corner, where the fixed 2 ns after each VREP step had given 0.05 to 1.20 % either way (records of commit 64412c3).
+With every core-alone reading settled by f, the model reads 0.33 to 0.54 % under the transistors at code 16 at every corner (0.12 to 0.40 % on the old drawing), where the fixed 2 ns after each VREP step had given 0.05 to 1.20 % either way (records of commit 64412c3).
 
-The model's trimmed error is that of its own search on its own f per code, not the error of a part on transistors. In the CI run of 7ad19ef the model's search at typical picks code 8, where the model gives 2.0159 GHz and the whole circuit 2.0168 GHz, 0.84 % over 2.0 GHz, and the trim bench, which searches on transistors, found code 8 too (2.0196 GHz, a trimmed error of 0.98 %). In the CI run of 55f72ee, before the wire loads and the measured VREP source, the model picked code 9 and the trim bench code 10, one code apart. The model's linearity at the searched code is 11.5 % at slow_cold_high and 10.6 % at fast_wcs, over the 10 % limit at two crossings (listed in signoff/pending). doc/records/ holds every code and corner, and doc/datasheet.md tables them.
+The model's trimmed error is that of its own search on its own f per code, not the error of a part on transistors. In the CI run of 36ae8d6 the model's search at typical picks code 9, where the model gives 2.0076 GHz and the whole circuit 2.0057 GHz, and the trim bench, which searches on transistors, found code 9 too (2.0082 GHz, a trimmed error of 0.41 %). In the CI run of 55f72ee, before the wire loads and the measured VREP source, the model picked code 9 and the trim bench code 10, one code apart. The model's linearity at the searched code is 11.73 % at slow_cold_high and 10.69 % at fast_wcs, over the 10 % limit at two crossings (listed in signoff/pending). doc/records/ holds every code and corner, and doc/datasheet.md tables them.
 
 The phase-noise estimate at typical is -86.17 dBc/Hz at 1 MHz (ring white -97.50, ring flicker -86.93, buffer -96.79; model bench at typical in `make records` on commit 87b2ec2, at the searched code 9), against -86 and the stretch's -92. Flicker noise of the main PMOS dominates, at 77.7 % of the total for the three alike devices (the ranking that the model bench prints, tabled in the datasheet's Phase noise section). The estimate comes from .noise densities through the ISF found by injection, because ngspice has no periodic noise analysis. Each injection's advance is corrected for VREP's excursion, which its source takes back through L / R over about 8 ns. Two checks on transistors bound it:
 
@@ -286,7 +286,7 @@ Each fault is a patch that signoff applies to a copy of the project before it re
 | Fault | Kind | Slip | Caught by |
 |---|---|---|---|
 | no_sink | circuit | the follower's sink left out of cells/vbuf.spice | buffer_step_follow in one stab run at typical and VCTRL 0.6 V (0.044), since without the sink the stopped loop keeps only 0.36 MHz of bandwidth and its margin no longer reads low |
-| msb_eight | circuit | each bank's MSB at 8 units in tools/trim_bank.py, its netlist and the layout's bank order alike | model_agreement in one model run at typical, since LVS passes (10.9 %) |
+| msb_eight | circuit | each bank's MSB at 8 units in tools/trim_bank.py, its netlist and the layout's bank order alike | model_agreement in one model run at typical, since LVS passes (10.58 % in the CI run of 36ae8d6) |
 | msb_half | layout | the MSB drawn with 8 units while the schematic keeps 16 | LVS, in signoff/core.toml |
 | no_bias_tie | layout | the substrate tie under the trim bias row left out | LU.b in `make rules`, in signoff/core.toml |
 | farther_code | logic | the search keeps the farther of its last two codes | search_bench |

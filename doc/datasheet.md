@@ -52,52 +52,52 @@ With EN and TEST_FORCE both high, the search first waits 24 REFCLK periods (480 
 
 ## Results
 
-Transistor, model and logic figures in these two tables come from the CI run of commit 7ad19ef on a clean clone (`signoff run signoff/addro.toml` and `signoff run signoff/core.toml`), with the core extracted from its layout and the other blocks from their schematics with estimated wire loads. The model's table below comes from the model bench in `make records`. Logic figures come from the search_tb and flow benches.
+Transistor, model and logic figures in these two tables come from the CI run of commit 36ae8d6 on a clean clone (`signoff run signoff/addro.toml` and `signoff run signoff/core.toml`), with the core extracted from its layout and the other blocks from their schematics with estimated wire loads. The model's table below comes from the model bench in `make records`. Logic figures come from the search_tb and flow benches.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| trimmed error | at most 2 % | 0.982 | 15.40 | 22.51 | 5.695 | extracted core |
-| pre-trim error | reported | -9.379 | -33.69 | -39.65 | 25.44 | extracted core |
+| trimmed error | at most 2 % | 0.411 | 14.83 | 21.76 | 6.754 | extracted core |
+| pre-trim error | reported | -8.327 | -33.08 | -39.08 | 27.02 | extracted core |
 | trim monotonic | yes | yes | yes | yes | yes | extracted core |
-| trim step | at most 2 % | 1.548 | 1.698 | 1.877 | 1.365 | extracted core |
-| trim span | at least 20 % | 20.69 | 23.03 | 22.27 | 18.09 | extracted core |
-| f at 0.6 V, worst over supply and temperature | at most 1.94 GHz | 1.797 | 1.607 | | 1.830 | extracted core |
-| f at 1.1 V, worst over supply and temperature | at least 2.06 GHz | 2.079 | 1.826 | | 2.078 | extracted core |
-| linearity | at most 10 % | 8.341 | 5.026 | 8.934 | 9.388 | extracted core |
-| duty cycle | 45 to 55 % | 49.75 | 50.53 | 50.69 | 49.20 | extracted core |
-| power at the searched code and VCTRL 0.9 V | at most 4.5 mW | 4.549 | | | | extracted core |
-| buffer phase margin | at least 60 deg | 69.20 | 67.89 | 71.13 | 68.40 | extracted core |
-| phase noise at 1 MHz | at most -86 dBc/Hz | -86.44 | | | | model |
-| model against transistors, f at 0.9 V and code 16 | at most 2 % | 0.257 | 0.397 | 0.149 | 0.246 | model and extracted core |
+| trim step | at most 2 % | 1.570 | 1.668 | 1.855 | 1.385 | extracted core |
+| trim span | at least 20 % | 20.78 | 23.03 | 22.43 | 18.20 | extracted core |
+| f at 0.6 V, worst over supply and temperature | at most 1.94 GHz | 1.787 | 1.621 | | 1.825 | extracted core |
+| f at 1.1 V, worst over supply and temperature | at least 2.06 GHz | 2.070 | 1.846 | | 2.080 | extracted core |
+| linearity | at most 10 % | 8.391 | 4.996 | 8.985 | 9.667 | extracted core |
+| duty cycle | 45 to 55 % | 49.75 | 50.52 | 50.69 | 49.24 | extracted core |
+| power at the searched code and VCTRL 0.9 V | at most 4.5 mW | 3.839 | | | | extracted core |
+| buffer phase margin | at least 60 deg | 71.46 | 69.87 | 71.19 | 69.02 | extracted core |
+| phase noise at 1 MHz | at most -86 dBc/Hz | -86.17 | | | | model |
+| model against transistors, f at 0.9 V and code 16 | at most 2 % | 0.419 | 0.544 | 0.333 | 0.406 | model and extracted core |
 
-The tune rows run once a process (typical, slow and fast), since their bench sweeps supply and temperature itself. Missed rows stand in signoff/pending: the trimmed error at slow_hot, slow_cold and fast_cold, the trim span at fast_cold, f at 1.1 V at slow_hot and the power. The trimmed error and f at 1.1 V are recorded as out of reach, each with three attempts in doc/attempts/. The corner spread of the ring's frequency at a fixed code is 2.07, wider than a 5-bit bank with a 2 % step can cover (README, Corner data).
+The tune rows run once a process (typical, slow and fast), since their bench sweeps supply and temperature itself. Missed rows stand in signoff/pending: the trimmed error at slow_hot, slow_cold and fast_cold, the trim span at fast_cold and f at 1.1 V at slow_hot. The trim span has three attempts recorded in doc/attempts/ too. The trimmed error and f at 1.1 V are recorded as out of reach, each with three attempts in doc/attempts/. The corner spread of the ring's frequency at a fixed code is 2.07, wider than a 5-bit bank with a 2 % step can cover (README, Corner data).
 
 | Logic | Limit | Figure |
 |---|---|---|
 | search testbench failures | 0 | 0 |
 | unknown outputs after reset | 0 | 0 |
 | routed violations | 0 | 0 |
-| setup slack, slow / fast (5 % derate) | at least 0 ns | 0.277 / 1.519 |
-| hold slack, slow / fast (5 % derate) | at least 0 ns | 0.217 / 0.061 |
+| setup slack, slow / fast (5 % derate) | at least 0 ns | 0.312 / 1.540 |
+| hold slack, slow / fast (5 % derate) | at least 0 ns | 0.183 / 0.041 |
 
 ## Model
 
-The model (addro/model.py) is fitted at each corner to block runs: the extracted core alone at codes 0, 15 and 31 over VREP from 0.55 to 1.15 V in 50 mV steps, and the buffer's DC transfer from VCTRL to VREP. The period is a parabola in the code through those three codes, and each code's period is a fourth-order polynomial in VREP. The model bench compares it with one run of the whole circuit on transistors at code 16 and VCTRL 0.9 V, a code that is not a fit point, and the same run then reads f at the code that the model's search picks. Each reading of the core alone is taken once f has settled by a criterion (f moving less than 2e-4 between looks twice in a row). The table gives its figures at VCTRL 0.9 V at that code, from `make records` on the circuit and decks of commit 65175e9. doc/records/model.csv holds f, Kvco and linearity at every code and corner.
+The model (addro/model.py) is fitted at each corner to block runs: the extracted core alone at codes 0, 15 and 31 over VREP from 0.55 to 1.15 V in 50 mV steps, and the buffer's DC transfer from VCTRL to VREP. The period is a parabola in the code through those three codes, and each code's period is a fourth-order polynomial in VREP. The model bench compares it with one run of the whole circuit on transistors at code 16 and VCTRL 0.9 V, a code that is not a fit point, and the same run then reads f at the code that the model's search picks. Each reading of the core alone is taken once f has settled by a criterion (f moving less than 2e-4 between looks twice in a row). The table gives its figures at VCTRL 0.9 V at that code, from `make records` on the circuit and decks of commit 87b2ec2. doc/records/model.csv holds f, Kvco and linearity at every code and corner.
 
 | Corner | searched code | f at the code, GHz | trimmed error, % | f(0) / f(31), GHz | Kvco at 0.9 V, GHz/V | f at 0.6 / 1.1 V, GHz | linearity, % | code 16, model / transistors, GHz |
 |---|---|---|---|---|---|---|---|---|
-| typical | 8 | 2.0159 | 0.79 | 2.264 / 1.488 | 1.960 | 1.614 / 2.419 | 8.46 | 1.8054 / 1.8100 |
-| slow_hot | 0 | 1.6903 | 15.49 | 1.690 / 1.058 | 1.784 | 1.264 / 1.975 | 4.87 | 1.3192 / 1.3244 |
-| slow_cold | 0 | 1.5489 | 22.55 | 1.549 / 0.985 | 1.502 | 1.240 / 1.832 | 8.67 | 1.2022 / 1.2040 |
-| fast_cold | 31 | 2.1128 | 5.64 | 3.046 / 2.113 | 1.448 | 1.819 / 2.470 | 9.40 | 2.4999 / 2.5061 |
-| fast_hot_low | 30 | 2.0176 | 0.88 | 2.879 / 1.993 | 2.386 | 1.533 / 2.404 | 7.17 | 2.3884 / 2.3956 |
-| slow_cold_high | 0 | 1.9092 | 4.54 | 1.909 / 1.248 | 1.685 | 1.608 / 2.282 | 11.54 | 1.5068 / 1.5103 |
-| slow_bcs | 0 | 1.5514 | 22.43 | 1.551 / 1.051 | 1.346 | 1.254 / 1.796 | 7.23 | 1.2424 / 1.2440 |
-| fast_wcs | 31 | 2.0020 | 0.10 | 3.016 / 2.002 | 1.685 | 1.684 / 2.425 | 10.63 | 2.4202 / 2.4280 |
-| slow_cold_crossed | 0 | 1.5494 | 22.53 | 1.549 / 0.986 | 1.502 | 1.240 / 1.832 | 8.64 | 1.2025 / 1.2043 |
-| fast_hot_crossed | 31 | 2.2202 | 11.01 | 3.176 / 2.220 | 2.336 | 1.769 / 2.750 | 9.46 | 2.6420 / 2.6514 |
+| typical | 9 | 2.0076 | 0.38 | 2.287 / 1.501 | 1.990 | 1.603 / 2.417 | 8.60 | 1.8228 / 1.8305 |
+| slow_hot | 0 | 1.7019 | 14.90 | 1.702 / 1.065 | 1.813 | 1.270 / 1.988 | 4.84 | 1.3290 / 1.3363 |
+| slow_cold | 0 | 1.5636 | 21.82 | 1.564 / 0.991 | 1.548 | 1.246 / 1.852 | 8.72 | 1.2115 / 1.2155 |
+| fast_cold | 31 | 2.1343 | 6.72 | 3.084 / 2.134 | 1.520 | 1.831 / 2.511 | 9.68 | 2.5269 / 2.5371 |
+| fast_hot_low | 31 | 2.0134 | 0.67 | 2.900 / 2.013 | 2.452 | 1.522 / 2.405 | 7.38 | 2.4093 / 2.4184 |
+| slow_cold_high | 0 | 1.9334 | 3.33 | 1.933 / 1.259 | 1.761 | 1.622 / 2.322 | 11.73 | 1.5219 / 1.5280 |
+| slow_bcs | 0 | 1.5584 | 22.08 | 1.558 / 1.051 | 1.362 | 1.257 / 1.804 | 7.18 | 1.2451 / 1.2497 |
+| fast_wcs | 31 | 2.0363 | 1.81 | 3.089 / 2.036 | 1.782 | 1.704 / 2.482 | 10.69 | 2.4656 / 2.4768 |
+| slow_cold_crossed | 0 | 1.5638 | 21.81 | 1.564 / 0.992 | 1.548 | 1.247 / 1.852 | 8.70 | 1.2116 / 1.2157 |
+| fast_hot_crossed | 31 | 2.2434 | 12.17 | 3.203 / 2.243 | 2.430 | 1.777 / 2.793 | 9.57 | 2.6671 / 2.6787 |
 
-The last six rows are crossings beyond the sign-off corners (README, Crossings), the last two with the supplies crossed. At slow_cold_high and fast_wcs the model's linearity at the searched code is over the 10 % of the specification, which signoff/pending lists.
+The last six rows are crossings beyond the sign-off corners (README, Crossings), the last two with the supplies crossed. At slow_cold_high (11.73 %) and fast_wcs (10.69 %) the model's linearity at the searched code is over the 10 % of the specification, which signoff/pending lists.
 
 The parabola is needed because the period is not straight in the code. In these records the period at code 15 lies 3.1 to 16.1 ps under the straight line from code 0 to code 31 at every corner but slow_bcs, against a mean step of 4.4 to 11.9 ps, so the steps grow with the code. At slow_bcs it lies 1.7 ps over the line.
 
