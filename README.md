@@ -307,6 +307,8 @@ Each block's shortest bench was run once at four crossings of the specification'
 
 The last two rows cross the supplies, the level shifters' worst cases (hv pull-downs driven from the lowest VDD against latch PMOS on the highest VDDH, and the reverse). They were run with `make crossings` on the circuit of commit e4f1626 (the merged extraction, the schematic blocks' wire loads), and charge ran once at slow_cold and fast_cold on the same circuit: 0.0956 % and 0.0575 % against the 0.1 % that its row asks at typical. The shifters flip at both, so ENH rises, the bias starts, the count is right, and VREP falls to 2.3 and 21.8 mV 25 ns after EN falls.
 
+These crossings were run on the old drawing and the buffer before its currents were budgeted again, and `make crossings` was not run again on the compact drawing. On the compact drawing core_trim misses its span beyond the sign-off corners too: 18.6 % at slow_bcs and at ff with typical passives (design bench core_trim_crossing on a scratch copy of commit 9707879, with that commit's netlist merge, which read the span about 0.7 points low), listed under core_trim_span in signoff/pending.
+
 Every block works at every crossing. The bias operating point leaves its 0.8 to 1.2 design band at fast_hot_low, slow_cold_high and fast_wcs (0.72 to 1.36 of 20 uA), which the project rows bias_design_gm and bias_design_th check at typical only, and power is a typical-corner row. The code-16 spread over the crossings, 2.463 / 1.265 = 1.95, is within the sign-off corners' 2.07.
 
 ## Documents
