@@ -140,7 +140,7 @@ The plan was read by reviewers who had no part in it, working cases through it b
    * - R15
      - The power row is read at code 16, not at the searched code, and leaves out the search logic.
      - medium
-     - Project row power_searched from the duty bench at typical and VCTRL 0.9 V at the code that the search picks on transistors. The flow bench reads the routed logic's idle power in OpenSTA (DIV8 at 250 MHz, REFCLK at 50 MHz, every other input still), and the goal power_searched_with_logic_mw adds the two against 4.5 mW. Both are pending with their figures.
+     - Project row power_searched from the duty bench at typical and VCTRL 0.9 V at the code that the search picks on transistors. The flow bench reads the routed logic's idle power in OpenSTA (DIV8 at 250 MHz, REFCLK at 50 MHz, every other input still), and the goal power_searched_with_logic_mw adds the two against 4.5 mW. With the buffer's currents budgeted again and the logic's clocks gated while idle, they read 3.839 mW and 3.880 mW in the CI run of 36ae8d6, both met.
      - ``duty``, ``flow``, goal power_searched_with_logic_mw
    * - R16
      - VDD and VDDH only ever move together, so the level shifters' worst cases are never simulated.
@@ -230,7 +230,7 @@ The plan was read by reviewers who had no part in it, working cases through it b
    * - R33
      - The binding power row read met at code 16, where the trimmed part never runs.
      - high
-     - The locked power row reads the duty bench at VCTRL 0.9 V and the searched code, and the project's goal adds the logic's idle power. The project's power_searched row duplicated it and went. Both stand on the pending list with their figures.
+     - The locked power row reads the duty bench at VCTRL 0.9 V and the searched code, and the project's goal adds the logic's idle power. The project's power_searched row duplicated it and went. Both are met in the CI run of 36ae8d6 (3.839 and 3.880 mW).
      - ``duty`` (power), the goal power_searched_with_logic_mw, ``flow``
    * - R34
      - Merged fingers share one draw of the kit's width and length offsets, so the mismatch rows run on more mismatch than the layout has.
