@@ -115,8 +115,14 @@ def scale_wiring(text, factor, nodes=RING):
 
 
 def add_test_caps(text, value, nodes=RING):
-    """The netlist with a capacitor of value (F) from each ring node to VSS."""
+    """The netlist with a capacitor of value (F) from each ring node to VSS. A node that the core lacks fails, since
+    the capacitor would otherwise make a node of its own."""
     lines, span = core_body(text)
+    header = re.search(r"(?im)^\s*\.subckt\s+core\b.*$", text)[0]
+    nets = {word.lower() for line in [header] + lines for word in line.split()[1:] if "=" not in word}
+    missing = [node for node in nodes if node.lower() not in nets]
+    if missing:
+        raise spice.SimulationError("the core has no net " + ", ".join(missing))
     lines = lines + [f"ctest_{node} {node} VSS {value:.6g}" for node in nodes]
     return _replace_body(text, lines, span)
 

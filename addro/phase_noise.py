@@ -118,14 +118,20 @@ def dbc(ratio):
     return 10 * math.log10(ratio)
 
 
+def periodic_samples(points, values, what):
+    """Points over one cycle and the values at them as arrays: at least four of each, of equal length, finite."""
+    points = np.asarray(points, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if points.ndim != 1 or points.shape != values.shape or points.size < 4:
+        raise measure.MeasureError(f"{what} needs at least four points and values of equal length")
+    if not (np.all(np.isfinite(points)) and np.all(np.isfinite(values))):
+        raise measure.MeasureError(f"{what} holds a value that is not finite")
+    return points, values
+
+
 def cycle_mean(phase, values):
     """Mean over one period of a periodic function sampled at phases in [0, 1), trapezoids closed across the wrap."""
-    phase = np.asarray(phase, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if phase.ndim != 1 or phase.shape != values.shape or phase.size < 4:
-        raise measure.MeasureError("a cycle needs at least four samples of equal length")
-    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(values))):
-        raise measure.MeasureError("cycle samples hold a value that is not finite")
+    phase, values = periodic_samples(phase, values, "a cycle")
     order = np.argsort(phase)
     phase, values = phase[order], values[order]
     if phase[0] < 0 or phase[-1] >= 1 or np.any(np.diff(phase) <= 0):
@@ -646,12 +652,7 @@ def angle_expression(gate, drain, middle):
 def envelope_table(angles, values):
     """pwl points (angle, value) of a periodic function given at successive points of one cycle, sorted by angle and
     closed across the wrap. The angle must turn one way, exactly once, for the bias point to name the phase."""
-    angles = np.asarray(angles, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if angles.ndim != 1 or angles.shape != values.shape or angles.size < 4:
-        raise measure.MeasureError("an envelope needs at least four angles and values of equal length")
-    if not (np.all(np.isfinite(angles)) and np.all(np.isfinite(values))):
-        raise measure.MeasureError("an envelope holds a value that is not finite")
+    angles, values = periodic_samples(angles, values, "an envelope")
     turns = np.angle(np.exp(1j * np.diff(np.append(angles, angles[0]))))
     if not (np.all(turns > 0) or np.all(turns < 0)) or abs(abs(np.sum(turns)) - 2 * math.pi) > 1e-6:
         raise measure.MeasureError("the bias point does not turn once, one way, through the cycle")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from addro import core_alone, measure, node_cap, session, spice  # noqa: E402
+from addro import core_alone, decks, measure, node_cap, session, spice  # noqa: E402
 
 VREP = 0.9
 CODES = (0, 31)
@@ -43,6 +43,7 @@ def frequencies(env, name, text, extra=(), charges=None):
 def main():
     env = spice.environment()
     base = Path(env["netlist"]).read_text()
+    decks.check_core_nodes(env["netlist"], ["xstage1_aux", "xstage2_aux"])
     split, branches = node_cap.split_ring(base)
     nodes = ["p1", "p2"]        # P3 also carries the deck's clock buffer load, outside the core
     extra = [f"v(xcore.{node})" for node in nodes] + ["v(xcore.xstage1_aux)", "v(xcore.xstage2_aux)"]

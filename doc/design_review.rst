@@ -200,7 +200,7 @@ The plan was read by reviewers who had no part in it, working cases through it b
    * - R27
      - The core uses a fifth of its box.
      - medium
-     - Each unit's bias resistors are drawn as six 10 um rhigh segments in series (two for ra, four for rb) folded under its own bottom capacitor, so every unit keeps the same wiring and the bits stay binary. A field joined by one line per bit and side was not drawn: its line would add about as much wiring to bit 0's inner node (one 5.3 fF unit) as to bit 4's (sixteen), which by a hand estimate, not run, leaves bit 0 about a tenth light. The core covers 16,640 um² against 38,243.
+     - Each unit's bias resistors are drawn as six 10 um rhigh segments in series (two for ra, four for rb) folded under its own bottom capacitor, so every unit keeps the same wiring and the bits stay binary. A field joined by one line per bit and side was not drawn: its line would add about as much wiring to bit 0's inner node (one unit) as to bit 4's (sixteen), so the small bits would weigh less than their share. That field was not drawn or simulated. The core covers 16,640 um² against 38,243.
      - ``drc`` and ``lvs`` in signoff/core.toml, core.area_um2 in the README
    * - R28
      - The common-centroid claim is false for bits 0 and 1, and a slot has no dummy.

@@ -70,6 +70,11 @@ def test_test_caps_on_every_ring_node():
         assert f"ctest_{node} {node} VSS -1e-14" in text
 
 
+def test_test_caps_fail_on_a_missing_node():
+    with pytest.raises(spice.SimulationError):
+        node_cap.add_test_caps(NETLIST, 1e-14, nodes=["p1", "xstage1.aux"])
+
+
 def test_total_from_test_on_inverse_law():
     k, total, delta = 3e-4, 150e-15, 10e-15
     found = node_cap.total_from_test(k / (total - delta), k / (total + delta), delta)

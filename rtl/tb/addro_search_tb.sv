@@ -178,27 +178,36 @@ module addro_search_tb;
   always @(refclk) refclk_edge = $realtime;
   always @(div8) div8_edge = $realtime;
 
-  always @(dut.refclk_gated) begin
-    realtime seen;
-    bit      armed;
-    seen = $realtime;
-    armed = !$isunknown(dut.ready);
-    if (dut.refclk_gated === 1'b1) gated_rises++;
-    #0.001;
-    if (armed)
-      check(dut.refclk_gated === refclk && refclk_edge == seen, "REFCLK gate edge without a REFCLK edge");
-  end
+  // Every edge of a gated clock must come with the same edge of its source, read just after both have moved.
+  `define GATED_EDGE_CHECK(gated, source, source_edge, what) \
+    always @(gated) begin \
+      realtime seen; \
+      bit      armed; \
+      seen = $realtime; \
+      armed = !$isunknown(dut.ready); \
+      if (gated === 1'b1) gated_rises++; \
+      #0.001; \
+      if (armed) check(gated === source && source_edge == seen, what); \
+    end
 
-  always @(dut.div8_gated) begin
-    realtime seen;
-    bit      armed;
-    seen = $realtime;
-    armed = !$isunknown(dut.ready);
-    if (dut.div8_gated === 1'b1) gated_rises++;
-    #0.001;
-    if (armed)
-      check(dut.div8_gated === div8 && div8_edge == seen, "DIV8 gate edge without a DIV8 edge");
-  end
+  `GATED_EDGE_CHECK(dut.refclk_gated, refclk, refclk_edge, "REFCLK gate edge without a REFCLK edge")
+  `GATED_EDGE_CHECK(dut.div8_gated, div8, div8_edge, "DIV8 gate edge without a DIV8 edge")
+  `undef GATED_EDGE_CHECK
+
+  // EN low for 19 ns, after which the search must start again from its wait
+  task automatic pulse_enable();
+    bit      ok;
+    realtime restart;
+    offset();
+    en = 1'b0;
+    check_pass_through("pass-through with EN low");
+    #19;
+    en = 1'b1;
+    restart = $realtime;
+    wait_done(ok);
+    check_result("search after the pulse");
+    check($realtime - restart >= (model_wait + 5 * model_window) * REFCLK_PERIOD, "search did not restart");
+  endtask
 
   // An idle state must hold both gated clocks and the outputs still while REFCLK and DIV8 run.
   task automatic check_idle(input string what, input logic done, input logic [4:0] held);
@@ -227,7 +236,6 @@ module addro_search_tb;
   initial begin
     bit ok;
     int handle;
-    realtime restart;
     realtime limit;
 
     if (!$value$plusargs("table=%s", table_path) || !$value$plusargs("expected=%d", expected)
@@ -324,15 +332,7 @@ module addro_search_tb;
     windows = 0;
     wait (windows == 2);
     periods(model_window / 2);
-    offset();
-    en = 1'b0;
-    check_pass_through("pass-through with EN low");
-    #19;
-    en = 1'b1;
-    restart = $realtime;
-    wait_done(ok);
-    check_result("search after the pulse");
-    check($realtime - restart >= (model_wait + 5 * model_window) * REFCLK_PERIOD, "search did not restart");
+    pulse_enable();
 
     // Latched code held after force falls
     start("hold after done");
@@ -370,15 +370,7 @@ module addro_search_tb;
     // A short EN pulse while gated
     sequence_name = "enable pulse while gated";
     check_idle("idle after TRIM_DONE", 1'b1, code);
-    offset();
-    en = 1'b0;
-    check_pass_through("pass-through with EN low");
-    #19;
-    en = 1'b1;
-    restart = $realtime;
-    wait_done(ok);
-    check_result("search after the pulse");
-    check($realtime - restart >= (model_wait + 5 * model_window) * REFCLK_PERIOD, "search did not restart");
+    pulse_enable();
 
     // Dead ring, watched for twice the tester's limit
     start("dead ring");

@@ -137,7 +137,7 @@ Each unit's bias resistors are drawn as rhigh segments of 10 um in series, two f
 
 ![core layout](doc/core_layout.png)
 
-The core passes the kit's DRC deck and LVS, covers 16,640 um² (38,243 um² on the old drawing, whose 188 standing resistors set each bank's height) and carries 2,442 fF of extracted wiring (signoff's pex figure, 2,893 fF before). Tallied from the merged netlist of commit 5e8f959, the wiring on each ring node is 43.3 fF on P1, 43.0 fF on P2 and 40.6 fF on P3 (38.1, 39.0 and 43.6 fF before), of which 12.8 fF couples to the bits' inner nodes na, where it adds to the top capacitors' weight. P1 and P2 also reach the dummy-load inverters, which P3 does not. Each auxiliary node carries 16.2 to 16.9 fF, and the inner nodes of bit 4 carry 25.9 fF (na) and 46.8 fF (nb) over 16 units. On core_trim the compact drawing runs 1.1 % faster at code 16 than the old one at typical (1.8307 against 1.8100 GHz) and 1.2 % at fast_cold, with the span 0.01 to 0.16 points wider at the four sign-off corners (core_trim on commit 5e8f959 against the CI run of 7ad19ef). tools/layout_rules.py measures two rules of the kit on the GDS in CI (`make rules`): LU.b as coverage (N+ outside NWell less the substrate ties grown by 20 um must be empty) and the space beside wide Metal1, Metal2 to Metal5 and TopMetal2 lines. On the core it finds 7 ties, no uncovered N+ and no space error.
+The core passes the kit's DRC deck and LVS, covers 16,640 um² (38,243 um² on the old drawing, whose 188 standing resistors set each bank's height) and carries 2,442 fF of extracted wiring (signoff's pex figure, 2,893 fF before). Tallied from the merged netlist of commit 5e8f959, the wiring on each ring node is 43.3 fF on P1, 43.0 fF on P2 and 40.6 fF on P3 (38.1, 39.0 and 43.6 fF before), of which 12.8 fF couples to the bits' inner nodes na. P1 and P2 also reach the dummy-load inverters, which P3 does not. Each auxiliary node carries 16.2 to 16.9 fF, and the inner nodes of bit 4 carry 25.9 fF (na) and 46.8 fF (nb) over 16 units. On core_trim the compact drawing runs 1.1 % faster at code 16 than the old one at typical (1.8307 against 1.8100 GHz) and 1.2 % at fast_cold, with the span 0.01 to 0.16 points wider at the four sign-off corners (core_trim on commit 5e8f959 against the CI run of 7ad19ef). tools/layout_rules.py measures two rules of the kit on the GDS in CI (`make rules`): LU.b as coverage (N+ outside NWell less the substrate ties grown by 20 um must be empty) and the space beside wide Metal1, Metal2 to Metal5 and TopMetal2 lines. On the core it finds 7 ties, no uncovered N+ and no space error.
 
 ### Merged extraction
 
@@ -307,7 +307,7 @@ Each block's shortest bench was run once at four crossings of the specification'
 
 The last two rows cross the supplies, the level shifters' worst cases (hv pull-downs driven from the lowest VDD against latch PMOS on the highest VDDH, and the reverse). They were run with `make crossings` on the circuit of commit e4f1626 (the merged extraction, the schematic blocks' wire loads), and charge ran once at slow_cold and fast_cold on the same circuit: 0.0956 % and 0.0575 % against the 0.1 % that its row asks at typical. The shifters flip at both, so ENH rises, the bias starts, the count is right, and VREP falls to 2.3 and 21.8 mV 25 ns after EN falls.
 
-These crossings were run on the old drawing and the buffer before its currents were budgeted again, and `make crossings` was not run again on the compact drawing. On the compact drawing core_trim misses its span beyond the sign-off corners too: 18.6 % at slow_bcs and at ff with typical passives (design bench core_trim_crossing on a scratch copy of commit 9707879, with that commit's netlist merge, which read the span about 0.7 points low), listed under core_trim_span in signoff/pending.
+These crossings were run on the old drawing and the buffer before its currents were budgeted again, and `make crossings` was not run again on the compact drawing. On the compact drawing core_trim misses its span beyond the sign-off corners too: 19.42 % at slow_bcs and 19.36 % at ff with typical passives (design bench core_trim_crossing on commit 1ae5b39), listed under core_trim_span in signoff/pending.
 
 Every block works at every crossing. The bias operating point leaves its 0.8 to 1.2 design band at fast_hot_low, slow_cold_high and fast_wcs (0.72 to 1.36 of 20 uA), which the project rows bias_design_gm and bias_design_th check at typical only, and power is a typical-corner row. The code-16 spread over the crossings, 2.463 / 1.265 = 1.95, is within the sign-off corners' 2.07.
 
