@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, working cases through it by hand (no simulation). A second reading added cases R1 to R5, the review of the revised plan after the first cut added R6 to R12, a review of the built macro at commit f5ed08e, by reading and by runs of its own, added R13 to R31, and a review of the merged-extraction CI at commit ab77341 added R32 to R37. The table keeps each finding that held, what we did about it, and the bench or run in this project that covers it. Benches named here are entries of ``signoff/addro.toml``.
+The plan was read by reviewers who had no part in it, working cases through it by hand (no simulation). A second reading added cases R1 to R5, the review of the revised plan after the first cut added R6 to R12, a review of the built macro at commit f5ed08e, by reading and by runs of its own, added R13 to R31, a review of the merged-extraction CI at commit ab77341 added R32 to R37, and a reading of the documents added R38. The table keeps each finding that held, what we did about it, and the bench or run in this project that covers it. Benches named here are entries of ``signoff/addro.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,8 @@ The plan was read by reviewers who had no part in it, working cases through it b
      - low
      - The 8.8 fF stub of the clock buffer's input is on P3 in addro/core_alone.py, which the model fit, core_trim and the phase-noise estimate share, and in the core_f design deck.
      - ``model_agreement``, ``core_trim``
+   * - R38
+     - The trim span was not defined; read from code 16, "each way" misses where the tables pass.
+     - low
+     - Both Results tables define it; the datasheet names where the reach down from code 16 is under 20 %.
+     - the Results tables

@@ -30,7 +30,7 @@ Each cell is the worst value at that corner over the bench's points (VCTRL for d
 | pretrim_error | reported | -8.327 | -33.08 | -39.08 | 27.02 |  |
 | trim_monotonic | at least 1 | 1.000 | 1.000 | 1.000 | 1.000 |  |
 | trim_step | at most 2 % | 1.570 | 1.668 | 1.855 | 1.385 |  |
-| trim_span | at least 20 % | 20.78 | 23.03 | 22.43 | 18.20 |  |
+| trim_span, (f(0) - f(31)) / (f(0) + f(31)) | at least 20 % | 20.78 | 23.03 | 22.43 | 18.20 |  |
 | trim_monotonic_mismatch | at least 1 |  |  |  |  | 1.000 |
 | trim_step_mismatch | at most 2 % |  |  |  |  | 1.593 |
 | tune_low | at most 1.94 GHz | 1.787 | 1.621 |  | 1.825 |  |
@@ -71,7 +71,7 @@ The rows of signoff/core.toml run the core alone on its extraction (core_trim be
 |---|---|---|---|---|---|
 | core_trim_monotonic | at least 1 | 1 | 1 | 1 | 1 |
 | core_trim_step | at most 2 % | 1.574 | 1.691 | 1.808 | 1.397 |
-| core_trim_span | at least 20 % | 20.80 | 23.09 | 22.44 | 18.19 |
+| core_trim_span, (f(0) - f(31)) / (f(0) + f(31)) | at least 20 % | 20.80 | 23.09 | 22.44 | 18.19 |
 
 Missed, and pending with their records: trimmed_error at slow_hot, slow_cold and fast_cold, trim_span and core_trim_span at fast_cold, and tune_high at slow_hot, whose search stops at code 0 (see the corner data below). signoff judges trimmed_error and tune_high as unmet and recorded as out of reach, each with three record files in doc/attempts/, and trim_span has three records there too. The power row and the goal that adds the logic are met. The project's own rows (vrep_headroom to duty_loop_stability in the table, and the two core_trim rows of signoff/core.toml) are all met but core_trim_span. The stretch rows linearity_stretch (at typical, slow_cold and fast_cold) and phase_noise_stretch are missed. The model, search_tb and flow rows are all met, and signoff's faults check caught all four faults of signoff/addro.toml and both of signoff/core.toml (Planted faults, below).
 
