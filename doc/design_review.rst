@@ -253,7 +253,7 @@ The plan was read by reviewers who had no part in it, working cases through it b
      - The 8.8 fF stub of the clock buffer's input is on P3 in addro/core_alone.py, which the model fit, core_trim and the phase-noise estimate share, and in the core_f design deck.
      - ``model_agreement``, ``core_trim``
    * - R38
-     - The trim span was not defined; read from code 16, "each way" misses where the tables pass.
+     - The Results tables did not define the trim span. Read from code 16, "each way" misses where they pass.
      - low
      - Both Results tables define it; the datasheet names where the reach down from code 16 is under 20 %.
      - the Results tables

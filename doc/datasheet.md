@@ -70,7 +70,7 @@ Transistor, model and logic figures in these two tables come from the CI run of 
 | phase noise at 1 MHz | at most -86 dBc/Hz | -86.17 | | | | model |
 | model against transistors, f at 0.9 V and code 16 | at most 2 % | 0.419 | 0.544 | 0.333 | 0.406 | model and extracted core |
 
-The trim span is the reach each way from the centre of the trim range. Code 16 lies below that centre, and the reach down from it is under 20 % at typical, slow_cold and fast_cold. On the model's f per code (doc/records/f_code.csv, `make records` on commit 87b2ec2), that reach, (f(16) - f(31)) / f(16), is under 20 % at slow_hot too (19.86 %) and at every crossing of the Model table; with the whole circuit's f at code 16 from the same run in place of the model's, slow_hot reads 20.30 %.
+The trim span is the reach each way from the centre of the trim range. Code 16 lies below that centre, and the reach down from it is under 20 % at typical, slow_cold and fast_cold. On the trim bench that reach, (f(16) - f(31)) / f(16), is 18.11 % at typical, 20.38 % at slow_hot, 18.65 % at slow_cold and 15.95 % at fast_cold (`signoff sim` of trim at each corner on commit d458925).
 
 The tune rows run once a process (typical, slow and fast), since their bench sweeps supply and temperature itself. Missed rows stand in signoff/pending: the trimmed error at slow_hot, slow_cold and fast_cold, the trim span at fast_cold and f at 1.1 V at slow_hot. The trim span has three attempts recorded in doc/attempts/ too. The trimmed error and f at 1.1 V are recorded as out of reach, each with three attempts in doc/attempts/. The corner spread of the ring's frequency at a fixed code is 2.07, wider than a 5-bit bank with a 2 % step can cover (README, Corner data).
 
